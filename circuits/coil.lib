@@ -1,0 +1,10 @@
+.subckt coil p n
+* two-turn differential coil of about 130 um outer size
+ls p mid 0.55n
+rs mid n 2.252
+* the substrate returns to node 0 because the model has only its two terminals
+cox_p p sub_p 30f
+rsub_p sub_p 0 300
+cox_n n sub_n 30f
+rsub_n sub_n 0 300
+.ends

@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from txpll import bands
+
+VCTRL = [0.25, 0.6, 0.95]
+
+
+def linear_table(top=8.8e9, step=45e6, kvco=300e6):
+    # band k sits step * k below the top at mid-range, every band with the same slope
+    middle = top - step * np.arange(32)
+    offsets = kvco * (np.array(VCTRL) - 0.6)
+    return middle[:, None] + offsets[None, :]
+
+
+def test_known_table():
+    table = linear_table()
+    low, high = bands.frequency_range(table, VCTRL)
+    assert low == pytest.approx(8.8e9 - 31 * 45e6 - 105e6)
+    assert high == pytest.approx(8.8e9 + 105e6)
+    assert bands.spans(table, VCTRL) == pytest.approx(np.full(32, 210e6))
+    assert bands.steps(table, VCTRL) == pytest.approx(np.full(32, 45e6))
+    assert bands.least_overlap(table, VCTRL) == pytest.approx((210 - 45) / 210)
+
+
+def test_kvco_and_lock_point():
+    table = linear_table()
+    band, vctrl = bands.lock_point(table, VCTRL, 8.0e9)
+    assert band == 18
+    assert vctrl == pytest.approx(0.6 + (8.0e9 - (8.8e9 - 18 * 45e6)) / 300e6)
+    whole, lower, upper = bands.kvco(table, VCTRL, band)
+    assert (whole, lower, upper) == pytest.approx((300e6, 300e6, 300e6))
+
+
+def test_kvco_halves_are_not_swapped():
+    table = linear_table()
+    table[5] = [8.0e9, 8.07e9, 8.21e9]
+    whole, lower, upper = bands.kvco(table, VCTRL, 5)
+    assert lower == pytest.approx(200e6)
+    assert upper == pytest.approx(400e6)
+    assert whole == pytest.approx(300e6)
+
+
+@pytest.mark.parametrize("band", [3, 27])
+def test_least_overlap_finds_the_worst_pair(band):
+    table = linear_table()
+    # lifting band + 1 narrows its gap to band + 2, in either half of the bank
+    table[band + 1] += 30e6
+    overlap = bands.overlaps(table, VCTRL)
+    assert int(np.argmin(overlap)) == band + 1
+    assert overlap.min() == pytest.approx((210 - 75) / 210)
+
+
+def test_overlap_uses_the_larger_span():
+    table = linear_table()
+    table[10, -1] += 90e6
+    overlap = bands.overlaps(table, VCTRL)
+    assert overlap[9] == pytest.approx((300 - 45) / 300)
+    assert overlap[10] == pytest.approx((210 - 45) / 300)
+
+
+@pytest.mark.parametrize("band", [0, 31])
+def test_range_picks_extremes_at_either_end(band):
+    table = linear_table()
+    table[band] *= 1.01 if band == 0 else 0.99
+    low, high = bands.frequency_range(table, VCTRL)
+    assert high == pytest.approx(table[0, -1])
+    assert low == pytest.approx(table[31, 0])
+
+
+def test_gap_gives_negative_overlap():
+    table = linear_table(step=250e6)
+    assert bands.least_overlap(table, VCTRL) == pytest.approx((210 - 250) / 210)
+
+
+def test_missing_band_raises():
+    with pytest.raises(bands.BandTableError):
+        bands.least_overlap(linear_table()[:31], VCTRL)
+
+
+def test_nan_raises():
+    table = linear_table()
+    table[7, 1] = np.nan
+    with pytest.raises(bands.BandTableError):
+        bands.frequency_range(table, VCTRL)
+
+
+def test_missing_control_point_raises():
+    with pytest.raises(bands.BandTableError):
+        bands.spans(linear_table()[:, :2], VCTRL[:2])
+
+
+def test_falling_band_raises():
+    table = linear_table()
+    table[4] = table[4][::-1]
+    with pytest.raises(bands.BandTableError):
+        bands.spans(table, VCTRL)
+
+
+def test_bands_out_of_order_raise():
+    table = linear_table()
+    table[[12, 13]] = table[[13, 12]]
+    with pytest.raises(bands.BandTableError):
+        bands.steps(table, VCTRL)

@@ -1,0 +1,86 @@
+import math
+
+import numpy as np
+
+from txpll.waveform import WaveformError, average
+
+
+def whole_cycles(time, start, period, cycles=None):
+    time = np.asarray(time, float)
+    if not (np.isfinite(period) and period > 0):
+        raise WaveformError(f"period {period!r} must be a positive number")
+    if time.size < 2 or not np.all(np.isfinite(time)):
+        raise WaveformError("time must be a finite vector of two points or more")
+    room = int(math.floor((time[-1] - start) / period * (1 + 1e-9)))
+    cycles = room if cycles is None else cycles
+    if start < time[0] or not 1 <= cycles <= room or int(cycles) != cycles:
+        raise WaveformError(f"no {cycles} whole cycles of {period:g} s between {start:g} s and {time[-1]:g} s")
+    return start, start + cycles * period
+
+
+def cycle_average(time, current, start, period, cycles=None):
+    current = np.asarray(current, float)
+    if current.shape != np.shape(time) or not np.all(np.isfinite(current)):
+        raise WaveformError("current must be a finite vector as long as time")
+    begin, stop = whole_cycles(time, start, period, cycles)
+    return average(time, current, begin, stop)
+
+
+def mismatch_pct(up, down):
+    if not all(np.isfinite(x) and x > 0 for x in (up, down)):
+        raise ValueError(f"pump currents must be positive numbers, got {up!r} and {down!r}")
+    return 100.0 * (up - down) / ((up + down) / 2)
+
+
+def worst_mismatch_pct(pairs):
+    # signed mismatch of the pair with the largest magnitude, up minus down
+    pairs = list(pairs)
+    if not pairs:
+        raise ValueError("no pump currents given")
+    return max((mismatch_pct(up, down) for up, down in pairs), key=abs)
+
+
+def tone_amplitude(time, value, frequency, start, cycles):
+    # amplitude of the sine at one frequency over whole cycles, fitted together with a straight line
+    # (weighted by the simulator's own steps) because vctrl drifts while the loop is not settled
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise WaveformError("value must be a finite vector as long as time")
+    if not (np.isfinite(frequency) and frequency > 0) or int(cycles) != cycles or cycles < 1:
+        raise WaveformError("frequency must be positive and cycles a positive whole number")
+    stop = start + cycles / frequency
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise WaveformError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [min(stop, time[-1])]))
+    samples = np.interp(grid, time, value)
+    step = np.diff(grid)
+    weight = np.sqrt(np.concatenate(([step[0]], step[:-1] + step[1:], [step[-1]])) / 2)
+    phase = 2 * np.pi * frequency * grid
+    basis = np.column_stack((np.ones_like(grid), (grid - start) / (stop - start), np.cos(phase), np.sin(phase)))
+    fit = np.linalg.lstsq(basis * weight[:, None], samples * weight, rcond=None)[0]
+    return math.hypot(fit[2], fit[3])
+
+
+def spur_dbc(kvco_hz_per_v, ripple_v, reference_hz):
+    for name, x in (("kvco", kvco_hz_per_v), ("ripple", ripple_v), ("reference", reference_hz)):
+        if not (isinstance(x, (int, float)) and math.isfinite(x) and x > 0):
+            raise ValueError(f"{name} must be a positive number, got {x!r}")
+    return 20 * math.log10(kvco_hz_per_v * ripple_v / (2 * reference_hz))
+
+
+def zero_crossing(offsets, currents):
+    # offset at which the average current crosses zero, by linear interpolation between the bracketing runs
+    points = sorted(zip(offsets, currents))
+    if len(points) < 2 or not all(math.isfinite(x) and math.isfinite(y) for x, y in points):
+        raise ValueError("need two or more finite runs")
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y0 == 0:
+            return x0
+        if y0 * y1 < 0:
+            return x0 - y0 * (x1 - x0) / (y1 - y0)
+    if points[-1][1] == 0:
+        return points[-1][0]
+    raise ValueError("the average current does not change sign over the runs")
+
+
