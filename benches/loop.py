@@ -52,7 +52,7 @@ def oscillator_fit(corner):
 
     def hertz(code, volts):
         if (code, volts) not in found:
-            found[code, volts] = vco.oscillate(corner, common_mode, code, f"loop{len(found)}", volts)[0]
+            found[code, volts] = vco.sweep(corner, common_mode, f"loop_search_{len(found)}", [(code, volts)])[0][0]
         return found[code, volts]
 
     middle = corner.vdd / 2
@@ -66,7 +66,7 @@ def oscillator_fit(corner):
     code = min((low, high), key=lambda band: abs(hertz(band, middle) - TARGET))
 
     volts = np.linspace(0.25, corner.vdd - 0.25, 5)
-    curve = np.array([hertz(code, volt) for volt in volts])
+    curve = np.array([result[0] for result in vco.sweep(corner, common_mode, "loop_curve", [(code, volt) for volt in volts])])
     fit = np.polynomial.Polynomial.fit(volts, curve, 3).convert()
     roots = [root.real for root in (fit - TARGET).roots() if abs(root.imag) < 1e-9 and volts[0] <= root.real <= volts[-1]]
     if len(roots) != 1:

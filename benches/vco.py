@@ -170,6 +170,8 @@ def main():
     for worker, part in enumerate(parts):
         results[worker::WORKERS] = part
     table = np.array([result[0] for result in results]).reshape(len(CODES), vctrl.size)
+    np.savetxt(corner.folder / "bands.csv", np.column_stack([list(CODES), table]), fmt="%.6e", delimiter=",",
+               header="code," + ",".join(f"{value:.3f}" for value in vctrl))
 
     fmin, fmax = bands.frequency_range(table, vctrl)
     # overlap of two adjacent bands is the top of the lower band less the bottom of the upper one, over the larger span
