@@ -8,12 +8,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from txpll import lock, ngspice, waveform  # noqa: E402
-import vco  # noqa: E402
+from lockpoint import TARGET, oscillator_fit  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
 RATIO = 32
-TARGET = RATIO * FREF
 STEP = 300e-12
 SETTLING = 1e-6
 CHECKED_CYCLES = 10
@@ -43,36 +42,6 @@ def controls(corner, code, pfd_en="dc {vdd}"):
 def reference(delay):
     return (f"vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})\n"
             "rref ref_src ref_in 50\n")
-
-
-def oscillator_fit(corner):
-    # the band nearest 8 GHz at mid-range, found as the band search would, then its curve over the control range
-    common_mode = vco.common_mode(corner)
-    found = {}
-
-    def hertz(code, volts):
-        if (code, volts) not in found:
-            found[code, volts] = vco.sweep(corner, common_mode, f"loop_search_{len(found)}", [(code, volts)])[0][0]
-        return found[code, volts]
-
-    middle = corner.vdd / 2
-    low, high = 0, 31
-    while high - low > 1:
-        code = (low + high) // 2
-        if hertz(code, middle) > TARGET:
-            low = code
-        else:
-            high = code
-    code = min((low, high), key=lambda band: abs(hertz(band, middle) - TARGET))
-
-    volts = np.linspace(0.25, corner.vdd - 0.25, 5)
-    curve = np.array([result[0] for result in vco.sweep(corner, common_mode, "loop_curve", [(code, volt) for volt in volts])])
-    fit = np.polynomial.Polynomial.fit(volts, curve, 3).convert()
-    roots = [root.real for root in (fit - TARGET).roots() if abs(root.imag) < 1e-9 and volts[0] <= root.real <= volts[-1]]
-    if len(roots) != 1:
-        raise ngspice.SimulationError(f"band {code} does not cross {TARGET / 1e9:g} GHz once over the control range: {curve / 1e9}")
-    vlock = roots[0]
-    return code, vlock, fit, fit.deriv()(vlock)
 
 
 def settling_deck(corner, fit, vlock, buffer_delay):
@@ -184,7 +153,7 @@ def ten_cycles(corner, folder, code, vlock):
     faults = lock.cycle_faults(fb, oscillator, ref, up, dn, RATIO, PERIOD)
     _, errors = lock.phase_errors(ref[:1], fb, PERIOD)
     power = waveform.supply_power(time, data["idd"], corner.vdd, time[-1] - 4 * PERIOD, time[-1])
-    return faults, errors[0], power, settle + time[-1]
+    return faults, errors[0], power, settle + time[-1], buffer_delay
 
 
 def main():
@@ -195,12 +164,12 @@ def main():
     fit_cpu = cpu_seconds() - clock
 
     clock = cpu_seconds()
-    error, _, errors, _ = settling_run(corner, folder, fit, vlock)
-    settling_cpu = cpu_seconds() - clock
+    faults, step, power, simulated, buffer_delay = ten_cycles(corner, folder, code, vlock)
+    transistor_cpu = cpu_seconds() - clock
 
     clock = cpu_seconds()
-    faults, step, power, simulated = ten_cycles(corner, folder, code, vlock)
-    transistor_cpu = cpu_seconds() - clock
+    error, _, errors, _ = settling_run(corner, folder, fit, vlock, buffer_delay)
+    settling_cpu = cpu_seconds() - clock
 
     print(f"band_code = {code}")
     print(f"vctrl_lock_v = {vlock:.4f}")

@@ -7,11 +7,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from txpll.ngspice import Corner, SimulationError, run, values  # noqa: E402
 from txpll.pump import cycle_average, spur_dbc, tone_amplitude, worst_mismatch_pct, zero_crossing  # noqa: E402
 from txpll.waveform import WaveformError, crossings, read_wrdata, supply_power  # noqa: E402
+from lockpoint import oscillator_fit  # noqa: E402
 
 PERIOD = 4e-9
 ENABLE = 2.5e-9
@@ -24,7 +25,6 @@ DELAY_CYCLES = 8
 LOCK_SETTLE_CYCLES = 4
 LOCK_CYCLES = 6
 OVERSHOOT = 10e-12
-DESIGN_KVCO_MHZ_PER_V = 300.0
 
 
 def subcircuit_is_empty(netlist, name):
@@ -236,17 +236,6 @@ def locked_run(corner, offset, name, direct_ref):
     return pin_offset, current, ripple, power
 
 
-def kvco_mhz_per_v():
-    text = os.environ.get("TXPLL_KVCO_MHZ_PER_V")
-    if text is None:
-        print(f"note: TXPLL_KVCO_MHZ_PER_V unset, spur uses the design value {DESIGN_KVCO_MHZ_PER_V:g} MHz/V", file=sys.stderr)
-        return DESIGN_KVCO_MHZ_PER_V
-    value = float(text)
-    if not value > 0:
-        raise ValueError(f"TXPLL_KVCO_MHZ_PER_V must be positive, got {text!r}")
-    return value
-
-
 def main():
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -255,7 +244,8 @@ def main():
         print("note: refbuf holds no devices yet, ref is driven through 50 ohm straight into the pfd", file=sys.stderr)
     if subcircuit_is_empty(corner.netlist, "bias_cgm"):
         raise SimulationError("bias_cgm holds no devices")
-    kvco = kvco_mhz_per_v()
+    # the spur takes the oscillator's gain at its lock point at this corner
+    kvco = oscillator_fit(corner)[3]
 
     resistance, capacitance = filter_values(corner)
     delay = reference_delay(corner, direct_ref)
@@ -289,7 +279,8 @@ def main():
     print(f"power_mw = {nearest[4] * 1e3:.3f}")
     print(f"phase_error_ps = {abs(pin_zero) * 1e12:.2f}")
     print(f"ripple_mv = {nearest[3] * 1e3:.4f}")
-    print(f"spur_dbc = {spur_dbc(kvco * 1e6, nearest[3], 1 / PERIOD):.1f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"spur_dbc = {spur_dbc(kvco, nearest[3], 1 / PERIOD):.1f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
