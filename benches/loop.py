@@ -45,14 +45,15 @@ def reference(delay):
 
 
 def settling_deck(corner, fit, vlock, buffer_delay):
-    # the oscillator and dividers as a phase integrator fitted at this corner, the rest as transistors
+    # the oscillator and dividers as a phase integrator fitted at this corner, the rest as transistors;
+    # the pfd is released just before the first reference edge, because its flip-flops power up with dn high
     frequency = " + ".join(f"({coefficient:.9e})*pwr(v(vctrl),{power})" for power, coefficient in enumerate(fit.coef))
     start = -(1.05e-9 + buffer_delay + STEP) * FREF
     return f"""loop settling run, behavioural oscillator and dividers
 {corner.preamble()}
 vdd vdd 0 dc {{vdd}}
 {reference(1e-9)}
-{controls(corner, 0)}
+{controls(corner, 0, "pulse(0 {vdd} 0.5n 50p 50p 1 2)")}
 xrefbuf ref_in ref vdd 0 refbuf
 xclkdiv ref rstb clk_logic vdd 0 div2_tspc
 xpfd ref fb pfd_en clear up upb dn dnb wide vdd 0 pfd
@@ -115,8 +116,8 @@ def settling_run(corner, folder, fit, vlock, buffer_delay):
     half = corner.vdd / 2
     ref = waveform.crossings(data["time"], data["ref"], half)
     fb = waveform.crossings(data["time"], data["fb"], half)
-    times, errors = lock.phase_errors(ref[1:], fb, PERIOD)
-    return lock.lock_error(ref[1:], fb, PERIOD), times, errors, data
+    _, start = lock.phase_errors(ref[:1], fb, PERIOD)
+    return lock.lock_error(ref, fb, PERIOD), start[0]
 
 
 def ten_cycles(corner, folder, code, vlock):
@@ -168,13 +169,13 @@ def main():
     transistor_cpu = cpu_seconds() - clock
 
     clock = cpu_seconds()
-    error, _, errors, _ = settling_run(corner, folder, fit, vlock, buffer_delay)
+    error, start = settling_run(corner, folder, fit, vlock, buffer_delay)
     settling_cpu = cpu_seconds() - clock
 
     print(f"band_code = {code}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"settling_start_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"settling_start_error_ps = {start * 1e12:.1f}")
     print(f"lock_error_ps = {error * 1e12:.2f}")
     print(f"transistor_step_ps = {step * 1e12:.1f}")
     print(f"cycle_faults = {len(faults)}")

@@ -1,4 +1,5 @@
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -201,6 +202,8 @@ def main():
     print(f"swing_v = {swing:.3f}")
     print(f"tail_ma = {tail * 1e3:.3f}")
     print(f"supply_ma = {supply * 1e3:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

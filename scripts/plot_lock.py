@@ -17,7 +17,7 @@ def main(run, output):
     half = (data["ref"].max() + data["ref"].min()) / 2
     ref = waveform.crossings(data["time"], data["ref"], half)
     fb = waveform.crossings(data["time"], data["fb"], half)
-    times, errors = lock.phase_errors(ref[1:], fb, PERIOD)
+    times, errors = lock.nearest_offsets(ref, fb)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     top.plot(times * 1e6, errors * 1e12, ".", markersize=2)
@@ -27,7 +27,8 @@ def main(run, output):
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle(f"settling run after a 300 ps phase step, {run.name} corner", fontsize=10)
+    figure.suptitle(f"loop bench settling run after a 300 ps phase step, {run.name} corner\n"
+                    "pfd, pump, filter and bias on transistors, oscillator and dividers behavioural", fontsize=9)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=100)

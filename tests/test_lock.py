@@ -65,3 +65,20 @@ def test_cycle_faults_need_pulses():
     fb, vco, ref, up, dn = locked_cycles(300e-12)
     with pytest.raises(lock.LockError):
         lock.cycle_faults(fb, vco, ref, up[:3], dn, 32, PERIOD)
+
+
+def test_a_slip_before_the_judged_cycles_is_no_failure():
+    ref = np.arange(40) * PERIOD
+    fb = ref + 20e-12
+    fb[:5] += np.linspace(0, 3e-9, 5)
+    fb = np.sort(fb)
+    assert lock.lock_error(ref, fb, PERIOD) == pytest.approx(20e-12)
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(ref, fb, PERIOD)
+
+
+def test_nearest_offsets_pick_the_nearer_edge():
+    _, offsets = lock.nearest_offsets([10e-9], [6.5e-9, 10.2e-9, 14e-9])
+    assert offsets == pytest.approx([0.2e-9])
+    _, offsets = lock.nearest_offsets([10e-9], [9.9e-9, 14e-9])
+    assert offsets == pytest.approx([-0.1e-9])

@@ -5,30 +5,33 @@ class LockError(ValueError):
     pass
 
 
-def phase_errors(ref_edges, fb_edges, period):
-    # pair every reference edge with the feedback edge nearest to it; positive when fb lags
+def nearest_offsets(ref_edges, fb_edges):
+    # offset of the feedback edge nearest to every reference edge; positive when fb lags
     ref_edges, fb_edges = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
     if ref_edges.size == 0 or fb_edges.size == 0:
         raise LockError("no edges to pair")
     if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
         raise LockError("edge times must rise")
-    nearest = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1) if fb_edges.size > 1 else np.zeros(ref_edges.size, int)
-    if fb_edges.size > 1:
-        before, after = fb_edges[nearest - 1], fb_edges[nearest]
-        chosen = np.where(np.abs(before - ref_edges) <= np.abs(after - ref_edges), before, after)
-    else:
-        chosen = np.full(ref_edges.size, fb_edges[0])
-    errors = chosen - ref_edges
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 0, fb_edges.size - 1)
+    before = np.clip(after - 1, 0, fb_edges.size - 1)
+    late, early = fb_edges[after] - ref_edges, fb_edges[before] - ref_edges
+    return ref_edges, np.where(np.abs(early) <= np.abs(late), early, late)
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    ref_edges, errors = nearest_offsets(ref_edges, fb_edges)
     if np.any(np.abs(errors) > period / 2):
         raise LockError("a reference edge has no feedback edge within half a period")
     return ref_edges, errors
 
 
 def lock_error(ref_edges, fb_edges, period, last=20):
-    times, errors = phase_errors(ref_edges, fb_edges, period)
-    if errors.size < last:
-        raise LockError(f"only {errors.size} paired cycles, need {last}")
-    return float(np.max(np.abs(errors[-last:])))
+    # only the last cycles are judged, so a cycle slip during acquisition is no failure
+    ref_edges = np.asarray(ref_edges, float)
+    if ref_edges.size < last:
+        raise LockError(f"only {ref_edges.size} reference edges, need {last}")
+    _, errors = phase_errors(ref_edges[-last:], fb_edges, period)
+    return float(np.max(np.abs(errors)))
 
 
 def cycle_faults(fb_edges, vco_edges, ref_edges, up_widths, dn_widths, ratio, period):

@@ -30,9 +30,9 @@ Each figure comes from the schematic with estimated wire loads, at the typical c
 | Kvco at the lock point (band 15) | 287 MHz/V | 250 to 350 MHz/V | vco bench, schematic |
 | closed-loop bandwidth, design values | 3.90 MHz | 3 to 5 MHz | model/loop.py with the design values, model |
 | phase margin, design values | 60.6° | at least 55° | model/loop.py with the design values, model |
-| phase error over the last 20 reference cycles | LOCK_ERROR | at most 100 ps | loop bench settling run, schematic with behavioural oscillator and dividers |
-| cycles with a wrong count or correction | CYCLE_FAULTS of 10 | 0 | loop bench ten-cycle run, schematic |
-| supply power in lock | POWER_MW | at most 32 mW | loop bench ten-cycle run, schematic |
+| phase error over the last 20 reference cycles | 28.3 ps | at most 100 ps | loop bench settling run, schematic with behavioural oscillator and dividers |
+| cycles with a wrong count or correction | 0 of 10 | 0 | loop bench ten-cycle run, schematic |
+| supply power in lock | 16.2 mW | at most 32 mW | loop bench ten-cycle run, schematic |
 | shortest output pulse on enable or disable | 0.383 UI | at least 0.45 UI | outbuf bench, schematic (unmet) |
 
 The slow and fast corners, the model's rows, the logic and the drawn bank are not done yet. signoff/pending lists each of them with its reason, and doc/datasheet.rst gives the figures of every bench that was run.
