@@ -118,7 +118,55 @@ These come from the full transfer function Icp Kvco Z(s) / (N s), with C2 and ha
 Results
 -------
 
-LOOP_TABLE
+From the loop bench (``signoff run``), in its two-run form. The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner to five points of the band nearest 8 GHz. It starts at the control voltage for 8.000 GHz with fb 300 ps behind the reference and runs for 1 us. The ten-cycle run has every analog block on transistors, with the transmitter load, and starts in lock after a phase step. Power is the supply power of every analog block over its last four reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - band code
+     - 15
+     - 14
+     - 16
+     -
+   * - vctrl at lock (V)
+     - 0.562
+     - 0.613
+     - 0.624
+     -
+   * - phase error at the start of the settling run (ps)
+     - 305
+     - 306
+     - 304
+     -
+   * - largest phase error over the last 20 reference cycles (ps)
+     - 28.3
+     - 46.5
+     - 16.5
+     - at most 100
+   * - phase step of the ten-cycle run (ps)
+     - 237
+     - 223
+     - 247
+     -
+   * - cycles with a wrong count or a correction of the wrong sign
+     - 0
+     - 0
+     - 0
+     - 0
+   * - supply power in lock (mW)
+     - 16.2
+     - 12.2
+     - 21.5
+     - at most 32 at typ
+
+The phase step of the ten-cycle run is placed from a run with the PFD held reset, and the divider's phase moves by some tens of picoseconds between the two runs, so the step is less than 300 ps. The settling error that remains after 1 us is the static phase error of the pfd and pump.
+
+.. image:: plots/lock_transient.png
 
 Oscillator and bank
 -------------------
@@ -207,10 +255,15 @@ From the pfdcp bench (``signoff run``, schematic): the pfd and pump in the loop'
      - 13.5
      - at most 100
    * - reference spur (dBc)
-     - -63.2
-     - -64.5
-     - -57.8
+     - -61.8
+     - -63.0
+     - -57.1
      - at most -40
+   * - Kvco at the lock point (MHz/V)
+     - 353
+     - 355
+     - 325
+     -
    * - Icp x R_filter (kOhm uA)
      - 1850
      - 1778
@@ -227,7 +280,7 @@ From the pfdcp bench (``signoff run``, schematic): the pfd and pump in the loop'
      - 0.76
      -
 
-The spur figures in this table were made with the design Kvco of 300 MHz/V. The bench now takes Kvco from the oscillator at the corner, and the figures of the latest run are in spec/values.csv of the run folder. The pump's up and down currents in this bench read 8 to 10% apart, because a source held on for many cycles drives the dummy node to a rail. A DC run of the pump alone gives 3% at typical, and the bench's figure is not used for a row. Icp x R_filter is 6% above its design value at typical and 19% above at fast, outside the architecture's share of +-8%. Over the ten mismatch samples at typical that ran, the static phase error stayed at or below 33 ps and the spur at or below -58.6 dBc.
+Kvco at the lock point is the slope of a cubic fitted to five points of the band nearest 8 GHz, found by a binary search at mid-range, and it lies above the band's average slope in the oscillator table. The pump's up and down currents in this bench read 8 to 10% apart, because a source held on for many cycles drives the dummy node to a rail. A DC run of the pump alone gives 3% at typical, and the bench's figure is not used for a row. Icp x R_filter is 6% above its design value at typical and 19% above at fast, outside the architecture's share of +-8%. Over the ten mismatch samples at typical, the static phase error stayed at or below 32.7 ps and the spur at or below -57.1 dBc.
 
 Output buffer
 -------------
@@ -263,9 +316,39 @@ The pulse on enable and disable is still too short at the typical and slow corne
 Run time
 --------
 
-CPU_TABLE
+CPU time of one run of each bench at the typical corner, from the same ``signoff run`` on 8 cores, shared with the other benches. Each ngspice run uses one thread.
 
-The loop bench runs in the two-run form at every corner. The whole transistor deck for 1 us was not run; its CPU time is estimated from the ten-cycle transistor run, and the estimate is well over the 30 minutes that allow it in CI. The choice is fixed in benches/loop.py and recorded here.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time at typ
+     - Runs in CI
+   * - vco (96 oscillator cases in two processes, then the divider chain)
+     - 33 min
+     - 3
+   * - pfdcp (filter, pump currents, oscillator gain, three locked runs)
+     - 11 min
+     - 13, with ten mismatch samples
+   * - outbuf
+     - 0.6 min
+     - 3
+   * - loop, band search and oscillator fit
+     - 2.3 min
+     - 3
+   * - loop, settling run
+     - 9.7 min
+     - 3
+   * - loop, ten-cycle run on transistors with its prerun
+     - 9.0 min
+     - 3
+   * - loop, whole transistor deck for 1 us, estimated from the ten-cycle run
+     - 116 min
+     - not run
+
+The whole ``signoff run`` took 50 minutes of wall time on 8 cores, over the 30 minutes that CI aims at and under its limit of 120.
+
+The loop bench runs in the two-run form at every corner, because the whole transistor deck is estimated at 110 to 116 minutes of CPU a corner from the ten-cycle run (typ, slow and fast), well over the 30 minutes that allow it. The choice is fixed in benches/loop.py and recorded here. The whole deck for 1 us was not run.
 
 Not done yet
 ------------

@@ -27,7 +27,7 @@ Each figure comes from the schematic with estimated wire loads, at the typical c
 | highest oscillator frequency | 8.901 GHz | at least 8.20 GHz | vco bench, schematic |
 | least band overlap | 76.6% | at least 10% | vco bench, schematic |
 | divider margin | 32.3% | at least 10% | vco bench, schematic |
-| Kvco at the lock point (band 15) | 287 MHz/V | 250 to 350 MHz/V | vco bench, schematic |
+| Kvco over the band nearest 8 GHz (band 15) | 287 MHz/V | 250 to 350 MHz/V | vco bench, schematic |
 | closed-loop bandwidth, design values | 3.90 MHz | 3 to 5 MHz | model/loop.py with the design values, model |
 | phase margin, design values | 60.6° | at least 55° | model/loop.py with the design values, model |
 | phase error over the last 20 reference cycles | 28.3 ps | at most 100 ps | loop bench settling run, schematic with behavioural oscillator and dividers |
@@ -35,7 +35,7 @@ Each figure comes from the schematic with estimated wire loads, at the typical c
 | supply power in lock | 16.2 mW | at most 32 mW | loop bench ten-cycle run, schematic |
 | shortest output pulse on enable or disable | 0.383 UI | at least 0.45 UI | outbuf bench, schematic (unmet) |
 
-The slow and fast corners, the model's rows, the logic and the drawn bank are not done yet. signoff/pending lists each of them with its reason, and doc/datasheet.rst gives the figures of every bench that was run.
+At the slow and fast corners the loop locks too (46.5 ps and 16.5 ps), and the figures of all three corners are in doc/datasheet.rst. The divider margin at the slow corner, the output pulse, the model's rows, the logic and the drawn bank are not done yet. signoff/pending lists each of them with its reason. Every bench figure here comes from one `signoff run signoff/txpll.toml` of this tree, and the bandwidth and phase margin from the model at the design values.
 
 ## Use
 
