@@ -1,6 +1,6 @@
 * analog top of the tx pll, included by the loop decks after the cells
-.subckt txpll ref_in txclkp txclkn fb clk_logic cnt_clk wide vctrl
-+ t0 t1 t2 t3 t4 t5 t6 b0 b1 pfd_en clear park trim0 trim1 trim2 bias_en out_en rstb vdd vss
+.subckt txpll ref_in txclkp txclkn fb clk_logic cnt_clk wide trim_high vctrl
++ t0 t1 t2 t3 t4 t5 t6 b0 b1 pfd_en clear park trim0 trim1 trim2 trim_check bias_en out_en rstb vdd vss
 
 * reference and logic clock
 xrefbuf ref_in ref vdd vss refbuf
@@ -8,7 +8,7 @@ xclkdiv ref rstb clk_logic vdd vss div2_tspc
 
 * phase detector, pump, filter
 xpfd ref fb pfd_en clear up upb dn dnb wide vdd vss pfd
-xpump up upb dn dnb park trim0 trim1 trim2 ibias_cp vctrl vdd vss cpump
+xpump up upb dn dnb park trim0 trim1 trim2 trim_check trim_high ibias_cp vctrl vdd vss cpump
 xfilter vctrl vss loop_filter
 
 * bias
@@ -36,6 +36,7 @@ xcw_upb upb vss cparasitic c=3f
 xcw_dn dn vss cparasitic c=3f
 xcw_dnb dnb vss cparasitic c=3f
 xcw_vctrl vctrl vss cparasitic c=15f
+xcw_trim_high trim_high vss cparasitic c=5f
 xcw_tankp tankp vss cparasitic c=10f
 xcw_tankn tankn vss cparasitic c=10f
 xcw_halfp halfp vss cparasitic c=5f
