@@ -1,10 +1,12 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/txpll.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 LOOP_RUN = build/signoff/txpll.sim.loop/spec/loop/$(CORNER)
+MODEL_RUN = build/signoff/txpll.sim.model/spec/model/$(CORNER)
 VCO_RUN = build/signoff/txpll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: all setup tools unit test loop vco pfdcp outbuf plots bringup clean
+.PHONY: all setup tools unit test loop model vco pfdcp outbuf logic plots bringup clean
 
 all: loop
 
@@ -16,18 +18,23 @@ $(PYTHON): requirements.txt
 	touch $@
 
 tools:
-	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# every configuration is run whole, and the first failure is reported after all have run
 test: setup tools unit
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 loop: setup tools
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png
+	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png || status=1; exit $$status
+
+model: setup tools
+	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
+	$(PYTHON) scripts/plot_phase_noise.py $(MODEL_RUN) doc/plots/phase_noise.png || status=1; exit $$status
 
 vco: setup tools
 	signoff sim $(CONFIG) vco --corner $(CORNER)
@@ -38,8 +45,11 @@ plots: vco
 pfdcp outbuf: setup tools
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+logic: setup tools
+	signoff sim $(CONFIG) logic --corner typ
+
 bringup: setup tools
 	$(PYTHON) benches/bringup.py build/bringup
 
 clean:
-	rm -rf build/signoff build/bringup
+	rm -rf build/signoff build/bringup build/work

@@ -19,32 +19,32 @@ First review
      - One count of cnt_clk over 256 logic cycles is 31.25 MHz, against band steps of 40 to 49 MHz. With a 55 MHz step and 250 MHz/V the search can leave vctrl 0.235 V from mid-range, which leaves 0.085 V of headroom at 1.14 V.
      - serious
      - Both edges of cnt_clk are counted (512 counts at 8 GHz, 15.6 MHz a count). A sixth window measures the neighbouring code and a tie goes to the neighbour, so the worst offset is 40 MHz, or 0.16 V.
-     - not built yet (model row vctrl_headroom, logic bench case at a count edge)
+     - model row vctrl_headroom at every corner; logic bench case count_edge with band steps of 35 and 55 MHz
    * - 2
      - Icp 300 uA, C2 2.2 pF and Kvco 300 MHz/V give 4.56 MHz of closed-loop bandwidth, not 3.9 MHz, because C2 and the peaking were left out.
      - serious
      - Icp 260 uA and C2 1.6 pF, from the full transfer function with half a reference period of sampling delay, give 3.90 MHz, 2.56 MHz unity gain and 60.6 degrees.
-     - model/loop.py (``python -m model.loop``), tests/test_model.py; the model rows bandwidth and phase_margin are not built yet
+     - model rows bandwidth and phase_margin at every corner, from parameters measured at the corner
    * - 3
      - A strong-inversion constant-gm cell gives a loop gain of 0.76 at ss, wcs, -40 C and 1.37 at ff, bcs, 125 C, outside the 0.75 to 1.28 window.
      - serious
      - bias_cgm runs in weak inversion with an rsil resistor, so Icp follows kT/q over R_bias. A 3-bit pump trim is held at its middle code.
-     - pfdcp bench figure icp_r_kohm_ua at typical; the crossings are not run yet
+     - model rows bandwidth and phase_margin, own rows bandwidth_split_a and bandwidth_split_b with the trim search; the crossings run is not made yet
    * - 4
      - A top band 100 MHz short reads inside the old tolerance, so the loop closes on a rail and neither cal_fail nor lock rises. A stopped cnt_clk hangs the count handshake.
      - serious
      - cal_fail beyond 3 counts from 512 or without lock 512 logic cycles after closing. A missing acknowledge reads as a count of 0 after 32 logic cycles.
-     - not built yet (logic bench cases)
+     - logic bench cases near_miss, unreachable_band and stopped_cnt_clk
    * - 5
      - The lock pin stays high through a reference loss, because the lock detector stops with clk_logic, and relock then measures 0 us.
      - serious
      - The lock pin is the lock flag gated by ref_lost, and ref_lost clears the lock detector.
-     - not built yet (model row relock, logic bench case)
+     - model row relock; logic bench case reference_loss_in_lock
    * - 6
      - A reference dropout during a search window corrupts the count, and the fb-domain release of park can close the loop mid-search.
      - serious
      - A sticky loss-seen bit makes the sequencer repeat the window. Release of park and the PFD is gated by the sequencer's closed-loop state.
-     - not built yet (logic bench case)
+     - logic bench case reference_loss_in_search
    * - 7
      - The whole transistor loop deck, about 250 PSP devices for 400,000 steps, can pass the 30-minute run limit.
      - serious
@@ -54,7 +54,7 @@ First review
      - An absolute 400 ps window on the widths of up and dn rejects a correct lock at the slow corner, where the reset delay alone reaches 300 to 375 ps.
      - minor
      - The window is judged on the difference of up and dn.
-     - pfd wide detector; its threshold at typical is in the datasheet
+     - pfdcp bench figures wide_window_lead_ps and wide_window_lag_ps at every corner
    * - 9
      - pfd had no port for the window, and a flag updated every reference cycle but read on clk_logic is seen only every other cycle.
      - minor
@@ -84,7 +84,7 @@ The cases below were found by reading the plan and the specification, with nothi
      - Calibrated at -40 C with the lock point 0.16 V from mid-range, a lane that warms to 125 C moves the varactor's curve by 0.12 to 0.17 V, and vctrl can leave the pump's range. Nothing recalibrates, and every row calibrates and measures at one temperature.
      - serious
      - A row that calibrates at each temperature end and holds lock at the other with the same code. The drift is to be budgeted in the varactor span, or the park voltage made to follow temperature.
-     - not built yet (pending drift_relock)
+     - own rows drift_cold_to_hot and drift_hot_to_cold of the model bench, with the park voltage following temperature
    * - 12
      - The extracted bank never enters a gated row. Wiring that adds 18% to the tank capacitance at code 0 pulls the top frequency to 8.2 GHz while the vco rows, run on the schematic, still pass.
      - serious
@@ -94,9 +94,157 @@ The cases below were found by reading the plan and the specification, with nothi
      - Icp is set by rsil and the filter resistor is rppd. The corners move both together, so the spread cancels. With rppd 10% high, rsil 10% low and Kvco 10% high the loop gain is 1.34, above 1.28, and the opposite case gives 0.74.
      - serious
      - Rows with rsil and rppd at opposite corners, and a rule that sets the pump trim per die from a measured rsil-to-rppd ratio.
-     - not built yet (pending resistor_split)
+     - own rows bandwidth_split_a, bandwidth_split_b, phase_margin_split_a and phase_margin_split_b of the model bench, with the trim set by the on-die comparison
    * - 14
      - A registered clear cannot rise and fall within one clk_logic cycle, so a level-sensitive clear either holds wide low for good or misses one reference cycle in two, and lock can be declared at any phase error.
      - serious
      - pfd clears wide with a short pulse made from each edge of clear, and a set during that pulse wins. The logic toggles clear once every clk_logic cycle and reads wide just before.
-     - circuits/pfd.spice; the transistor pfd driven by the logic's clear waveform is not run yet (pending wide_clear_transistors)
+     - pfdcp bench figures wide_0ps, wide_lead_100ps, wide_lag_100ps, wide_lead_520ps and wide_lag_520ps, with clear toggled as the logic toggles it; the ten-cycle loop run with the same clear waveform
+
+Review of the first cut
+-----------------------
+
+The first transistor cut, with the loop locking at the three corners in its two-run form, was read as netlists and waveforms, its benches were read, and short runs were made at the typical and slow corners. Findings L1 to L10 are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the measured Icp (277, 237 and 348 uA), R_filter and Kvco at lock (353, 355 and 325 MHz/V) the bandwidth is 4.86, 4.68 and 5.07 MHz at typical, slow and fast, and 5.99 to 6.19 MHz with rsil 10% low and rppd 10% high.
+     - serious
+     - Icp at the middle trim code set from the measured Kvco at lock, the fast-corner rise of bias_cgm brought within 8%, and the trim set per die by an Icp x R comparison in cpump before the band search.
+     - model rows bandwidth and phase_margin; own split rows; pfdcp figures loop_gain and icp_r_kohm_ua
+   * - L2
+     - Band 15 at typical falls 35 MHz from -40 C to 125 C, so with the code frozen the lock voltage rises 0.116 V and leaves 0.04 V of headroom at 1.14 V.
+     - serious
+     - The park voltage follows temperature at about +0.7 mV/K and equals vdd/2 at 42 C.
+     - own rows drift_cold_to_hot and drift_hot_to_cold; pfdcp figure park_error_mv
+   * - L3
+     - The outbuf and divider benches drove the block with 0.4 V peak differential while the tank swings 0.80 to 1.07 V, so both unmet rows rested on the stand-in.
+     - serious
+     - Both benches are driven by a tank of vco_core, cdac_bank and coil at the corner.
+     - rows output_pulse and divider_margin
+   * - L4
+     - The ten-cycle run judged a cycle by the PFD's pulse widths, so a pump with up and dn swapped read 0 faults, and only a lagging fb was tried.
+     - serious
+     - Each cycle is judged by the step of vctrl across it against the sign of the phase error, with a leading and a lagging fb.
+     - row lock_cycles; tests/test_lock.py with a swapped pump
+   * - L5
+     - A clean CI run took about 150 CPU-minutes before the model, logic, flow, bank and faults were added.
+     - serious
+     - Pump currents by DC runs, two control points a band, shorter oscillator starts, a bisection for the divider limit, one process a bench, 180 CPU-minutes in all.
+     - CPU time printed by each bench; run-time table of the datasheet
+   * - L6
+     - outbuf's shortest pulse was 0.106 UI at slow, because the last latch saw a small sinusoidal clock and switched over about 200 ps.
+     - serious
+     - A limiting clock stage for the last latch and the gate pair.
+     - row output_pulse
+   * - L7
+     - At slow the chain divided to 8.6 GHz only, because cml2cmos did not reach full swing and the first TSPC stage failed near 4.9 GHz.
+     - serious
+     - A full-swing converter and a faster first TSPC stage, measured with the tank's drive.
+     - row divider_margin
+   * - L8
+     - An off bank cell held its plates at vdd while the tank swung them, so a thin-oxide switch saw 1.6 to 1.7 V from gate to drain.
+     - serious
+     - The off-plate bias is chosen so that no oxide exceeds the kit's rating over a cycle at the fast corner.
+     - vco bench figures oxide_max_v and oxide_rating_v
+   * - L9
+     - With aligned inputs the up switch's gate was low for 24 ps against the down switch's 97 ps, so fb settled 25 ps late at typical and 47 ps at slow.
+     - serious
+     - Switch drivers sized for equal slews, park gating ahead of them, half-size dummy switches.
+     - row static_phase_error
+   * - L10
+     - refbuf's self-bias moved the first reference edges by tens of ps, which alone could miss the 20% agreement.
+     - serious
+     - The phase step is applied after at least 50 ns of closed-loop running.
+     - row model_agreement
+   * - L11
+     - The replica amplifier absorbed only 20 to 40 uA, so the dummy node railed whenever one source stayed on.
+     - moderate
+     - A class-AB replica amplifier that sinks and sources the whole Icp.
+     - pfdcp figure updn_mismatch_pct; row model_agreement
+   * - L12
+     - The wide flag, an RC integrator against an inverter threshold, set only between 400 and 550 ps at slow.
+     - moderate
+     - A sampling detector on each output's exclusive pulse.
+     - pfdcp figures wide_window_lead_ps and wide_window_lag_ps
+   * - L13
+     - Kvco at lock came from a cubic through five points, which cannot follow the ripple of three varactor segments.
+     - moderate
+     - The slope at the lock voltage +-25 mV.
+     - vco, pfdcp and model figures kvco_mhz_per_v
+   * - L14
+     - The vco bench fed vctrl through 6.7 kOhm with 5 fF on the node.
+     - moderate
+     - loop_filter on vctrl in the vco bench.
+     - rows vco_low, vco_high and band_overlap
+   * - L15
+     - The tail mirror was 1 um by 0.13 um repeated 160 times with no gate filter.
+     - minor
+     - A longer mirror with a filtered gate.
+     - row jitter, oscillator share of the noise budget
+   * - L16
+     - A 2.5 ps step gave 45 steps a cycle at 8.9 GHz and under 31 in the divider search.
+     - minor
+     - The step is set per run from its highest frequency.
+     - every bench
+   * - L17
+     - Some unit tests could not fail, for twice the gain or for NaN edges.
+     - minor
+     - Tests with known answers that catch a factor of 2, and garbled inputs that must fail.
+     - tests/
+   * - L18
+     - The vco, pfdcp and divider benches kept paths that put ideal sources in place of a missing block.
+     - minor
+     - Removed, so a missing block fails.
+     - every bench
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A wide flag made by letting each output, delayed by the window, sample the other is set in every cycle at zero phase error, because both outputs are reset after 150 to 300 ps.
+     - serious
+     - The flag is judged on each output's exclusive pulse, delayed by the window, clocking a flop that samples the same pulse.
+     - pfdcp figures wide_0ps, wide_lead_100ps, wide_lag_100ps, wide_lead_520ps and wide_lag_520ps at every corner
+   * - R2
+     - A divider bench driven by the real tank cannot reach 1.1 times the tank's own highest frequency.
+     - serious
+     - The divider bench's tank has a smaller coil at the same Q.
+     - row divider_margin
+   * - R3
+     - At 1.14 V with the park 58 mV above mid-range at 125 C and 40 MHz of search error at 250 MHz/V, 2 mV are left over the 0.10 V row.
+     - serious
+     - Kvco at lock held to 300 to 360 MHz/V, the park made vdd/2 plus the temperature term within +-10 mV, and the drift rows run with the measured Kvco.
+     - rows vctrl_headroom, drift_cold_to_hot and drift_hot_to_cold
+   * - R4
+     - bank_ratio is a whole-bank figure, so binary cells at a ratio of 2.5 pass it while each carry step grows to 59 MHz.
+     - serious
+     - Every cell is built from repeated unit cells, and an own row holds the largest step between adjacent codes at 8 GHz to 49 MHz on the extracted bank.
+     - not built yet (pending cell_cdac_bank_layout)
+   * - R5
+     - 240 CPU-minutes on 2 cores take 120 minutes with perfect packing, at CI's limit.
+     - serious
+     - 180 CPU-minutes in all, no bench run over 25 minutes.
+     - CPU time printed by each bench; run-time table of the datasheet
+   * - R6
+     - The 3-bit trim had nothing on the die to read, and with rsil at -14% and rppd at +10% Icp x R_filter is 1.28 at the middle code.
+     - minor, serious with the kit's spreads
+     - A copy of the trimmed pump current through an rppd replica of the filter resistor is compared with a fraction of vdd, and the sequencer sets the trim by successive approximation before the band search.
+     - own split rows; logic bench case trim_search
