@@ -13,33 +13,21 @@ from txpll import lock, ngspice, waveform  # noqa: E402
 FREF = 250e6
 RATIO = 32
 STEP = 300e-12
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+MODELS = KIT / "models"
 
-# bring-up loop: a linear phase detector and pump, a linear oscillator, and the filter of the kit's devices
-DECK = f"""loop bring-up, behavioural pump and oscillator
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.include {ROOT}/circuits/loop_filter.spice
-.param vmid=0.6
-bphase 0 phase i={{{DESIGN['kvco']:.6e} * (v(vctrl) - vmid) / {RATIO}}}
-cphase phase 0 1
-rphase phase 0 1e12
-bpump 0 vctrl i={{-{DESIGN['icp']:.6e} * v(phase)}}
-xfilter vctrl 0 loop_filter
-.ic v(vctrl)=0.6 v(phase)={-STEP * FREF:.6f}
-.option method=trap
-.tran 1n 1u
-.control
-run
-wrdata bringup.txt v(phase) v(vctrl)
-.endc
-.end
-"""
+DECK = Path(__file__).with_suffix(".sp")
 
 
 def main(folder):
     folder = Path(folder)
-    ngspice.run(DECK, folder, "bringup")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # run outside signoff, so the kit's compiled models are loaded here
+    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in sorted((KIT / "osdi").glob("*.osdi"))))
+    deck = DECK.read_text().format(models=MODELS, root=ROOT, kvco=f"{DESIGN['kvco']:.6e}", ratio=RATIO,
+                                   icp=f"{DESIGN['icp']:.6e}", start=f"{-STEP * FREF:.6f}")
+    ngspice.run(deck, folder, "bringup")
     data = waveform.read_wrdata(folder / "bringup.txt", ["phase", "vctrl"])
     error = -data["phase"] / FREF
     last = data["time"] > data["time"][-1] - 20 / FREF
