@@ -1,4 +1,3 @@
-import os
 import re
 import resource
 import sys
@@ -9,22 +8,35 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from txpll.ngspice import Corner, SimulationError, run, values  # noqa: E402
-from txpll.pump import cycle_average, spur_dbc, tone_amplitude, worst_mismatch_pct, zero_crossing  # noqa: E402
-from txpll.waveform import WaveformError, crossings, read_wrdata, supply_power  # noqa: E402
-from lockpoint import oscillator_fit  # noqa: E402
+from txpll.ngspice import Corner, SimulationError, run  # noqa: E402
+from txpll.pump import (cycle_average, loop_gain, park_error_mv, records, spur_dbc, successive_approximation,  # noqa: E402
+                        tone_amplitude, worst_mismatch_pct, zero_crossing)
+from txpll.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+from lockpoint import lock_point  # noqa: E402
+import pfd_window  # noqa: E402
 
+HERE = Path(__file__).resolve().parent
 PERIOD = 4e-9
 ENABLE = 2.5e-9
 EDGE = 100e-12
-STEP = 5e-12
-HOLD_R = 20
-SETTLE_CYCLES = 12
-MEASURE_CYCLES = 3
-DELAY_CYCLES = 8
-LOCK_SETTLE_CYCLES = 4
-LOCK_CYCLES = 6
+FIRST = 1e-9
+PARK_SPAN = 0.15
+
+# 10 steps on each 100 ps edge; the pump's pulses are the fastest signal in the locked runs
+STEP = 10e-12
+SETTLE_CYCLES = 3
+LOCK_CYCLES = 5
 OVERSHOOT = 10e-12
+
+# a first guess of refbuf's delay for placing the feedback edge; each run measures the offset at the pfd's pins
+REFBUF_DELAY = 60e-12
+
+# icp x r at code 4, typical corner, from `signoff sim signoff/txpll.toml pfdcp --corner typ --samples 0`
+TYPICAL_ICP_R = 1.5522
+
+
+def deck(template, **fields):
+    return (HERE / template).read_text().format(**fields)
 
 
 def subcircuit_is_empty(netlist, name):
@@ -36,258 +48,152 @@ def subcircuit_is_empty(netlist, name):
     return not body
 
 
-def clock_source(vdd, rises):
+def clock_wave(vdd, rises):
     points = ["0 0"]
     for t in rises:
         points += [f"{t:.6e} 0", f"{t + EDGE:.6e} {vdd}", f"{t + PERIOD / 2:.6e} {vdd}", f"{t + PERIOD / 2 + EDGE:.6e} 0"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def front_end(corner, ref_rises, fb_rises, direct_ref):
-    vdd = corner.vdd
-    if direct_ref:
-        reference = "rref ref_src ref 50"
-    else:
-        reference = "rref ref_src ref_in 50\nxrefbuf ref_in ref supply_ref 0 refbuf"
-    return f"""{corner.preamble()}
-.option method=trap
-
-* supplies
-vref_supply supply_ref 0 {vdd}
-vpfd supply_pfd 0 {vdd}
-vcp supply_cp 0 {vdd}
-vbias supply_bias 0 {vdd}
-
-* reference through the reference buffer, feedback as from the divider
-vref ref_src 0 {clock_source(vdd, ref_rises)}
-{reference}
-vfb fb_src 0 {clock_source(vdd, fb_rises)}
-rfb fb_src fb 50
-xcw_ref ref 0 cparasitic c=8f
-xcw_fb fb 0 cparasitic c=10f
-
-* phase detector, held reset until the first reference edge has passed, clear held
-ven en 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + EDGE:.6e} {vdd})
-vclear clear 0 0
-xpfd ref fb en clear up upb dn dnb wide supply_pfd 0 pfd
-xcw_up up 0 cparasitic c=3f
-xcw_upb upb 0 cparasitic c=3f
-xcw_dn dn 0 cparasitic c=3f
-xcw_dnb dnb 0 cparasitic c=3f
-
-* bias, unused outputs into diode loads
-xbias supply_bias ibias_cp ibias_vco ibias_cml ibias_buf supply_bias 0 bias_cgm
-xdvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=1u l=0.5u
-xdcml ibias_cml ibias_cml 0 0 sg13_lv_nmos w=1u l=0.5u
-xdbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=1u l=0.5u
-xcw_ibcp ibias_cp 0 cparasitic c=20f
-
-* pump at its middle trim code, not parked
-vpark park 0 0
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 {vdd}
-xcp up upb dn dnb park trim0 trim1 trim2 ibias_cp vctrl supply_cp 0 cpump
-xcw_vctrl vctrl 0 cparasitic c=15f
-"""
-
-
-def hold_levels(vdd):
+def control_levels(vdd):
     return [0.25, vdd / 2, vdd - 0.25]
 
 
-def delay_deck(corner, direct_ref):
-    ref_rises = 1e-9 + np.arange(DELAY_CYCLES) * PERIOD
-    stop = DELAY_CYCLES * PERIOD + 1e-9
-    return f"""pfdcp reference delay
-{front_end(corner, ref_rises, ref_rises, direct_ref)}
-vhold vctrl 0 {corner.vdd / 2}
-
-.control
-tran {STEP} {stop:.6e} 0 {STEP}
-wrdata delay.dat v(ref)
-.endc
-.end
-"""
-
-
-def reference_delay(corner, direct_ref):
-    # the reference buffer's delay, so that the other runs can place fb against ref at the pfd's pins;
-    # only the last edges count because the buffer's input coupling settles over the first few periods
-    run(delay_deck(corner, direct_ref), corner.folder, "delay")
-    wave = read_wrdata(corner.folder / "delay.dat", ["ref"])
-    rises = crossings(wave["time"], wave["ref"], corner.vdd / 2, "rise")
-    rises = rises[rises > 1e-9 + (DELAY_CYCLES - 3) * PERIOD]
-    if rises.size < 2:
-        raise WaveformError(f"only {rises.size} reference edges in the delay run")
-    return float(np.median((rises - 1e-9) % PERIOD))
-
-
-def currents_deck(corner, direct_ref):
+def dc_figures(corner):
     vdd = corner.vdd
-    slot = (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD
-    phase = len(hold_levels(vdd)) * slot
-    # up held on by reference edges alone, then dn held on by feedback edges alone
-    ref_rises = np.arange(1e-9, phase, PERIOD)
-    fb_rises = np.arange(phase + 1e-9, 2 * phase, PERIOD)
-    points = []
-    for half in range(2):
-        for k, level in enumerate(hold_levels(vdd)):
-            begin = half * phase + k * slot
-            points += [f"{begin + (1e-9 if begin else 0):.6e} {level}", f"{begin + slot:.6e} {level}"]
-    stop = 2 * phase + 1e-9
-    deck = f"""pfdcp pump currents
-{front_end(corner, ref_rises, fb_rises, direct_ref)}
-* control voltage held through a small resistor
-vhold hold 0 pwl({' '.join(points)})
-rhold vctrl hold {HOLD_R}
+    levels = control_levels(vdd)
+    text = deck("pfdcp_dc.sp", preamble=corner.preamble(), vdd=vdd, mid=vdd / 2,
+                levels=" ".join(f"{level:.4f}" for level in levels),
+                park_low=f"{vdd / 2 - PARK_SPAN:.4f}", park_high=f"{vdd / 2 + PARK_SPAN:.4f}")
+    output = run(text, corner.folder, "dc")
 
-.control
-tran {STEP} {stop:.6e} 0 {STEP}
-wrdata currents.dat i(vhold)
-.endc
-.end
-"""
-    return deck, slot, phase
+    ups = records(output, "pump_up", 2, len(levels))
+    downs = records(output, "pump_dn", 2, len(levels))
+    if [u[0] for u in ups] != [d[0] for d in downs]:
+        raise SimulationError("pump runs at different control voltages for up and down")
+    pairs = [(u[1], d[1]) for u, d in zip(ups, downs)]
+    codes = {int(round((4 * b2 + 2 * b1 + b0) / vdd)): (high > vdd / 2, up)
+             for b2, b1, b0, high, up in records(output, "trim", 5, 8)}
+    if sorted(codes) != list(range(8)):
+        raise SimulationError(f"trim run covered codes {sorted(codes)}")
+    (supply_on,), = records(output, "check_on", 1, 1)
+    (check_high, supply_off), = records(output, "check_off", 2, 1)
+    (park,), = records(output, "park", 1, 1)
+    (resistance,), = records(output, "filter", 1, 1)
+    if not resistance > 0:
+        raise SimulationError(f"loop filter resistor reads {resistance} Ohm")
 
-
-def pump_currents(corner, direct_ref):
-    # the source that is steered off pulls the dummy node beyond the replica amplifier's reach, and the step of its
-    # drain drags the large gate line of its mirror, so every held voltage settles for twelve cycles first
-    deck, slot, phase = currents_deck(corner, direct_ref)
-    run(deck, corner.folder, "currents")
-    wave = read_wrdata(corner.folder / "currents.dat", ["current"])
-    pairs = []
-    for k in range(len(hold_levels(corner.vdd))):
-        start = k * slot + SETTLE_CYCLES * PERIOD
-        up = cycle_average(wave["time"], wave["current"], start, PERIOD, MEASURE_CYCLES)
-        down = -cycle_average(wave["time"], wave["current"], phase + start, PERIOD, MEASURE_CYCLES)
-        pairs.append((up, down))
-    return pairs
-
-
-def filter_deck(corner):
-    return f"""pfdcp loop filter
-{corner.preamble()}
-vf vctrl 0 dc 0 ac 1
-xlf vctrl 0 loop_filter
-.control
-ac lin 1 100meg 100meg
-let rfilter = 1/real(-i(vf))
-print rfilter
-ac lin 1 10k 10k
-let cfilter = imag(-i(vf))/(2*pi*10k)
-print cfilter
-.endc
-.end
-"""
+    code = successive_approximation(lambda c: codes[c][0])
+    up_mid, down_mid = pairs[1]
+    return {
+        "icp_up_ua": up_mid * 1e6,
+        "icp_dn_ua": down_mid * 1e6,
+        "updn_mismatch_pct": abs(worst_mismatch_pct(pairs)),
+        "r_filter_kohm": resistance / 1e3,
+        "icp_r_kohm_ua": (up_mid + down_mid) / 2 * resistance * 1e3,
+        "icp_r_ratio": (up_mid + down_mid) / 2 * resistance / TYPICAL_ICP_R,
+        "trim_code": code,
+        "trim_icp_ratio": codes[code][1] / codes[4][1],
+        "trim_check_off_high": float(check_high > vdd / 2),
+        "trim_check_ua": (supply_on - supply_off) * 1e6,
+        "park_v": park,
+        "park_error_mv": park_error_mv(park, vdd, corner.temp),
+    }
 
 
-def filter_values(corner):
-    found = values(run(filter_deck(corner), corner.folder, "filter"))
-    if "rfilter" not in found or "cfilter" not in found:
-        raise SimulationError("loop filter check printed no values")
-    resistance, capacitance = found["rfilter"], found["cfilter"]
-    if not (resistance > 0 and capacitance > 0):
-        raise SimulationError(f"loop filter check gave R {resistance} and C {capacitance}")
-    return resistance, capacitance
-
-
-def locked_deck(corner, offset, direct_ref):
+def locked_run(corner, offset, name, vlock):
     vdd = corner.vdd
-    cycles = LOCK_SETTLE_CYCLES + LOCK_CYCLES
-    ref_rises = 1e-9 + np.arange(cycles + 1) * PERIOD
-    fb_rises = ref_rises + offset
-    stop = 1e-9 + cycles * PERIOD + PERIOD / 2
-    deck = f"""pfdcp locked
-{front_end(corner, ref_rises, fb_rises, direct_ref)}
-* loop filter through a current probe
-vprobe vctrl filter 0
-xlf filter 0 loop_filter
-.ic v(vctrl)={vdd / 2} v(filter)={vdd / 2} v(xlf.zero)={vdd / 2}
-
-.control
-tran {STEP} {stop:.6e} 0 {STEP}
-wrdata locked.dat i(vprobe) v(vctrl) v(ref) v(fb) i(vpfd) i(vcp)
-.endc
-.end
-"""
-    return deck
-
-
-def locked_run(corner, offset, name, direct_ref):
-    run(locked_deck(corner, offset, direct_ref), corner.folder, name)
-    os.replace(corner.folder / "locked.dat", corner.folder / f"{name}.dat")
-    wave = read_wrdata(corner.folder / f"{name}.dat", ["current", "vctrl", "ref", "fb", "ipfd", "icp"])
-    time, vdd = wave["time"], corner.vdd
+    cycles = SETTLE_CYCLES + LOCK_CYCLES
+    ref_rises = FIRST + np.arange(cycles + 1) * PERIOD
+    stop = FIRST + cycles * PERIOD + PERIOD / 2
+    text = deck("pfdcp_locked.sp", preamble=corner.preamble(), vdd=vdd, vlock=f"{vlock:.4f}", name=name,
+                ref_wave=clock_wave(vdd, ref_rises), fb_wave=clock_wave(vdd, ref_rises + offset),
+                enable=f"{ENABLE:.4e}", enable_done=f"{ENABLE + EDGE:.4e}", step=f"{STEP:.3e}", stop=f"{stop:.6e}")
+    run(text, corner.folder, name)
+    wave = read_wrdata(corner.folder / f"{name}.dat", ["current", "vctrl", "ref", "fb"])
+    time = wave["time"]
     ref = crossings(time, wave["ref"], vdd / 2, "rise")
     fb = crossings(time, wave["fb"], vdd / 2, "rise")
-    start = 1e-9 + LOCK_SETTLE_CYCLES * PERIOD - PERIOD / 4
+    start = FIRST + SETTLE_CYCLES * PERIOD - PERIOD / 4
     ref, fb = ref[ref > start], fb[fb > start]
     count = min(ref.size, fb.size)
     if count < LOCK_CYCLES:
         raise WaveformError(f"{name}: {ref.size} reference and {fb.size} feedback edges in the window")
-    pin_offset = float(np.mean((fb[:count] - ref[:count] + PERIOD / 2) % PERIOD - PERIOD / 2))
+    pin = float(np.mean((fb[:count] - ref[:count] + PERIOD / 2) % PERIOD - PERIOD / 2))
     window = ref[0] - PERIOD / 4
     current = cycle_average(time, wave["current"], window, PERIOD, LOCK_CYCLES)
-    stop = window + LOCK_CYCLES * PERIOD
     ripple = tone_amplitude(time, wave["vctrl"], 1 / PERIOD, window, LOCK_CYCLES)
-    power = supply_power(time, wave["ipfd"] + wave["icp"], vdd, window, stop)
-    return pin_offset, current, ripple, power
+    return offset, pin, current, ripple
+
+
+def locked_figures(corner, icp, vlock, kvco):
+    # the feedback edge moved until the pump's average current changes sign: a first run with the pins about aligned,
+    # a second just past the zero that the pump's gain predicts, a third at the zero of the first two
+    runs = [locked_run(corner, REFBUF_DELAY, "locked0", vlock)]
+    source, pin, current, _ = runs[0]
+    target = pin - current / (icp / PERIOD) - np.sign(current) * OVERSHOOT
+    runs.append(locked_run(corner, source + target - pin, "locked1", vlock))
+    (_, pin0, current0, _), (_, pin1, current1, _) = runs
+    if current1 == current0:
+        raise SimulationError("the first two locked runs gave the same current")
+    target = pin0 - current0 * (pin1 - pin0) / (current1 - current0)
+    runs.append(locked_run(corner, source + target - pin, "locked2", vlock))
+
+    pin_zero = zero_crossing([r[1] for r in runs], [r[2] for r in runs])
+    nearest = min(runs, key=lambda r: abs(r[2]))
+    return {
+        "phase_error_ps": abs(pin_zero) * 1e12,
+        "ripple_mv": nearest[3] * 1e3,
+        "spur_dbc": spur_dbc(kvco, nearest[3], 1 / PERIOD),
+    }
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    direct_ref = subcircuit_is_empty(corner.netlist, "refbuf")
-    if direct_ref:
-        print("note: refbuf holds no devices yet, ref is driven through 50 ohm straight into the pfd", file=sys.stderr)
-    if subcircuit_is_empty(corner.netlist, "bias_cgm"):
-        raise SimulationError("bias_cgm holds no devices")
-    # the spur takes the oscillator's gain at its lock point at this corner
-    kvco = oscillator_fit(corner)[3]
+    for block in ("refbuf", "pfd", "cpump", "bias_cgm", "loop_filter"):
+        if subcircuit_is_empty(corner.netlist, block):
+            raise SimulationError(f"{block} holds no devices")
+    figures, cpu = {}, {}
 
-    resistance, capacitance = filter_values(corner)
-    delay = reference_delay(corner, direct_ref)
-    pairs = pump_currents(corner, direct_ref)
-    up_mid, down_mid = pairs[1]
+    before = cpu_seconds()
+    lock = lock_point(corner)
+    cpu["lockpoint"] = cpu_seconds() - before
+    figures |= {"lock_code": lock.code, "lock_vctrl_v": lock.vctrl, "kvco_mhz_per_v": lock.kvco / 1e6}
 
-    # fb offset moved until the average pump current changes sign: a first run with the pins aligned,
-    # a second past the zero that the nominal gain predicts, a third at the zero of the first two
-    runs = []
-    for k in range(3):
-        if k == 0:
-            offset = delay
-        elif k == 1:
-            source0, pin0, current0 = runs[0][:3]
-            target = pin0 - current0 / ((up_mid + down_mid) / 2 / PERIOD) - np.sign(current0) * OVERSHOOT
-            offset = source0 + target - pin0
-        else:
-            (source0, pin0, current0), (source1, pin1, current1) = runs[0][:3], runs[1][:3]
-            offset = source0 - current0 * (source1 - source0) / (current1 - current0)
-        pin, current, ripple, power = locked_run(corner, offset, f"locked{k}", direct_ref)
-        runs.append((offset, pin, current, ripple, power))
-    pin_zero = zero_crossing([r[1] for r in runs], [r[2] for r in runs])
-    nearest = min(runs, key=lambda r: abs(r[2]))
+    before = cpu_seconds()
+    figures |= dc_figures(corner)
+    cpu["dc"] = cpu_seconds() - before
+    icp = (figures["icp_up_ua"] + figures["icp_dn_ua"]) / 2 * 1e-6
+    figures["loop_gain"] = loop_gain(icp, figures["r_filter_kohm"] * 1e3, lock.kvco)
+    figures["trim_loop_gain"] = figures["loop_gain"] * figures["trim_icp_ratio"]
 
-    print(f"icp_up_ua = {up_mid * 1e6:.2f}")
-    print(f"icp_dn_ua = {down_mid * 1e6:.2f}")
-    print(f"updn_mismatch_pct = {abs(worst_mismatch_pct(pairs)):.2f}")
-    print(f"r_filter_kohm = {resistance / 1e3:.3f}")
-    print(f"c_filter_pf = {capacitance * 1e12:.2f}")
-    print(f"icp_r_kohm_ua = {(up_mid + down_mid) / 2 * 1e6 * resistance / 1e3:.1f}")
-    print(f"power_mw = {nearest[4] * 1e3:.3f}")
-    print(f"phase_error_ps = {abs(pin_zero) * 1e12:.2f}")
-    print(f"ripple_mv = {nearest[3] * 1e3:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"spur_dbc = {spur_dbc(kvco, nearest[3], 1 / PERIOD):.1f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    before = cpu_seconds()
+    figures |= locked_figures(corner, icp, lock.vctrl, lock.kvco)
+    cpu["locked"] = cpu_seconds() - before
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in cpu.items():
+        print(f"cpu_{name}_s = {value:.1f}", flush=True)
+
+    before = cpu_seconds()
+    window = pfd_window.figures(corner, corner.folder / "window")
+    cpu["pfd_window"] = cpu_seconds() - before
+    for name, value in window.items():
+        print(f"{'window_' + name if name in figures else name} = {value:.6g}")
+    print(f"cpu_pfd_window_s = {cpu['pfd_window']:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError, ValueError, OSError) as error:
+    except (SimulationError, WaveformError, ValueError, OSError, RuntimeError) as error:
         print(f"pfdcp: {error}", file=sys.stderr)
         sys.exit(1)

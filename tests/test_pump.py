@@ -109,3 +109,74 @@ def test_zero_crossing_refuses_no_sign_change():
         pump.zero_crossing([0.0], [1e-6])
 
 
+
+
+def test_loop_gain_known_answer():
+    assert pump.loop_gain(260e-6, 6.7e3, 300e6) == pytest.approx(1.0)
+    assert pump.loop_gain(230e-6, 6.7e3, 330e6) == pytest.approx(230 * 330 / (260 * 300))
+    assert pump.loop_gain(520e-6, 6.7e3, 300e6) == pytest.approx(2.0)
+
+
+def test_loop_gain_refuses_missing_or_garbled_input():
+    for bad in (0.0, -230e-6, float("nan"), None, "230e-6"):
+        with pytest.raises(ValueError):
+            pump.loop_gain(bad, 6.7e3, 300e6)
+
+
+def test_park_error_known_answers():
+    assert pump.park_error_mv(0.6, 1.2, 42.0) == pytest.approx(0.0)
+    # 125 C asks for 58.1 mV above mid-range, -40 C for 57.4 mV below
+    assert pump.park_error_mv(0.57 + 0.0581, 1.14, 125.0) == pytest.approx(0.0, abs=1e-9)
+    assert pump.park_error_mv(0.63 - 0.0574, 1.26, -40.0) == pytest.approx(0.0, abs=1e-9)
+    assert pump.park_error_mv(0.605, 1.2, 42.0) == pytest.approx(5.0)
+    assert pump.park_error_mv(0.6, 1.2, 52.0) == pytest.approx(-7.0)
+
+
+def test_park_error_refuses_garbled_input():
+    for args in ((float("nan"), 1.2, 27.0), (0.6, 1.2, float("nan")), (1.3, 1.2, 27.0), (-0.1, 1.2, 27.0), (None, 1.2, 27.0)):
+        with pytest.raises(ValueError):
+            pump.park_error_mv(*args)
+
+
+def test_successive_approximation_follows_the_threshold():
+    # icp x r rises 6% a code from 0.76 at code 0; the search keeps the highest code not above the threshold
+    def search(scale, threshold=1.03):
+        return pump.successive_approximation(lambda code: scale * (0.76 + 0.06 * code) > threshold)
+    assert search(1.0) == 4
+    assert search(1.28) == 0
+    assert search(0.78) == 7
+    assert search(1.09) == 3
+    assert search(0.95) == 5
+
+
+def test_successive_approximation_tries_code_4_first_and_three_times_only():
+    tried = []
+    assert pump.successive_approximation(lambda code: tried.append(code) or False) == 7
+    assert tried == [4, 6, 7]
+    tried.clear()
+    assert pump.successive_approximation(lambda code: tried.append(code) or True) == 0
+    assert tried == [4, 2, 1]
+
+
+def test_successive_approximation_refuses_a_garbled_comparison():
+    with pytest.raises(ValueError):
+        pump.successive_approximation(lambda code: float("nan"))
+    with pytest.raises(ValueError):
+        pump.successive_approximation(lambda code: None)
+
+
+def test_records_reads_tagged_lines():
+    text = "trim 0 0 1.2 1.19 2.3e-04\nnoise\npump 0.25 2.3e-04 2.2e-04\ntrim 1.2 0 0 0.01 2.4e-04\n"
+    assert pump.records(text, "trim", 5, 2) == [(0.0, 0.0, 1.2, 1.19, 2.3e-4), (1.2, 0.0, 0.0, 0.01, 2.4e-4)]
+    assert pump.records(text, "pump", 3, 1) == [(0.25, 2.3e-4, 2.2e-4)]
+
+
+def test_records_refuses_missing_or_garbled_lines():
+    with pytest.raises(ValueError):
+        pump.records("pump 0.25 2.3e-04\n", "pump", 3, 1)
+    with pytest.raises(ValueError):
+        pump.records("pump 0.25 nan 2.2e-04\n", "pump", 3, 1)
+    with pytest.raises(ValueError):
+        pump.records("pump 0.25 x 2.2e-04\n", "pump", 3, 1)
+    with pytest.raises(ValueError):
+        pump.records("pump 0.25 2.3e-04 2.2e-04\n", "pump", 3, 3)

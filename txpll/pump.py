@@ -84,3 +84,55 @@ def zero_crossing(offsets, currents):
     raise ValueError("the average current does not change sign over the runs")
 
 
+NOMINAL_LOOP_GAIN = 260e-6 * 6.7e3 * 300e6
+PARK_SLOPE = 0.7e-3
+PARK_ZERO_C = 42.0
+
+
+def loop_gain(icp, resistance, kvco):
+    # icp x r x kvco over the plan's 260 uA x 6.7 kOhm x 300 MHz/V
+    for name, x in (("icp", icp), ("resistance", resistance), ("kvco", kvco)):
+        if not (isinstance(x, (int, float)) and math.isfinite(x) and x > 0):
+            raise ValueError(f"{name} must be a positive number, got {x!r}")
+    return icp * resistance * kvco / NOMINAL_LOOP_GAIN
+
+
+def park_error_mv(park, vdd, temp):
+    # park voltage less vdd/2 and the temperature term, in mV
+    for name, x in (("park", park), ("vdd", vdd), ("temp", temp)):
+        if not (isinstance(x, (int, float)) and math.isfinite(x)):
+            raise ValueError(f"{name} must be a finite number, got {x!r}")
+    if not 0 < park < vdd:
+        raise ValueError(f"park voltage {park} V lies outside the supply {vdd} V")
+    return (park - vdd / 2 - PARK_SLOPE * (temp - PARK_ZERO_C)) * 1e3
+
+
+def successive_approximation(too_high):
+    # the sequencer's trim search: code 4 first, cleared if too high, then bits 1 and 0 tried in turn
+    code = 0
+    for bit in (4, 2, 1):
+        verdict = too_high(code | bit)
+        if verdict not in (True, False):
+            raise ValueError(f"comparison at code {code | bit} gave {verdict!r}")
+        if not verdict:
+            code |= bit
+    return code
+
+
+def records(text, tag, fields, count):
+    # the numbers of every echo line that starts with tag, which must appear count times with fields numbers each
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        try:
+            numbers = tuple(float(word) for word in words[1:])
+        except ValueError:
+            raise ValueError(f"garbled {tag} line: {line.strip()!r}") from None
+        if len(numbers) != fields or not all(math.isfinite(x) for x in numbers):
+            raise ValueError(f"garbled {tag} line: {line.strip()!r}")
+        found.append(numbers)
+    if len(found) != count:
+        raise ValueError(f"{len(found)} {tag} lines where {count} were expected")
+    return found
