@@ -1,42 +1,142 @@
+import math
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from txpll import ngspice  # noqa: E402
+from txpll import bands  # noqa: E402
 import vco  # noqa: E402
 
 TARGET = 8.0e9
+OFFSET = 0.025
+KVCO_GUESS = 330e6
+EDGE = 0.05
+TRIES = 3
 
 
-def oscillator_fit(corner):
-    # the band nearest 8 GHz at mid-range, found as the band search would, then its curve over the control range
-    common_mode = vco.common_mode(corner)
-    found = {}
+class LockError(RuntimeError):
+    pass
 
-    def hertz(code, volts):
-        if (code, volts) not in found:
-            found[code, volts] = vco.sweep(corner, common_mode, f"lock_search_{len(found)}", [(code, volts)])[0][0]
-        return found[code, volts]
 
-    middle = corner.vdd / 2
-    low, high = 0, 31
-    while high - low > 1:
-        code = (low + high) // 2
-        if hertz(code, middle) > TARGET:
-            low = code
-        else:
-            high = code
-    code = min((low, high), key=lambda band: abs(hertz(band, middle) - TARGET))
+@dataclass
+class LockPoint:
+    code: int
+    vctrl: float
+    kvco: float
+    frequencies: dict = field(default_factory=dict)
+    frequency: float = 0.0
+    swing: float = 0.0
+    supply_current: float = 0.0
+    tail_current: float = 0.0
+    runs: int = 0
+    cpu_s: float = 0.0
+    curve: list = field(default_factory=list)
 
-    volts = np.linspace(0.25, corner.vdd - 0.25, 5)
-    curve = np.array([result[0] for result in vco.sweep(corner, common_mode, "lock_curve", [(code, volt) for volt in volts])])
-    fit = np.polynomial.Polynomial.fit(volts, curve, 3).convert()
-    roots = [root.real for root in (fit - TARGET).roots() if abs(root.imag) < 1e-9 and volts[0] <= root.real <= volts[-1]]
-    if len(roots) != 1:
-        raise ngspice.SimulationError(f"band {code} does not cross {TARGET / 1e9:g} GHz once over the control range: {curve / 1e9}")
-    vlock = roots[0]
-    return code, vlock, fit, fit.deriv()(vlock)
+
+def finite(*values):
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise LockError(f"values are not finite numbers: {values}")
+
+
+def band_search(frequency, target):
+    # successive approximation from the reset code 16, code 0 the highest band, then the two bands either side of
+    # the target compared, with a window for the one not yet visited; the nearer wins and a tie goes to the neighbour
+    finite(target)
+    measured = {}
+
+    def at(code):
+        if code not in measured:
+            value = frequency(code)
+            finite(value)
+            if value <= 0:
+                raise LockError(f"band {code} gave {value} Hz")
+            measured[code] = value
+        return measured[code]
+
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if at(code | bit) > target:
+            code |= bit
+    if code == bands.BANDS - 1:
+        return code, measured
+    pair = (code, code + 1)
+    neighbour = pair[0] if pair[0] not in measured else pair[1]
+    other = pair[1] if neighbour == pair[0] else pair[0]
+    at(neighbour)
+    return nearer(measured, other, neighbour, target), measured
+
+
+def nearer(measured, code, neighbour, target):
+    if abs(measured[neighbour] - target) <= abs(measured[code] - target):
+        return neighbour
+    return code
+
+
+def crossing(low, high, target):
+    # control voltage where the line through two (vctrl, frequency) points meets the target
+    (v1, f1), (v2, f2) = low, high
+    finite(v1, f1, v2, f2, target)
+    if v2 == v1 or f2 == f1:
+        raise LockError(f"no slope between {v1:.4f} V and {v2:.4f} V")
+    return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+
+
+def slope(low, high):
+    (v1, f1), (v2, f2) = low, high
+    finite(v1, f1, v2, f2)
+    if v2 <= v1:
+        raise LockError(f"control voltages {v1:.4f} V and {v2:.4f} V do not rise")
+    value = (f2 - f1) / (v2 - v1)
+    if value <= 0:
+        raise LockError(f"frequency falls from {f1 / 1e9:.4f} to {f2 / 1e9:.4f} GHz as vctrl rises")
+    return value
+
+
+def inside(voltage, supply):
+    if not EDGE <= voltage <= supply - EDGE:
+        raise LockError(f"lock voltage {voltage:.3f} V lies outside {EDGE} V to {supply - EDGE:.2f} V")
+    return voltage
+
+
+def locate(session, target=TARGET, vctrl=None):
+    start, count = session.cpu_seconds(), session.count
+    search = session.supply / 2 if vctrl is None else float(vctrl)
+    results = {}
+
+    def search_frequency(code):
+        results[code] = session.oscillate(code, search)
+        return results[code].frequency
+
+    code, frequencies = band_search(search_frequency, target)
+    found = results[code]
+
+    # one run at the estimate, then the pair at the lock voltage +-25 mV
+    guess = inside(found.vctrl + (target - found.frequency) / KVCO_GUESS, session.supply)
+    first = session.oscillate(code, guess)
+    centre = inside(crossing((found.vctrl, found.frequency), (first.vctrl, first.frequency), target), session.supply)
+    for _ in range(TRIES):
+        low, high = (session.oscillate(code, centre + sign * OFFSET) for sign in (-1, 1))
+        points = (low.vctrl, low.frequency), (high.vctrl, high.frequency)
+        gain = slope(*points)
+        lock = inside(crossing(*points, target), session.supply)
+        if abs(lock - centre) <= OFFSET / 2:
+            break
+        centre = lock
+    else:
+        raise LockError(f"band {code}: the lock voltage moved by more than {OFFSET / 2 * 1e3:.1f} mV in {TRIES} tries")
+
+    weight = (lock - low.vctrl) / (high.vctrl - low.vctrl)
+    mean = lambda name: float((1 - weight) * getattr(low, name) + weight * getattr(high, name))
+    return LockPoint(code, float(lock), float(gain), {code: float(value) for code, value in frequencies.items()}, float(target),
+                     mean("swing"), mean("supply_current"), mean("tail_current"), session.count - count,
+                     session.cpu_seconds() - start, [low, high])
+
+
+def lock_point(corner, name="lock", temp=None, supply=None, target=TARGET, vctrl=None):
+    start = vco.cpu_seconds()
+    with vco.Session(corner, corner.folder / name, name, temp, supply) as session:
+        found = locate(session, target, vctrl)
+    found.cpu_s = vco.cpu_seconds() - start
+    return found

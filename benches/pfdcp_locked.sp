@@ -15,6 +15,10 @@ xrefbuf ref_in ref supply_ref 0 refbuf
 vfb fb_src 0 {fb_wave}
 rfb fb_src fb 50
 xcw_ref ref 0 cparasitic c=8f
+
+* the logic clock divider is the reference's other load
+xclkdiv ref supply_ref clk_logic supply_ref 0 div2_tspc
+xcw_clk_logic clk_logic 0 cparasitic c=30f
 xcw_fb fb 0 cparasitic c=10f
 
 * phase detector, held reset until the first reference edge has passed, clear held

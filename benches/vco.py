@@ -1,209 +1,303 @@
-import re
+import os
 import resource
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from txpll import bands, ngspice, waveform  # noqa: E402
 
+DECK = ROOT / "benches" / "vco.sp"
 CODES = range(bands.BANDS)
-STOP = 5e-9
-WINDOW = 1.2e-9
-MAX_STEP = 2.5e-12
-KICK = 0.05
+MARGIN = 0.25
+STOP = 2.4e-9
+WINDOW = 0.9e-9
+KICK = 0.005
 DRIFT = 1e-3
-WORKERS = 2
+STEPS_PER_CYCLE = 50
 TARGET = 8.0e9
+# thin-oxide mos, gate to source at most 1.65 V at 125 C (kit process specification, section 2, nmos and pmos)
+OXIDE_RATING = 1.65
 TAIL = "@n.xcore.xmt.nsg13_lv_nmos[ids]"
+PROBES = ["outp", "outn", "supply", "tail", "vctrl"]
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def drawn(cell):
-    path = ROOT / "circuits" / f"{cell}.spice"
-    return path.exists() and "sg13" in path.read_text()
-
-
-def outbuf_include(corner):
-    # outbuf is not a cell of this bench, so its schematic is read from circuits when the netlist lacks it
-    if re.search(r"^\s*\.subckt\s+outbuf\b", corner.netlist.read_text(), re.I | re.M):
-        return []
-    return [f".include {ROOT / 'circuits' / 'outbuf.spice'}"]
+@dataclass
+class Oscillation:
+    frequency: float
+    swing: float
+    supply_current: float
+    tail_current: float
+    vctrl: float
+    code: int = 0
+    setting: float = 0.0
+    step: float = 0.0
+    extra: dict = field(default_factory=dict)
 
 
 def control_points(vdd):
-    return np.array([0.25, vdd / 2, vdd - 0.25])
-
-
-def circuit(corner, code, vctrl):
-    lines = ["* supplies", "vvco supply_vco 0 {vdd}", "vaux supply_aux 0 {vdd}", "vtx supply_tx 0 {vdd}", ""]
-
-    lines += ["* bias"]
-    if drawn("bias_cgm"):
-        lines += ["xbias supply_aux ibias_cp ibias_vco ibias_cml ibias_buf supply_aux 0 bias_cgm",
-                  "xdcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"]
-    else:
-        print("note: bias_cgm holds no circuit, ideal 20 uA references stand in", file=sys.stderr)
-        lines += [f"i{name} supply_aux {name} 20u" for name in ("ibias_vco", "ibias_cml", "ibias_buf")]
-    lines.append("")
-
-    # the loop filter's series resistor feeds the control node from the pump side
-    lines += ["* control voltage", f"vctl control_source 0 {vctrl:.4f}", "rctl control_source vctrl 6.7k", ""]
-
-    lines += ["* band code"]
-    lines += [f"{source} {source[1:]} 0 {level:.4f}" for source, level in code_levels(code, corner.vdd).items()] + [""]
-
-    lines += ["* tank", "xcore outp outn vctrl ibias_vco supply_vco 0 vco_core",
-              "xbank outp outn t0 t1 t2 t3 t4 t5 t6 b0 b1 supply_vco 0 cdac_bank", "xcoil outp outn coil", ""]
-
-    lines += ["* tank loads"]
-    if drawn("div2_cml") and drawn("outbuf"):
-        lines += ["xdiv outp outn divp divn ibias_cml supply_aux 0 div2_cml",
-                  "xconv divp divn divided supply_aux 0 cml2cmos" if drawn("cml2cmos") else "xcw_divp divp 0 cparasitic c=10f",
-                  "xcw_divided divided 0 cparasitic c=5f",
-                  "xbuf outp outn supply_aux bufp bufn ibias_buf supply_aux 0 outbuf",
-                  *outbuf_include(corner),
-                  f".include {ROOT / 'benches' / 'txload.spice'}", "xtx bufp bufn supply_tx 0 txload"]
-    else:
-        # each side carries two 8 um input gates and 10 fF of wire until the divider and buffer exist
-        for side in ("outp", "outn"):
-            for index in range(2):
-                lines.append(f"xg_{side}{index} 0 {side} 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u")
-            lines.append(f"xcw_{side} {side} 0 cparasitic c=10f")
-    return "\n".join(lines) + "\n"
-
-
-def common_mode(corner):
-    deck = f"""vco operating point
-{corner.preamble()}
-{circuit(corner, 16, corner.vdd / 2)}
-.control
-op
-let vcm = (v(outp) + v(outn)) / 2
-print vcm
-.endc
-.end
-"""
-    found = ngspice.values(ngspice.run(deck, corner.folder / "vco_op", "vco_op"))
-    if "vcm" not in found:
-        raise BenchError("operating point gave no tank common mode")
-    return found["vcm"]
+    return np.array([MARGIN, vdd - MARGIN])
 
 
 def code_levels(code, vdd):
+    if not 0 <= code < bands.BANDS or code != int(code):
+        raise BenchError(f"band code {code} is outside 0 to {bands.BANDS - 1}")
     thermometer, b1, b0 = code // 4, (code >> 1) & 1, code & 1
     levels = {f"vt{index}": vdd if index < thermometer else 0.0 for index in range(7)}
     return levels | {"vb1": vdd * b1, "vb0": vdd * b0}
 
 
-def sweep(corner, vcm, name, cases):
-    # one ngspice run steps through its cases with alter, so the models load once a worker
-    folder = corner.folder / name
-    steps = []
-    for index, (code, vctrl) in enumerate(cases):
-        levels = code_levels(code, corner.vdd) | {"vctl": vctrl}
-        steps += [f"alter {source} dc = {level:.4f}" for source, level in levels.items()]
-        steps += [f"tran {MAX_STEP:.3e} {STOP:.3e} 0 {MAX_STEP:.3e}", f"let itail = {TAIL}",
-                  f"wrdata tank_{index:02d}.txt v(outp) v(outn) i(vvco) itail", "destroy all"]
-    # a differential kick around the tank's own common mode keeps the coupled bias nodes near their final values
-    deck = f"""vco bands {name}
-{corner.preamble()}
-{circuit(corner, 0, corner.vdd / 2)}
-.ic v(outp)={vcm + KICK:.4f} v(outn)={vcm - KICK:.4f}
-.option method=trap
-.control
-save v(outp) v(outn) i(vvco) {TAIL}
-{chr(10).join(steps)}
-.endc
-.end
-"""
-    ngspice.run(deck, folder, name)
-    return [measure(folder / f"tank_{index:02d}.txt", f"{name} band {code} at {vctrl:.3f} V")
-            for index, (code, vctrl) in enumerate(cases)]
+def highest_frequency(code, vctrl):
+    # a generous bound from the typical tank, so that the step gives at least 50 a cycle at every corner
+    return 9.9e9 - 60e6 * code + 300e6 * vctrl
 
 
-def measure(path, label):
-    data = waveform.read_wrdata(path, ["outp", "outn", "supply", "tail"])
+def time_step(code, vctrl):
+    return 1 / (STEPS_PER_CYCLE * highest_frequency(code, vctrl))
+
+
+def deck(corner, name, supply, vcm=None, control=""):
+    initial = "" if vcm is None else f".ic v(outp)={vcm + KICK:.4f} v(outn)={vcm - KICK:.4f}"
+    return DECK.read_text().format(name=name, header=corner.header, netlist=corner.netlist, root=ROOT, supply=f"{supply:.4f}",
+                                   vctrl=f"{supply / 2:.4f}", initial=initial, control=control)
+
+
+def conditions(corner, temp, supply):
+    supply = corner.vdd if supply is None else float(supply)
+    lines = [] if temp is None else [f"option temp={float(temp):.2f}"]
+    return supply, lines
+
+
+def common_mode(corner, folder, temp=None, supply=None):
+    # the kick goes either side of the tank's own common mode, so the ac-coupled nodes start near their final values
+    supply, lines = conditions(corner, temp, supply)
+    lines += ["op", "let vcm = (v(outp) + v(outn)) / 2", "print vcm"]
+    found = ngspice.values(ngspice.run(deck(corner, "vco_op", supply, control="\n".join(lines)), folder, "vco_op"))
+    if "vcm" not in found or not np.isfinite(found["vcm"]):
+        raise BenchError("operating point gave no tank common mode")
+    return found["vcm"]
+
+
+class Session:
+    """one ngspice process fed case by case through a pipe, so the models load once"""
+
+    def __init__(self, corner, folder, name, temp=None, supply=None, probes=()):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name, self.count = name, 0
+        self.supply, lines = conditions(corner, temp, supply)
+        vcm = common_mode(corner, self.folder, temp, supply)
+        lines.append(f"save v(outp) v(outn) i(vvco) {TAIL} v(vctrl) {' '.join(probes)}")
+        (self.folder / f"{name}.sp").write_text(deck(corner, name, self.supply, vcm, "\n".join(lines)))
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        self.close()
+
+    def send(self, lines):
+        try:
+            self.process.stdin.write("\n".join(lines) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice left session {self.name}; see {self.log.name}") from None
+
+    def wait(self, marker):
+        # ngspice writes the marker after the lines before it, and a crash ends the process
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise BenchError(f"ngspice left session {self.name}; see {self.log.name}")
+            time.sleep(0.02)
+
+    def oscillate(self, code, vctrl, probes=(), names=()):
+        index, self.count = self.count, self.count + 1
+        path, marker = self.folder / f"{self.name}_{index:02d}.txt", self.folder / f"{self.name}_{index:02d}.done"
+        for stale in (path, marker):
+            stale.unlink(missing_ok=True)
+        step = time_step(code, vctrl)
+        levels = code_levels(code, self.supply) | {"vctl": vctrl}
+        lines = ["destroy all"] + [f"alter {source} dc = {level:.4f}" for source, level in levels.items()]
+        lines += [f"tran {step:.4e} {STOP:.4e} 0 {step:.4e}", f"let itail = {TAIL}",
+                  f"wrdata {path.name} v(outp) v(outn) i(vvco) itail v(vctrl) {' '.join(probes)}", f"echo done > {marker.name}"]
+        self.send(lines)
+        self.wait(marker)
+        result = measure(path, f"{self.name} band {code} at {vctrl:.3f} V", PROBES + list(names), step)
+        result.code, result.setting = code, vctrl
+        return result
+
+    def cpu_seconds(self):
+        # the live process's own time, since the children's account fills only when it ends
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            raise BenchError(f"cannot read the cpu time of session {self.name}") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.send(["quit"])
+                self.process.stdin.close()
+            except (BenchError, OSError):
+                pass
+            self.process.wait()
+        self.log.close()
+        text = (self.folder / f"{self.name}.log").read_text()
+        errors = [line.strip() for line in text.splitlines() if ngspice.ERROR.search(line)]
+        if errors:
+            raise BenchError(f"session {self.name}: {errors[0]}; see {self.log.name}")
+
+
+def measure(path, label, names=PROBES, step=None):
+    data = waveform.read_wrdata(path, names)
     time = data["time"]
     if time[-1] < STOP * 0.999:
         raise BenchError(f"{label} stopped at {time[-1]:g} s")
     start, middle = STOP - WINDOW, STOP - WINDOW / 2
     frequency = waveform.differential_frequency(time, data["outp"], data["outn"], start)
     before = time <= middle
-    early = waveform.differential_frequency(time[before], data["outp"][before], data["outn"][before], start, least_cycles=3)
-    late = waveform.differential_frequency(time, data["outp"], data["outn"], middle, least_cycles=3)
+    early = waveform.differential_frequency(time[before], data["outp"][before], data["outn"][before], start, least_cycles=2)
+    late = waveform.differential_frequency(time, data["outp"], data["outn"], middle, least_cycles=2)
     if abs(late - early) > DRIFT * frequency:
         raise BenchError(f"{label} has not settled: {early / 1e9:.4f} GHz then {late / 1e9:.4f} GHz")
+    if step is not None and step * frequency * STEPS_PER_CYCLE > 1:
+        raise BenchError(f"{label} ran {1 / (step * frequency):.0f} steps a cycle, fewer than {STEPS_PER_CYCLE}")
     inside = time >= start
     swing = np.ptp(data["outp"][inside] - data["outn"][inside]) / 2
     supply = -waveform.average(time, data["supply"], start, STOP)
     tail = waveform.average(time, data["tail"], start, STOP)
-    return frequency, swing, supply, tail
+    vctrl = waveform.average(time, data["vctrl"], start, STOP)
+    extra = {name: data[name][inside] for name in names}
+    return Oscillation(frequency, swing, supply, tail, vctrl, step=step or 0.0, extra=extra)
+
+
+def oscillate(corner, name, cases, temp=None, supply=None):
+    with Session(corner, corner.folder / name, name, temp, supply) as session:
+        return [session.oscillate(code, vctrl) for code, vctrl in cases]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def python_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def oxide_probes():
+    # switch of each cell size: gate on its control line, drain and source on the two plates
+    switches = {f"switch_{cell}": (line, f"xbank.{cell}.a", f"xbank.{cell}.b")
+                for cell, line in (("xt0", "t0"), ("xb1", "b1"), ("xb0", "b0"))}
+    # varactor segments: gate on the coupled node, source and drain tied to vctrl
+    varactors = {f"varactor_{side}{segment}": (f"xcore.g{side}{segment}", "vctrl", "vctrl")
+                 for side in "pn" for segment in (1, 2, 3)}
+    return switches | varactors
+
+
+def oxide_voltage(result, devices):
+    worst = 0.0
+    for name, (gate, drain, source) in devices.items():
+        for terminal in (drain, source):
+            across = np.abs(result.extra[gate] - result.extra[terminal])
+            if across.size == 0 or not np.all(np.isfinite(across)):
+                raise BenchError(f"no oxide voltage for {name} in band {result.code}")
+            worst = max(worst, float(across.max()))
+    return worst
 
 
 def divider_margin(corner, fmax):
-    try:
-        import dividers
-    except ImportError:
-        return None
-    highest = dividers.highest_input_ghz(corner, corner.folder / "dividers") * 1e9
+    import dividers
+    highest = dividers.highest_input_hz(corner, corner.folder / "dividers")
+    if not np.isfinite(highest) or highest <= 0:
+        raise BenchError(f"divider search gave {highest}")
     return 100 * (highest / fmax - 1)
 
 
 def main():
+    import lockpoint
+
     corner = ngspice.Corner()
     vctrl = control_points(corner.vdd)
-    vcm = common_mode(corner)
+    devices = oxide_probes()
+    nodes = sorted({node for terminals in devices.values() for node in terminals} - {"vctrl"})
+    vectors = [f"v({node})" for node in nodes]
+    cpu = {}
 
-    cases = [(code, value) for code in CODES for value in vctrl]
-    shares = [cases[worker::WORKERS] for worker in range(WORKERS)]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        parts = list(pool.map(lambda worker: sweep(corner, vcm, f"vco_sweep_{worker}", shares[worker]), range(WORKERS)))
-    results = [None] * len(cases)
-    for worker, part in enumerate(parts):
-        results[worker::WORKERS] = part
-    table = np.array([result[0] for result in results]).reshape(len(CODES), vctrl.size)
+    start = cpu_seconds()
+    with Session(corner, corner.folder / "vco_bands", "vco_bands", probes=vectors) as session:
+        cpu["operating_point"] = cpu_seconds() - start
+        part = session.cpu_seconds()
+        results = {}
+        for code in CODES:
+            for value in vctrl:
+                # the bank all off and all on carry the oxide probes
+                probes = (vectors, nodes) if code in (0, bands.BANDS - 1) else ((), ())
+                results[code, value] = session.oscillate(code, value, *probes)
+        cpu["bands"] = session.cpu_seconds() - part
+        lock = lockpoint.locate(session, TARGET)
+        cpu["lock"] = lock.cpu_s
+
+    table = np.array([[results[code, value].frequency for value in vctrl] for code in CODES])
     np.savetxt(corner.folder / "bands.csv", np.column_stack([list(CODES), table]), fmt="%.6e", delimiter=",",
                header="code," + ",".join(f"{value:.3f}" for value in vctrl))
-
+    curve = [(point.vctrl, point.frequency) for point in lock.curve]
+    np.savetxt(corner.folder / "lock.csv", np.array(curve), fmt="%.6e", delimiter=",",
+               header=f"vctrl,frequency,code {lock.code}")
     fmin, fmax = bands.frequency_range(table, vctrl)
-    # overlap of two adjacent bands is the top of the lower band less the bottom of the upper one, over the larger span
     overlap = bands.least_overlap(table, vctrl)
     step, span = bands.steps(table, vctrl), bands.spans(table, vctrl)
-    band, lock = bands.lock_point(table, vctrl, TARGET)
-    whole, lower, upper = bands.kvco(table, vctrl, band)
-    _, swing, supply, tail = results[band * vctrl.size + vctrl.size // 2]
-    margin = divider_margin(corner, fmax)
+    switches = {name: terminals for name, terminals in devices.items() if name.startswith("switch")}
+    varactors = {name: terminals for name, terminals in devices.items() if name.startswith("varactor")}
+    ends = [(code, value) for code in (0, bands.BANDS - 1) for value in vctrl]
+    oxide = {"oxide_bank_off_v": max(oxide_voltage(results[0, value], switches) for value in vctrl),
+             "oxide_bank_on_v": max(oxide_voltage(results[bands.BANDS - 1, value], switches) for value in vctrl),
+             "oxide_varactor_v": max(oxide_voltage(results[case], varactors) for case in ends)}
 
     print(f"fmin_ghz = {fmin / 1e9:.4f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
     print(f"overlap_pct = {100 * overlap:.1f}")
-    if margin is not None:
-        print(f"divider_margin_pct = {margin:.1f}")
     for code in CODES:
         print(f"band_step_mhz_{code:02d} = {step[code] / 1e6:.2f}")
     for code in CODES:
         print(f"varactor_span_mhz_{code:02d} = {span[code] / 1e6:.2f}")
     print(f"span_over_step_min = {np.min(span / step):.2f}")
-    print(f"lock_code = {band}")
-    if np.isfinite(lock):
-        print(f"lock_vctrl_v = {lock:.3f}")
-    print(f"kvco_mhz_per_v = {whole / 1e6:.1f}")
-    print(f"kvco_lower_mhz_per_v = {lower / 1e6:.1f}")
-    print(f"kvco_upper_mhz_per_v = {upper / 1e6:.1f}")
-    print(f"swing_v = {swing:.3f}")
-    print(f"tail_ma = {tail * 1e3:.3f}")
-    print(f"supply_ma = {supply * 1e3:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"lock_code = {lock.code}")
+    print(f"lock_vctrl_v = {lock.vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {lock.kvco / 1e6:.1f}")
+    print(f"lock_runs = {lock.runs}")
+    print(f"swing_v = {lock.swing:.3f}")
+    print(f"tail_ma = {lock.tail_current * 1e3:.3f}")
+    print(f"supply_ma = {lock.supply_current * 1e3:.3f}")
+    for name, value in oxide.items():
+        print(f"{name} = {value:.3f}")
+    print(f"oxide_max_v = {max(oxide.values()):.3f}")
+    print(f"oxide_rating_v = {OXIDE_RATING:.2f}")
+    for name, value in cpu.items():
+        print(f"cpu_{name}_s = {value:.1f}")
+    sys.stdout.flush()
+
+    # the divider search runs last, after the oscillator's own figures are out
+    part = cpu_seconds()
+    margin = divider_margin(corner, fmax)
+    print(f"cpu_divider_search_s = {cpu_seconds() - part:.1f}")
+    print(f"divider_margin_pct = {margin:.1f}")
+    print(f"cpu_s = {cpu_seconds() + python_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import pytest
 
 from txpll import bands
 
-VCTRL = [0.25, 0.6, 0.95]
+VCTRL = [0.25, 0.95]
 
 
 def linear_table(top=8.8e9, step=45e6, kvco=300e6):
@@ -23,22 +23,20 @@ def test_known_table():
     assert bands.least_overlap(table, VCTRL) == pytest.approx((210 - 45) / 210)
 
 
-def test_kvco_and_lock_point():
+def test_three_control_points_give_the_same_answer():
     table = linear_table()
-    band, vctrl = bands.lock_point(table, VCTRL, 8.0e9)
-    assert band == 18
-    assert vctrl == pytest.approx(0.6 + (8.0e9 - (8.8e9 - 18 * 45e6)) / 300e6)
-    whole, lower, upper = bands.kvco(table, VCTRL, band)
-    assert (whole, lower, upper) == pytest.approx((300e6, 300e6, 300e6))
+    middle = table.mean(axis=1, keepdims=True)
+    wide = np.hstack([table[:, :1], middle, table[:, 1:]])
+    assert bands.least_overlap(wide, [0.25, 0.6, 0.95]) == pytest.approx(bands.least_overlap(table, VCTRL))
 
 
-def test_kvco_halves_are_not_swapped():
+def test_step_averages_both_ends():
     table = linear_table()
-    table[5] = [8.0e9, 8.07e9, 8.21e9]
-    whole, lower, upper = bands.kvco(table, VCTRL, 5)
-    assert lower == pytest.approx(200e6)
-    assert upper == pytest.approx(400e6)
-    assert whole == pytest.approx(300e6)
+    # band 7 drops 20 MHz at the top end only, so its step to band 6 grows by 10 MHz on average
+    table[7, 1] -= 20e6
+    step = bands.steps(table, VCTRL)
+    assert step[6] == pytest.approx(55e6)
+    assert step[7] == pytest.approx(35e6)
 
 
 @pytest.mark.parametrize("band", [3, 27])
@@ -78,27 +76,40 @@ def test_missing_band_raises():
         bands.least_overlap(linear_table()[:31], VCTRL)
 
 
-def test_nan_raises():
+def test_one_control_point_raises():
+    with pytest.raises(bands.BandTableError):
+        bands.spans(linear_table()[:, :1], VCTRL[:1])
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -8e9, 0.0])
+def test_bad_frequency_raises(bad):
     table = linear_table()
-    table[7, 1] = np.nan
+    table[12, 0] = bad
     with pytest.raises(bands.BandTableError):
         bands.frequency_range(table, VCTRL)
 
 
-def test_missing_control_point_raises():
+def test_garbled_table_raises():
+    table = linear_table().astype(object)
+    table[4, 1] = "8.1 GHz"
     with pytest.raises(bands.BandTableError):
-        bands.spans(linear_table()[:, :2], VCTRL[:2])
+        bands.least_overlap(table, VCTRL)
 
 
-def test_falling_band_raises():
+def test_falling_control_voltages_raise():
+    with pytest.raises(bands.BandTableError):
+        bands.spans(linear_table(), VCTRL[::-1])
+
+
+def test_band_that_falls_with_control_raises():
     table = linear_table()
-    table[4] = table[4][::-1]
+    table[20] = table[20, ::-1]
     with pytest.raises(bands.BandTableError):
         bands.spans(table, VCTRL)
 
 
 def test_bands_out_of_order_raise():
     table = linear_table()
-    table[[12, 13]] = table[[13, 12]]
+    table[[8, 9]] = table[[9, 8]]
     with pytest.raises(bands.BandTableError):
         bands.steps(table, VCTRL)
