@@ -1,9 +1,52 @@
+import math
+from dataclasses import dataclass
+
 import numpy as np
 from scipy import optimize
+
+DESIGN = dict(icp=260e-6, kvco=300e6, r=6.7e3, c1=28e-12, c2=1.6e-12)
+
+
+class LoopError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class LoopParameters:
+    icp: float
+    icp_up: float
+    icp_dn: float
+    kvco: float
+    r: float
+    c1: float
+    c2: float
+    vctrl: float
+    code: int
+    trim: int
+    vdd: float
+    temp: float
+
+    def __post_init__(self):
+        for name in ("icp", "icp_up", "icp_dn", "kvco", "r", "c1", "c2", "vdd"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise LoopError(f"{name} must be a positive number, got {value!r}")
+        for name in ("vctrl", "temp"):
+            if not math.isfinite(getattr(self, name)):
+                raise LoopError(f"{name} must be a finite number, got {getattr(self, name)!r}")
+        if not 0 <= self.code <= 31 or not 0 <= self.trim <= 7:
+            raise LoopError(f"band {self.code} or trim {self.trim} out of range")
+
+    def loop(self, n=32, fref=250e6):
+        return Loop(self.icp, self.kvco, self.r, self.c1, self.c2, n, fref)
 
 
 class Loop:
     def __init__(self, icp, kvco, r, c1, c2, n=32, fref=250e6):
+        for name, value in dict(icp=icp, kvco=kvco, r=r, c1=c1, c2=c2, n=n, fref=fref).items():
+            # a negative current or gain is a swapped sign somewhere upstream, never a loop to analyse
+            if not (np.isfinite(value) and value > 0):
+                raise LoopError(f"{name} must be a positive number, got {value!r}")
         self.icp, self.kvco, self.r, self.c1, self.c2, self.n, self.fref = icp, kvco, r, c1, c2, n, fref
 
     def impedance(self, s):
@@ -21,17 +64,27 @@ class Loop:
         return gain / (1 + gain)
 
     def unity_gain_hz(self):
-        return optimize.brentq(lambda f: abs(self.open_loop(f)) - 1, 1e4, self.fref / 2)
+        low, high = 1e3, self.fref / 2
+        if not abs(self.open_loop(low)) > 1 > abs(self.open_loop(high)):
+            raise LoopError("the open-loop gain does not cross unity below half the reference")
+        return optimize.brentq(lambda f: abs(self.open_loop(f)) - 1, low, high)
 
     def phase_margin_deg(self):
         return 180 + np.degrees(np.angle(self.open_loop(self.unity_gain_hz())))
 
     def bandwidth_hz(self):
-        return optimize.brentq(lambda f: abs(self.closed_loop(f)) - 1 / np.sqrt(2), self.unity_gain_hz(), self.fref / 2)
+        edge = lambda f: abs(self.closed_loop(f)) - 1 / np.sqrt(2)
+        low, high = self.unity_gain_hz(), self.fref / 2
+        if not edge(low) > 0 > edge(high):
+            raise LoopError("the closed loop does not fall through -3 dB below half the reference")
+        return optimize.brentq(edge, low, high)
 
     def peaking_db(self):
         f = np.logspace(4, np.log10(self.fref / 2), 4000)
         return 20 * np.log10(np.max(np.abs(self.closed_loop(f))))
+
+    def loop_gain(self):
+        return self.icp * self.r * self.kvco / (DESIGN["icp"] * DESIGN["r"] * DESIGN["kvco"])
 
     def phase_step(self, times, step):
         # output phase after a reference phase step, by inverting the closed loop numerically
@@ -42,9 +95,6 @@ class Loop:
         step_response = np.cumsum(impulse) / (8 * self.fref)
         grid = np.arange(8192) / (8 * self.fref)
         return step * np.interp(times, grid, step_response)
-
-
-DESIGN = dict(icp=260e-6, kvco=300e6, r=6.7e3, c1=28e-12, c2=1.6e-12)
 
 
 if __name__ == "__main__":
