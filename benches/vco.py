@@ -32,6 +32,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class Unsettled(BenchError):
+    pass
+
+
 @dataclass
 class Oscillation:
     frequency: float
@@ -124,6 +128,13 @@ class Session:
             time.sleep(0.02)
 
     def oscillate(self, code, vctrl, probes=(), names=()):
+        # a slow start, seen at ss and -40 C, gets one run of twice the length before it counts as a failure
+        try:
+            return self.run(code, vctrl, probes, names, STOP)
+        except Unsettled:
+            return self.run(code, vctrl, probes, names, 2 * STOP)
+
+    def run(self, code, vctrl, probes, names, stop):
         index, self.count = self.count, self.count + 1
         path, marker = self.folder / f"{self.name}_{index:02d}.txt", self.folder / f"{self.name}_{index:02d}.done"
         for stale in (path, marker):
@@ -131,11 +142,11 @@ class Session:
         step = time_step(code, vctrl)
         levels = code_levels(code, self.supply) | {"vctl": vctrl}
         lines = ["destroy all"] + [f"alter {source} dc = {level:.4f}" for source, level in levels.items()]
-        lines += [f"tran {step:.4e} {STOP:.4e} 0 {step:.4e}", f"let itail = {TAIL}",
+        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"let itail = {TAIL}",
                   f"wrdata {path.name} v(outp) v(outn) i(vvco) itail v(vctrl) {' '.join(probes)}", f"echo done > {marker.name}"]
         self.send(lines)
         self.wait(marker)
-        result = measure(path, f"{self.name} band {code} at {vctrl:.3f} V", PROBES + list(names), step)
+        result = measure(path, f"{self.name} band {code} at {vctrl:.3f} V", PROBES + list(names), step, stop)
         result.code, result.setting = code, vctrl
         return result
 
@@ -162,25 +173,25 @@ class Session:
             raise BenchError(f"session {self.name}: {errors[0]}; see {self.log.name}")
 
 
-def measure(path, label, names=PROBES, step=None):
+def measure(path, label, names=PROBES, step=None, stop=STOP):
     data = waveform.read_wrdata(path, names)
     time = data["time"]
-    if time[-1] < STOP * 0.999:
+    if time[-1] < stop * 0.999:
         raise BenchError(f"{label} stopped at {time[-1]:g} s")
-    start, middle = STOP - WINDOW, STOP - WINDOW / 2
+    start, middle = stop - WINDOW, stop - WINDOW / 2
     frequency = waveform.differential_frequency(time, data["outp"], data["outn"], start)
     before = time <= middle
     early = waveform.differential_frequency(time[before], data["outp"][before], data["outn"][before], start, least_cycles=2)
     late = waveform.differential_frequency(time, data["outp"], data["outn"], middle, least_cycles=2)
     if abs(late - early) > DRIFT * frequency:
-        raise BenchError(f"{label} has not settled: {early / 1e9:.4f} GHz then {late / 1e9:.4f} GHz")
+        raise Unsettled(f"{label} has not settled in {stop * 1e9:.1f} ns: {early / 1e9:.4f} GHz then {late / 1e9:.4f} GHz")
     if step is not None and step * frequency * STEPS_PER_CYCLE > 1:
         raise BenchError(f"{label} ran {1 / (step * frequency):.0f} steps a cycle, fewer than {STEPS_PER_CYCLE}")
     inside = time >= start
     swing = np.ptp(data["outp"][inside] - data["outn"][inside]) / 2
-    supply = -waveform.average(time, data["supply"], start, STOP)
-    tail = waveform.average(time, data["tail"], start, STOP)
-    vctrl = waveform.average(time, data["vctrl"], start, STOP)
+    supply = -waveform.average(time, data["supply"], start, stop)
+    tail = waveform.average(time, data["tail"], start, stop)
+    vctrl = waveform.average(time, data["vctrl"], start, stop)
     extra = {name: data[name][inside] for name in names}
     return Oscillation(frequency, swing, supply, tail, vctrl, step=step or 0.0, extra=extra)
 

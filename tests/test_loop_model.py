@@ -20,6 +20,15 @@ def test_bandwidth_of_a_second_order_loop_in_closed_form():
         assert loop.bandwidth_hz() == pytest.approx(second_order(icp, 330e6, r, 28e-12), rel=1e-4)
 
 
+def test_phase_margin_of_a_second_order_loop_in_closed_form():
+    # a pump into R + C1 alone gives phase margin atan(w R C1) at the unity-gain frequency
+    loop = Loop(icp=260e-6, kvco=300e6, r=6.7e3, c1=28e-12, c2=1e-21, fref=1e15)
+    omega = 2 * np.pi * loop.unity_gain_hz()
+    gain = 260e-6 * 300e6 / 32 * np.hypot(6.7e3, 1 / (omega * 28e-12)) / omega
+    assert gain == pytest.approx(1.0, rel=1e-6)
+    assert loop.phase_margin_deg() == pytest.approx(np.degrees(np.arctan(omega * 6.7e3 * 28e-12)), abs=0.01)
+
+
 def test_design_values():
     loop = Loop(**DESIGN)
     assert loop.bandwidth_hz() == pytest.approx(3.90e6, rel=0.01)
