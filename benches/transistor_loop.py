@@ -1,3 +1,4 @@
+import re
 import resource
 import sys
 from pathlib import Path
@@ -7,15 +8,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+from model.loop import Loop  # noqa: E402
 from txpll import lock, ngspice, waveform  # noqa: E402
-from lockpoint import TARGET, oscillator_fit  # noqa: E402
+import blocks  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
 RATIO = 32
+STEPS_PER_CYCLE = 50
 STEP = 300e-12
-SETTLING = 1e-6
+WHOLE_RUN = 1e-6
+WHOLE_DECK_LIMIT_MIN = 30
+START_DELAY = 0.25
+PLACEHOLDER = re.compile(r"\{(\w+)\}")
+
+SETTLING_DECK = ROOT / "benches" / "loop_settling.sp"
+SETTLED_BEFORE_STEP = 160e-9
+SETTLING_STOP = 1e-6
+BASELINE_CYCLES = 5
+
+TRANSISTOR_DECK = ROOT / "benches" / "loop_transistors.sp"
 CHECKED_CYCLES = 10
+LEAD_CYCLE = 5
+PAUSE = 13e-9
+ENABLE_LEAD = 1e-9
+CLEAR_LAG = 0.35e-9
+TAIL = 0.25e-9
+POWER_CYCLES = 4
 
 
 def cpu_seconds():
@@ -23,172 +42,197 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def fill(template, values):
+    # only the named placeholders are filled, so that ngspice's own {expressions} stay as written
+    unused = set(values)
+
+    def value(match):
+        if match[1] not in values:
+            return match[0]
+        unused.discard(match[1])
+        return str(values[match[1]])
+
+    text = PLACEHOLDER.sub(value, template)
+    if unused:
+        raise ngspice.SimulationError(f"deck has no placeholder for {', '.join(sorted(unused))}")
+    return text
+
+
+def time_step(highest_frequency):
+    return f"{1 / (STEPS_PER_CYCLE * highest_frequency):.4g}"
+
+
 def band_lines(code):
     thermometer, binary = divmod(code, 4)
     lines = {f"t{index}": index < thermometer for index in range(7)}
-    lines |= {"b1": bool(binary & 2), "b0": bool(binary & 1)}
-    return lines
+    return lines | {"b1": bool(binary & 2), "b0": bool(binary & 1)}
 
 
-def controls(corner, code, pfd_en="dc {vdd}"):
-    # preset codes and enables that the logic holds during the run
-    levels = band_lines(code) | {"clear": False, "park": False, "trim0": False, "trim1": False, "trim2": True,
-                                 "bias_en": True, "out_en": True, "rstb": True}
+def controls(parameters, timed, band=True):
+    trim = int(parameters.trim)
+    if not 0 <= trim <= 7:
+        raise ngspice.SimulationError(f"trim code {parameters.trim} is outside 0 to 7")
+    levels = {"park": False, "trim0": bool(trim & 1), "trim1": bool(trim & 2), "trim2": bool(trim & 4),
+              "trim_check": False, "bias_en": True, "out_en": True}
+    if band:
+        levels = band_lines(int(parameters.code)) | levels
     lines = [f"v{name} {name} 0 dc {'{vdd}' if high else 0}" for name, high in levels.items()]
-    lines.append(f"vpfd_en pfd_en 0 {pfd_en}")
-    return "\n".join(lines)
+    return "\n".join(lines + [f"v{name} {name} 0 {source}" for name, source in timed.items()])
 
 
-def reference(delay):
-    return (f"vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})\n"
-            "rref ref_src ref_in 50\n")
+def model_response(parameters, times, step):
+    loop = Loop(parameters.icp, parameters.kvco, parameters.r, parameters.c1, parameters.c2, n=RATIO, fref=FREF)
+    return loop.phase_step(times, step)
 
 
-def settling_deck(corner, fit, vlock, buffer_delay):
-    # the oscillator and dividers as a phase integrator fitted at this corner, the rest as transistors;
-    # the pfd is released just before the first reference edge, because its flip-flops power up with dn high
-    frequency = " + ".join(f"({coefficient:.9e})*pwr(v(vctrl),{power})" for power, coefficient in enumerate(fit.coef))
-    start = -(1.05e-9 + buffer_delay + STEP) * FREF
-    return f"""loop settling run, behavioural oscillator and dividers
-{corner.preamble()}
-vdd vdd 0 dc {{vdd}}
-{reference(1e-9)}
-{controls(corner, 0, "pulse(0 {vdd} 0.5n 50p 50p 1 2)")}
-xrefbuf ref_in ref vdd 0 refbuf
-xclkdiv ref rstb clk_logic vdd 0 div2_tspc
-xpfd ref fb pfd_en clear up upb dn dnb wide vdd 0 pfd
-xpump up upb dn dnb park trim0 trim1 trim2 ibias_cp vctrl vdd 0 cpump
-xfilter vctrl 0 loop_filter
-xbias bias_en ibias_cp ibias_vco ibias_cml ibias_buf vdd 0 bias_cgm
-xload_vco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xload_cml ibias_cml ibias_cml 0 0 sg13_lv_nmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-
-* phase of fb against an ideal 250 MHz, in fb cycles
-bphase 0 phase i={{(({frequency}) - {TARGET:.6e}) / {RATIO}}}
-cphase phase 0 1
-rphase phase 0 1e12
-bfb fb_ideal 0 v={{vdd / 2 * (1 + tanh(20 * sin(2 * pi * ({FREF:.6e} * time + v(phase)))))}}
-rfb fb_ideal fb 200
-xcntdiv fb rstb cnt_clk vdd 0 div2_tspc
-xcw_fb fb 0 cparasitic c=10f
-
-.ic v(vctrl)={vlock:.6f} v(phase)={start:.6f}
-.option method=trap
-.tran 5p {SETTLING:.6e} 0 10p
-.control
-save v(ref) v(fb) v(vctrl) v(up) v(dn)
-run
-wrdata settling.txt v(ref) v(fb) v(vctrl) v(up) v(dn)
-.endc
-.end
-"""
+def settling_run(corner, folder, parameters):
+    # fb starts in line with ref at the pfd, and the step comes after the reference path has settled
+    first_edge = START_DELAY * PERIOD
+    step_time = first_edge + (round(SETTLED_BEFORE_STEP / PERIOD) - 0.15) * PERIOD
+    values = {
+        "header": corner.header, "netlist": corner.netlist, "fref": f"{FREF:.6e}",
+        "start_delay": START_DELAY, "step_time": f"{step_time:.6e}", "step_end": f"{step_time + 1e-12:.6e}",
+        "step_delay": f"{START_DELAY + STEP / PERIOD:.6f}",
+        "controls": controls(parameters, {"pfd_en": "pulse(0 {vdd} 0.5n 50p 50p 1 2)", "rstb": "pulse(0 {vdd} 0.5n 50p 50p 1 2)"},
+                             band=False),
+        "clear_time": f"{first_edge + 0.1e-9 + CLEAR_LAG:.6e}", "clear_width": f"{2 * PERIOD - 50e-12:.6e}",
+        "clear_period": f"{4 * PERIOD:.6e}",
+        "kvco": f"{parameters.kvco:.6e}", "vlock": f"{parameters.vctrl:.6f}", "ratio": RATIO,
+        "start_phase": f"{-START_DELAY - 0.1e-9 / PERIOD:.6f}",
+        "step": time_step(FREF), "stop": f"{SETTLING_STOP:.6e}",
+    }
+    ngspice.run(fill(SETTLING_DECK.read_text(), values), folder, "settling", minutes=25)
+    return settled(corner, folder, parameters, step_time)
 
 
-def transistor_deck(corner, code, vlock, reference_delay, enable, stop, title):
-    return f"""{title}
-{corner.preamble()}
-.include {ROOT}/circuits/txpll.spice
-.include {ROOT}/benches/txload.spice
-vdd vdd 0 dc {{vdd}}
-vtx vtx 0 dc {{vdd}}
-{reference(reference_delay)}
-{controls(corner, code, f"pulse(0 {{vdd}} {enable:.6e} 50p 50p 1 2)")}
-xdut ref_in txclkp txclkn fb clk_logic cnt_clk wide vctrl t0 t1 t2 t3 t4 t5 t6 b0 b1
-+ pfd_en clear park trim0 trim1 trim2 bias_en out_en rstb vdd 0 txpll
-xtx txclkp txclkn vtx 0 txload
-
-.ic v(vctrl)={vlock:.6f} v(xdut.tankp)={{vdd / 2 + 0.2}} v(xdut.tankn)={{vdd / 2 - 0.2}}
-.option method=trap
-.tran 2.5p {stop:.6e} 0 2.5p
-.control
-save v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(xdut.up) v(xdut.dn) i(vdd) v(vctrl)
-run
-wrdata transistors.txt v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(xdut.up) v(xdut.dn) i(vdd) v(vctrl)
-.endc
-.end
-"""
-
-
-def settling_run(corner, folder, fit, vlock, buffer_delay):
-    ngspice.run(settling_deck(corner, fit, vlock, buffer_delay), folder, "settling", minutes=25)
+def settled(corner, folder, parameters, step_time):
     data = waveform.read_wrdata(folder / "settling.txt", ["ref", "fb", "vctrl", "up", "dn"])
     half = corner.vdd / 2
     ref = waveform.crossings(data["time"], data["ref"], half)
     fb = waveform.crossings(data["time"], data["fb"], half)
-    _, start = lock.phase_errors(ref[:1], fb, PERIOD)
-    return lock.lock_error(ref, fb, PERIOD), start[0]
+    edges, errors = lock.phase_errors(ref, fb, PERIOD)
+
+    moved = edges > step_time
+    if np.count_nonzero(~moved) < BASELINE_CYCLES or np.count_nonzero(moved) < 20:
+        raise lock.LockError(f"{np.count_nonzero(~moved)} reference edges before the step and {np.count_nonzero(moved)} after")
+    baseline = np.mean(errors[~moved][-BASELINE_CYCLES:])
+    start = edges[moved][0]
+    measured = STEP + errors[moved] - baseline
+    expected = model_response(parameters, edges[moved] - start, STEP)
+    table = np.column_stack([edges[moved] - start, measured, expected])
+    np.savetxt(folder / "step_response.csv", table, delimiter=",", header="time_s,transistors_s,model_s", comments="")
+    return {
+        "lock_error": lock.lock_error(ref, fb, PERIOD),
+        "settling_start_error": errors[0],
+        "baseline_error": baseline,
+        "step_error": errors[moved][0] - baseline,
+        "model_error": float(np.max(np.abs(measured - expected))) / STEP,
+    }
 
 
-def ten_cycles(corner, folder, code, vlock):
-    # a run with the pfd held off shows when fb edges fall; the checked run places the reference 300 ps ahead of them
-    settle = 16e-9
-    ngspice.run(transistor_deck(corner, code, vlock, 1e-9, 1.0, settle, "loop prerun, transistors, pfd held reset"), folder, "prerun")
-    data = waveform.read_wrdata(folder / "transistors.txt", ["ref", "fb", "tankp", "tankn", "up", "dn", "idd", "vctrl"])
-    half = corner.vdd / 2
-    fb = waveform.crossings(data["time"], data["fb"], half)
-    fb = fb[fb > settle / 2]
-    if fb.size < 2:
-        raise ngspice.SimulationError(f"fb gave {fb.size} edges in the second half of the prerun")
-    ref = waveform.crossings(data["time"], data["ref"], half)
-    buffer_delay = ref[0] - 1e-9 - 50e-12
-    fb_period = np.mean(np.diff(fb)) if fb.size > 2 else PERIOD
-    first = fb[-1] + fb_period
-    enable = first - STEP - 1.5e-9
-    reference_delay = (first - STEP - buffer_delay - 50e-12) % PERIOD
-    stop = first + (CHECKED_CYCLES + 0.6) * PERIOD
+def ten_cycles(corner, folder, parameters, lead_move):
+    # the run pauses once the oscillator and dividers run, places the reference 300 ps ahead of the next fb edges,
+    # then moves it so that fb leads for the last cycles
+    values = {
+        "header": corner.header, "netlist": corner.netlist, "txpll": ROOT / "circuits" / "txpll.spice",
+        "txload": ROOT / "benches" / "txload.spice", "fref": f"{FREF:.6e}", "start_delay": START_DELAY,
+        "controls": controls(parameters, {"pfd_en": "pwl(0 0 1 0)", "rstb": "pwl(0 0 1 0)"}),
+        "vlock": f"{parameters.vctrl:.6f}", "step": time_step(RATIO * FREF),
+        "stop": f"{PAUSE + (CHECKED_CYCLES + 4) * PERIOD:.6e}", "pause": f"{PAUSE:.6e}", "half": f"{corner.vdd / 2:.4f}",
+        "period": f"{PERIOD:.6e}", "enable_lead": f"{ENABLE_LEAD:.6e}", "lag": f"{STEP:.6e}", "lead_cycle": LEAD_CYCLE,
+        "lead_move": f"{lead_move:.6e}", "clear_lag": f"{CLEAR_LAG:.6e}", "vdd_volts": f"{corner.vdd:.4f}",
+        "clear_width": f"{2 * PERIOD - 50e-12:.6e}", "clear_period": f"{4 * PERIOD:.6e}",
+        "cycles": CHECKED_CYCLES, "tail": f"{TAIL:.6e}",
+    }
+    text = ngspice.run(fill(TRANSISTOR_DECK.read_text(), values), folder, "transistors", minutes=25)
+    return checked_cycles(corner, folder, ngspice.values(text))
 
-    ngspice.run(transistor_deck(corner, code, vlock, reference_delay, enable, stop, "loop ten cycles, transistors"), folder, "transistors")
-    data = waveform.read_wrdata(folder / "transistors.txt", ["ref", "fb", "tankp", "tankn", "up", "dn", "idd", "vctrl"])
+
+def checked_cycles(corner, folder, placed):
+    if not {"first_fb", "finish", "fb_period"} <= placed.keys():
+        raise ngspice.SimulationError("the run did not report where it placed the reference")
+    names = ["ref", "fb", "tankp", "tankn", "vctrl", "wide", "clk_logic", "idd"]
+    data = waveform.read_wrdata(folder / "transistors.txt", names)
     time = data["time"]
+    if time[-1] < placed["finish"] - 1e-12:
+        raise ngspice.SimulationError(f"the run stopped at {time[-1]:g} s, before {placed['finish']:g} s")
+
+    half = corner.vdd / 2
+    checked = placed["first_fb"] - PERIOD / 2
     ref = waveform.crossings(time, data["ref"], half)
     fb = waveform.crossings(time, data["fb"], half)
-    oscillator = waveform.crossings(time, data["tankp"] - data["tankn"], 0.0)
-    fb = fb[fb > enable][:CHECKED_CYCLES + 1]
-    ref = ref[ref > enable]
-    up, dn = [], []
-    for edge in ref[:CHECKED_CYCLES]:
-        start, end = edge - PERIOD / 2, edge + PERIOD / 2
-        up.append(waveform.average(time, data["up"], start, min(end, time[-1])) * PERIOD / corner.vdd)
-        dn.append(waveform.average(time, data["dn"], start, min(end, time[-1])) * PERIOD / corner.vdd)
-    faults = lock.cycle_faults(fb, oscillator, ref, up, dn, RATIO, PERIOD)
-    _, errors = lock.phase_errors(ref[:1], fb, PERIOD)
-    power = waveform.supply_power(time, data["idd"], corner.vdd, time[-1] - 4 * PERIOD, time[-1])
-    return faults, errors[0], power, settle + time[-1], buffer_delay
+    tank = waveform.crossings(time, data["tankp"] - data["tankn"], 0.0)
+    fb = fb[fb > checked][:CHECKED_CYCLES + 1]
+    ref = ref[ref > checked][:CHECKED_CYCLES]
+    if fb.size != CHECKED_CYCLES + 1 or ref.size != CHECKED_CYCLES:
+        raise lock.LockError(f"{fb.size} fb and {ref.size} reference edges in the checked cycles")
+    steps = lock.charge_steps(time, data["vctrl"], ref, PERIOD)
+    faults = lock.cycle_faults(fb, tank, ref, steps, RATIO, PERIOD)
+    _, errors = lock.phase_errors(ref, fb, PERIOD)
+    wide = [waveform.value_at(time, data["wide"], edge + PERIOD - 0.1e-9) > half for edge in ref]
+    power = waveform.supply_power(time, data["idd"], corner.vdd, time[-1] - POWER_CYCLES * PERIOD, time[-1])
+    return {
+        "faults": faults, "errors": errors, "steps": steps, "wide": wide, "power": power, "simulated": time[-1],
+        "lag": errors[0], "lead": errors[LEAD_CYCLE], "oscillator": RATIO / placed["fb_period"],
+    }
 
 
 def main():
+    try:
+        return bench()
+    except (ngspice.SimulationError, waveform.WaveformError, lock.LockError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        return 1
+
+
+def bench():
     corner = ngspice.Corner()
     folder = corner.folder
     clock = cpu_seconds()
-    code, vlock, fit, kvco = oscillator_fit(corner)
-    fit_cpu = cpu_seconds() - clock
+    parameters = blocks.loop_parameters(corner, folder / "blocks")
+    parameters_cpu = cpu_seconds() - clock
 
     clock = cpu_seconds()
-    faults, step, power, simulated, buffer_delay = ten_cycles(corner, folder, code, vlock)
-    transistor_cpu = cpu_seconds() - clock
-
-    clock = cpu_seconds()
-    error, start = settling_run(corner, folder, fit, vlock, buffer_delay)
+    settling = settling_run(corner, folder, parameters)
     settling_cpu = cpu_seconds() - clock
 
-    print(f"band_code = {code}")
-    print(f"vctrl_lock_v = {vlock:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"settling_start_error_ps = {start * 1e12:.1f}")
-    print(f"lock_error_ps = {error * 1e12:.2f}")
-    print(f"transistor_step_ps = {step * 1e12:.1f}")
-    print(f"cycle_faults = {len(faults)}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"fit_cpu_s = {fit_cpu:.0f}")
+    # the reference moves so that fb leads by about the step after five cycles of correcting a lag
+    corrected = model_response(parameters, np.array([LEAD_CYCLE * PERIOD]), 1.0)[0]
+    clock = cpu_seconds()
+    cycles = ten_cycles(corner, folder, parameters, STEP * (2 - corrected))
+    transistor_cpu = cpu_seconds() - clock
+    whole_deck = transistor_cpu * WHOLE_RUN / cycles["simulated"] / 60
+
+    print(f"band_code = {parameters.code}")
+    print(f"trim_code = {parameters.trim}")
+    print(f"vctrl_lock_v = {parameters.vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {parameters.kvco / 1e6:.1f}")
+    print(f"icp_ua = {parameters.icp * 1e6:.1f}")
+    print(f"settling_start_error_ps = {settling['settling_start_error'] * 1e12:.1f}")
+    print(f"settling_baseline_error_ps = {settling['baseline_error'] * 1e12:.1f}")
+    print(f"settling_step_ps = {settling['step_error'] * 1e12:.1f}")
+    print(f"lock_error_ps = {settling['lock_error'] * 1e12:.2f}")
+    print(f"model_error_pct = {settling['model_error'] * 100:.2f}")
+    print(f"transistor_lag_ps = {cycles['lag'] * 1e12:.1f}")
+    print(f"transistor_lead_ps = {cycles['lead'] * 1e12:.1f}")
+    print(f"transistor_oscillator_ghz = {cycles['oscillator'] / 1e9:.4f}")
+    print(f"cycle_faults = {len(cycles['faults'])}")
+    print(f"wide_cycles = {sum(cycles['wide'])}")
+    print("cycle  phase error (ps)  vctrl step (mV)  wide")
+    for index, (error, step, wide) in enumerate(zip(cycles["errors"], cycles["steps"], cycles["wide"])):
+        print(f"{index:5d}  {error * 1e12:16.1f}  {step * 1e3:15.3f}  {int(wide):4d}")
+    print(f"power_mw = {cycles['power'] * 1e3:.3f}")
+    print(f"parameters_cpu_s = {parameters_cpu:.0f}")
     print(f"settling_cpu_s = {settling_cpu:.0f}")
     print(f"transistor_cpu_s = {transistor_cpu:.0f}")
-    print(f"whole_deck_cpu_min_estimate = {transistor_cpu * SETTLING / simulated / 60:.0f}")
+    print(f"cpu_s = {parameters_cpu + settling_cpu + transistor_cpu:.0f}")
+    print(f"whole_deck_cpu_min_estimate = {whole_deck:.0f}")
+    print(f"loop_form = {2 if whole_deck > WHOLE_DECK_LIMIT_MIN else 1}")
+    if whole_deck <= WHOLE_DECK_LIMIT_MIN:
+        print("loop bench failed: the whole transistor deck fits in its time, and only the two-run form is built", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, waveform.WaveformError, lock.LockError) as failure:
-        print(f"loop bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

@@ -4,6 +4,8 @@ import pytest
 from txpll import lock
 
 PERIOD = 4e-9
+C_FILTER = 29.6e-12
+ICP = 230e-6
 
 
 def test_lag_is_positive_and_lead_negative():
@@ -22,6 +24,8 @@ def test_lock_error_takes_the_worst_of_the_last_cycles():
     assert lock.lock_error(ref, ref + offsets, PERIOD) == pytest.approx(70e-12)
     offsets[30], offsets[35] = -70e-12, 40e-12
     assert lock.lock_error(ref, ref + offsets, PERIOD) == pytest.approx(70e-12)
+    offsets[35] = -140e-12
+    assert lock.lock_error(ref, ref + offsets, PERIOD) == pytest.approx(140e-12)
 
 
 def test_unpaired_or_short_runs_fail():
@@ -34,37 +38,98 @@ def test_unpaired_or_short_runs_fail():
         lock.phase_errors(ref, ref[::-1], PERIOD)
 
 
-def locked_cycles(step, ratio=32, cycles=10):
-    ref = np.arange(cycles + 1) * PERIOD
-    fb = ref + step
-    vco = np.concatenate([fb[index] + np.arange(ratio) * PERIOD / ratio for index in range(cycles)])
-    up = np.full(cycles, 150e-12 + max(step, 0))
-    dn = np.full(cycles, 150e-12 + max(-step, 0))
-    return fb, vco, ref, up, dn
-
-
-def test_cycle_faults_clean_for_either_sign():
-    assert lock.cycle_faults(*locked_cycles(300e-12), 32, PERIOD) == []
-    assert lock.cycle_faults(*locked_cycles(-300e-12), 32, PERIOD) == []
-
-
-def test_cycle_faults_catch_a_swapped_pump():
-    fb, vco, ref, up, dn = locked_cycles(300e-12)
-    assert lock.cycle_faults(fb, vco, ref, dn, up, 32, PERIOD) == list(range(10))
-
-
-def test_cycle_faults_catch_a_wrong_count():
-    fb, vco, ref, up, dn = locked_cycles(300e-12)
-    assert lock.cycle_faults(fb, vco[::2], ref, up, dn, 32, PERIOD) == list(range(10))
-    assert lock.cycle_faults(fb, vco, ref, up, dn, 16, PERIOD) == list(range(10))
-    extra = np.sort(np.append(vco, fb[3] + 1e-12))
-    assert lock.cycle_faults(fb, extra, ref, up, dn, 32, PERIOD) == [3]
-
-
-def test_cycle_faults_need_pulses():
-    fb, vco, ref, up, dn = locked_cycles(300e-12)
+def test_nan_edges_fail():
+    ref = np.arange(30) * PERIOD
+    fb = ref + 20e-12
+    fb[25] = np.nan
     with pytest.raises(lock.LockError):
-        lock.cycle_faults(fb, vco, ref, up[:3], dn, 32, PERIOD)
+        lock.lock_error(ref, fb, PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(np.where(ref == ref[3], np.inf, ref), ref, PERIOD)
+
+
+def pump_run(errors, swapped=False, points_per_cycle=400):
+    # vctrl of an ideal pump into the total filter capacitance, a step of icp * error / c at each reference edge
+    errors = np.asarray(errors, float)
+    ref = (np.arange(errors.size) + 1) * PERIOD
+    time = np.linspace(0, (errors.size + 1) * PERIOD, (errors.size + 1) * points_per_cycle + 1)
+    sign = -1 if swapped else 1
+    vctrl = 0.6 + sign * sum(ICP * error / C_FILTER * (time > edge) for edge, error in zip(ref, errors))
+    return time, vctrl, ref
+
+
+def locked_cycles(errors, ratio=32, swapped=False):
+    time, vctrl, ref = pump_run(errors, swapped)
+    fb = np.append(ref + errors, ref[-1] + PERIOD + errors[-1])
+    vco = np.concatenate([fb[index] + np.arange(ratio) * (fb[index + 1] - fb[index]) / ratio for index in range(len(errors))])
+    steps = lock.charge_steps(time, vctrl, ref, PERIOD)
+    return fb, vco, ref, steps
+
+
+def test_charge_steps_known_answer():
+    time, vctrl, ref = pump_run([300e-12, -150e-12, 0.0])
+    steps = lock.charge_steps(time, vctrl, ref, PERIOD)
+    expected = ICP * np.array([300e-12, -150e-12, 0.0]) / C_FILTER
+    assert steps == pytest.approx(expected, abs=1e-9)
+    assert steps[0] == pytest.approx(2.331e-3, rel=1e-3)
+
+
+def test_charge_steps_need_the_whole_window():
+    time, vctrl, ref = pump_run([300e-12, 300e-12])
+    with pytest.raises(lock.LockError):
+        lock.charge_steps(time, vctrl, ref + PERIOD, PERIOD)
+    vctrl[100] = np.nan
+    with pytest.raises(lock.LockError):
+        lock.charge_steps(time, vctrl, ref, PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.charge_steps(time[::-1], vctrl, ref, PERIOD)
+
+
+def test_lag_then_lead_is_clean():
+    errors = [300e-12] * 5 + [-300e-12] * 5
+    assert lock.cycle_faults(*locked_cycles(errors), 32, PERIOD) == []
+    errors = [-280e-12] * 5 + [250e-12] * 5
+    assert lock.cycle_faults(*locked_cycles(errors), 32, PERIOD) == []
+
+
+def test_swapped_pump_fails_every_cycle():
+    errors = [300e-12] * 5 + [-300e-12] * 5
+    assert lock.cycle_faults(*locked_cycles(errors, swapped=True), 32, PERIOD) == list(range(10))
+
+
+def test_pump_that_only_pulls_one_way_fails_the_other_sign():
+    errors = [300e-12] * 5 + [-300e-12] * 5
+    fb, vco, ref, steps = locked_cycles(errors)
+    assert lock.cycle_faults(fb, vco, ref, np.abs(steps), 32, PERIOD) == [5, 6, 7, 8, 9]
+    assert lock.cycle_faults(fb, vco, ref, np.zeros(10), 32, PERIOD) == list(range(10))
+
+
+def test_wrong_count_fails():
+    errors = [300e-12] * 5 + [-300e-12] * 5
+    fb, vco, ref, steps = locked_cycles(errors)
+    assert lock.cycle_faults(fb, vco[::2], ref, steps, 32, PERIOD) == list(range(10))
+    assert lock.cycle_faults(fb, vco, ref, steps, 16, PERIOD) == list(range(10))
+    extra = np.sort(np.append(vco, fb[3] + 1e-12))
+    assert lock.cycle_faults(fb, extra, ref, steps, 32, PERIOD) == [3]
+    fewer = np.delete(vco, 32 * 7 + 5)
+    assert lock.cycle_faults(fb, fewer, ref, steps, 32, PERIOD) == [7]
+
+
+def test_garbled_or_missing_input_fails():
+    errors = [300e-12] * 5 + [-300e-12] * 5
+    fb, vco, ref, steps = locked_cycles(errors)
+    with pytest.raises(lock.LockError):
+        lock.cycle_faults(fb, vco, ref, steps[:3], 32, PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.cycle_faults(fb, vco, ref, np.append(steps, 1e-3), 32, PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.cycle_faults(fb, vco, ref, np.where(np.arange(10) == 4, np.nan, steps), 32, PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.cycle_faults(np.where(np.arange(11) == 2, np.nan, fb), vco, ref, steps, 32, PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.cycle_faults(fb, vco[::-1], ref, steps, 32, PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.cycle_faults(fb, vco, ref[:4], steps, 32, PERIOD)
 
 
 def test_a_slip_before_the_judged_cycles_is_no_failure():

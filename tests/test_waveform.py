@@ -75,3 +75,14 @@ def test_read_wrdata(tmp_path):
     backwards.write_text("1e-9 1 1e-9 2\n0 3 0 4\n")
     with pytest.raises(waveform.WaveformError):
         waveform.read_wrdata(backwards, ["a", "b"])
+
+
+def test_value_at_interpolates_inside_the_run():
+    time = np.array([0.0, 1e-9, 2e-9])
+    value = np.array([0.0, 1.2, 0.6])
+    assert waveform.value_at(time, value, 0.5e-9) == pytest.approx(0.6)
+    assert waveform.value_at(time, value, 1.5e-9) == pytest.approx(0.9)
+    with pytest.raises(waveform.WaveformError):
+        waveform.value_at(time, value, 2.5e-9)
+    with pytest.raises(waveform.WaveformError):
+        waveform.value_at(time, np.array([0.0, np.nan, 0.6]), 0.5e-9)

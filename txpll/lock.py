@@ -5,9 +5,16 @@ class LockError(ValueError):
     pass
 
 
+def finite_edges(values, name):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise LockError(f"{name} edges must be a row of finite times")
+    return values
+
+
 def nearest_offsets(ref_edges, fb_edges):
     # offset of the feedback edge nearest to every reference edge; positive when fb lags
-    ref_edges, fb_edges = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    ref_edges, fb_edges = finite_edges(ref_edges, "reference"), finite_edges(fb_edges, "fb")
     if ref_edges.size == 0 or fb_edges.size == 0:
         raise LockError("no edges to pair")
     if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
@@ -34,15 +41,32 @@ def lock_error(ref_edges, fb_edges, period, last=20):
     return float(np.max(np.abs(errors)))
 
 
-def cycle_faults(fb_edges, vco_edges, ref_edges, up_widths, dn_widths, ratio, period):
-    # a cycle is faulty when its fb period holds other than ratio oscillator cycles,
-    # or when the pump's net correction does not push against the phase error
-    fb_edges, vco_edges = np.asarray(fb_edges, float), np.asarray(vco_edges, float)
-    up_widths, dn_widths = np.asarray(up_widths, float), np.asarray(dn_widths, float)
+def charge_steps(time, vctrl, ref_edges, period):
+    # vctrl from half a period before each reference edge to half a period after it holds the charge
+    # that the pump gave in that cycle, since the pulses sit within a few hundred ps of the edge
+    time, vctrl = finite_edges(time, "time"), np.asarray(vctrl, float)
+    ref_edges = finite_edges(ref_edges, "reference")
+    if vctrl.shape != time.shape or not np.all(np.isfinite(vctrl)):
+        raise LockError("vctrl must be finite and as long as its time axis")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise LockError("time must rise")
+    before, after = ref_edges - period / 2, ref_edges + period / 2
+    if ref_edges.size == 0 or before[0] < time[0] or after[-1] > time[-1]:
+        raise LockError("a cycle's window lies outside the run")
+    return np.interp(after, time, vctrl) - np.interp(before, time, vctrl)
+
+
+def cycle_faults(fb_edges, vco_edges, ref_edges, steps, ratio, period):
+    # a cycle is faulty when its fb period holds other than ratio oscillator cycles, or when vctrl
+    # does not move against the phase error across it (up raises vctrl and the oscillator's frequency)
+    fb_edges, vco_edges = finite_edges(fb_edges, "fb"), finite_edges(vco_edges, "oscillator")
+    steps = np.asarray(steps, float)
     cycles = fb_edges.size - 1
-    if cycles < 1 or up_widths.size < cycles or dn_widths.size < cycles:
-        raise LockError(f"{fb_edges.size} fb edges, {up_widths.size} up and {dn_widths.size} dn pulses: too few to judge")
-    ref_edges = np.asarray(ref_edges, float)
+    if cycles < 1 or steps.shape != (cycles,) or not np.all(np.isfinite(steps)):
+        raise LockError(f"{fb_edges.size} fb edges and {steps.size} vctrl steps: need one step for each fb cycle")
+    if np.any(np.diff(vco_edges) <= 0):
+        raise LockError("oscillator edge times must rise")
+    ref_edges = finite_edges(ref_edges, "reference")
     judged = ref_edges[(ref_edges > fb_edges[0] - period / 2) & (ref_edges < fb_edges[cycles - 1] + period / 2)]
     _, errors = phase_errors(judged, fb_edges[:cycles], period)
     if errors.size != cycles:
@@ -50,7 +74,6 @@ def cycle_faults(fb_edges, vco_edges, ref_edges, up_widths, dn_widths, ratio, pe
     faults = []
     for index in range(cycles):
         count = np.count_nonzero((vco_edges >= fb_edges[index]) & (vco_edges < fb_edges[index + 1]))
-        correction = up_widths[index] - dn_widths[index]
-        if count != ratio or correction * errors[index] <= 0:
+        if count != ratio or steps[index] * errors[index] <= 0:
             faults.append(index)
     return faults

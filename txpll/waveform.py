@@ -71,3 +71,13 @@ def average(time, value, start, stop):
 def supply_power(time, current, vdd, start, stop):
     # ngspice reports a source's current flowing into its plus node, so a supply delivers -i
     return -vdd * average(time, current, start, stop)
+
+
+def value_at(time, value, at):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= at <= time[-1]:
+        raise WaveformError(f"{at:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    found = float(np.interp(at, time, value))
+    if not np.isfinite(found):
+        raise WaveformError(f"the value at {at:g} s is not finite")
+    return found
