@@ -4,117 +4,156 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from txpll.ngspice import Corner, SimulationError, run
-from txpll.pulses import shortest_pulse_after
-from txpll.waveform import WaveformError, average, read_wrdata, supply_power
+from txpll import ngspice, waveform  # noqa: E402
+from txpll.pulses import shortest_pulse_after  # noqa: E402
 
-PERIOD = 125e-12
-OFFSETS = 8
+TEMPLATE = ROOT / "benches" / "outbuf.sp"
+TARGET = 8.0e9
+# two bands far apart, and the band for 8 GHz between them from 1/f^2, which is linear in the bank's capacitance
+SEARCH_CODES = (8, 24)
+SEARCH_STOP = 3e-9
+SEARCH_SETTLE = 1.5e-9
+STEPS_PER_CYCLE = 50
+OFFSETS = 12
+SETTLE = 3e-9
 SLOT = 2e-9
-SETTLE = 2e-9
 WINDOW = 1e-9
 EDGE = 30e-12
+QUIET = 0.6e-9
 
 
-def event_times():
-    # enable and disable in every slot, each stepped by an eighth of a period so that the edges cover one cycle
-    step = PERIOD / OFFSETS
-    enables = SETTLE + np.arange(OFFSETS) * (SLOT + step)
-    disables = enables + WINDOW + step / 2
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def fill(template, values):
+    # only the script's own names are replaced, so the deck's spice expressions such as {vdd} stay
+    text = template
+    for name, value in values.items():
+        if "{" + name + "}" not in text:
+            raise BenchError(f"{TEMPLATE.name} has no placeholder {name}")
+        text = text.replace("{" + name + "}", str(value))
+    return text
+
+
+def code_sources(code, vdd):
+    thermometer, b1, b0 = code // 4, (code >> 1) & 1, code & 1
+    levels = {f"t{index}": vdd if index < thermometer else 0.0 for index in range(7)} | {"b1": vdd * b1, "b0": vdd * b0}
+    return "\n".join(f"v{name} {name} 0 {level:.4f}" for name, level in levels.items())
+
+
+def simulate(corner, name, code, vctrl, enable_pwl, stop, highest):
+    step = 1 / (STEPS_PER_CYCLE * highest)
+    deck = fill(TEMPLATE.read_text(), {
+        "code": code, "vctrl_volts": f"{vctrl:.4f}", "header": corner.header, "netlist": corner.netlist,
+        "txload": ROOT / "benches" / "txload.spice", "code_sources": code_sources(code, corner.vdd),
+        "enable_pwl": enable_pwl, "step": f"{step:.4e}", "stop": f"{stop:.4e}"})
+    folder = corner.folder / name
+    ngspice.run(deck, folder, name)
+    data = waveform.read_wrdata(folder / "outbuf.txt", ["tankp", "tankn", "outp", "outn", "en", "current"])
+    if data["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name} stopped at {data['time'][-1]:g} s, before {stop:g} s")
+    return data
+
+
+def tank_frequency(data, start, highest):
+    frequency = waveform.differential_frequency(data["time"], data["tankp"], data["tankn"], start)
+    if frequency > highest:
+        raise BenchError(f"the tank runs at {frequency / 1e9:.3f} GHz, above the {highest / 1e9:.3f} GHz the step was set for")
+    return frequency
+
+
+def band_for_target(corner, vctrl):
+    found = {}
+    for code in SEARCH_CODES:
+        data = simulate(corner, f"band_{code:02d}", code, vctrl, "dc 0", SEARCH_STOP, 10e9)
+        found[code] = tank_frequency(data, SEARCH_SETTLE, 10e9)
+    codes = np.array(list(found))
+    inverse_square = 1 / np.array(list(found.values())) ** 2
+    slope = (inverse_square[1] - inverse_square[0]) / (codes[1] - codes[0])
+    if not slope > 0:
+        raise BenchError(f"the tank does not slow down with the band code: {found}")
+    exact = codes[0] + (1 / TARGET ** 2 - inverse_square[0]) / slope
+    code = int(np.clip(np.rint(exact), 0, 31))
+    return code, 1 / np.sqrt(inverse_square[0] + slope * (code - codes[0])), found
+
+
+def event_times(period):
+    # each slot is a whole number of periods long, and each enable and disable comes an extra
+    # twelfth of a period later than the one before, so the events cover one period
+    slot = np.round(SLOT / period) * period
+    step = period / OFFSETS
+    enables = SETTLE + np.arange(OFFSETS) * (slot + step)
+    disables = enables + np.round(WINDOW / period) * period + step / 2
     return enables, disables
 
 
-def enable_source(vdd, enables, disables):
+def enable_pwl(vdd, enables, disables):
+    # the logic's two output inverters follow this source, so it rises with en
     points = ["0 0"]
     for rise, fall in zip(enables, disables):
         points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + EDGE:.6e} 0"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(corner, stop, enables, disables):
-    vdd = corner.vdd
-    return f"""outbuf bench
-{corner.preamble()}
-.option method=trap
-
-* supplies
-vbias supply_bias 0 {vdd}
-vbuf supply_buf 0 {vdd}
-vload supply_load 0 {vdd}
-
-* bias cell, unused outputs into diode loads
-xbias supply_bias ibias_cp ibias_vco ibias_cml ibias_buf supply_bias 0 bias_cgm
-xdcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=1u l=0.5u
-xdvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=1u l=0.5u
-xdcml ibias_cml ibias_cml 0 0 sg13_lv_nmos w=1u l=0.5u
-
-* tank stand-in, 0.8 v peak-to-peak differential at vdd/2
-vtankp tankp 0 sin({vdd / 2} 0.2 8e9 0 0 0)
-vtankn tankn 0 sin({vdd / 2} 0.2 8e9 0 0 180)
-rtankp tankp inp 50
-rtankn tankn inn 50
-
-* asynchronous enable from the logic
-ven enable_source 0 {enable_source(vdd, enables, disables)}
-ren enable_source en 50
-
-xbuf inp inn en outp outn ibias_buf supply_buf 0 outbuf
-
-* transmitter input pair with its wire and a mirrored tail
-xwirep outp 0 cparasitic c=60f
-xwiren outn 0 cparasitic c=60f
-xtxp tx_n outp tx_tail 0 sg13_lv_nmos w=8u l=0.13u
-xtxn tx_p outn tx_tail 0 sg13_lv_nmos w=8u l=0.13u
-xrtxp supply_load tx_p 0 rppd w=2u l=1.7u
-xrtxn supply_load tx_n 0 rppd w=2u l=1.7u
-xrtxref supply_load tx_ref 0 rppd w=0.5u l=13.2u
-xtxref tx_ref tx_ref 0 0 sg13_lv_nmos w=2u l=0.5u
-xtxtail tx_tail tx_ref 0 0 sg13_lv_nmos w=20u l=0.5u
-
-.control
-tran 1p {stop:.6e} 0 1p
-wrdata outbuf.dat v(outp) v(outn) i(vbuf) v(en)
-.endc
-.end
-"""
-
-
 def main():
-    corner = Corner()
-    enables, disables = event_times()
-    stop = disables[-1] + WINDOW
-    run(deck(corner, stop, enables, disables), corner.folder, "outbuf")
-    wave = read_wrdata(corner.folder / "outbuf.dat", ["outp", "outn", "current", "en"])
-    time, difference = wave["time"], wave["outp"] - wave["outn"]
+    corner = ngspice.Corner()
+    vctrl = corner.vdd / 2
+    code, estimate, found = band_for_target(corner, vctrl)
+    search_cpu = cpu_seconds()
 
-    if not np.all(disables < time[-1]) or time[-1] < stop * 0.999:
-        raise WaveformError(f"run stopped at {time[-1]:g} s, before {stop:g} s")
-    widths = np.concatenate((shortest_pulse_after(time, difference, 0.0, enables, WINDOW),
-                             shortest_pulse_after(time, difference, 0.0, disables, WINDOW)))
+    period = 1 / estimate
+    enables, disables = event_times(period)
+    stop = disables[-1] + SLOT - WINDOW
+    highest = 1.15 * estimate
+    data = simulate(corner, "outbuf", code, vctrl, enable_pwl(corner.vdd, enables, disables), stop, highest)
+    time, difference = data["time"], data["outp"] - data["outn"]
+    tank = tank_frequency(data, SETTLE / 2, highest)
+    unit = 1 / tank
 
-    # swing over the settled half of each enabled window
-    swings = []
-    for rise in enables:
-        inside = (time > rise + WINDOW / 2) & (time < rise + WINDOW)
-        swings.append(np.ptp(difference[inside]))
-    power = supply_power(time, wave["current"], corner.vdd, SETTLE / 2, stop)
-    disabled = average(time, difference, SETTLE / 2, SETTLE)
+    # en must reach the block, and the output must toggle while enabled and stand still while disabled
+    en_rises = waveform.crossings(time, data["en"], corner.vdd / 2, "rise")
+    if en_rises.size != OFFSETS:
+        raise BenchError(f"en rose {en_rises.size} times, expected {OFFSETS}")
+    zeros = np.concatenate([waveform.crossings(time, difference, 0.0, edge) for edge in ("rise", "fall")])
+    for rise, fall in zip(enables, disables):
+        toggles = np.count_nonzero((zeros > rise + QUIET) & (zeros < fall))
+        expected = 2 * (fall - rise - QUIET) / unit
+        if abs(toggles - expected) > 3:
+            raise BenchError(f"the output crossed zero {toggles} times while enabled at {rise:g} s, expected about {expected:.0f}")
+        if np.any((zeros > fall + QUIET) & (zeros < fall + SLOT - WINDOW)):
+            raise BenchError(f"the output still toggles {QUIET:g} s after the disable at {fall:g} s")
 
-    print(f"min_pulse_ui = {widths.min() / PERIOD:.4f}")
-    print(f"min_enable_pulse_ui = {widths[:OFFSETS].min() / PERIOD:.4f}")
-    print(f"min_disable_pulse_ui = {widths[OFFSETS:].min() / PERIOD:.4f}")
+    widths_enable = shortest_pulse_after(time, difference, 0.0, enables, WINDOW)
+    widths_disable = shortest_pulse_after(time, difference, 0.0, disables, QUIET)
+    swings = [np.ptp(difference[(time > rise + WINDOW / 2) & (time < fall)]) for rise, fall in zip(enables, disables)]
+    power = waveform.supply_power(time, data["current"], corner.vdd, SETTLE, time[-1])
+
+    print(f"min_pulse_ui = {min(widths_enable.min(), widths_disable.min()) / unit:.4f}")
+    print(f"min_enable_pulse_ui = {widths_enable.min() / unit:.4f}")
+    print(f"min_disable_pulse_ui = {widths_disable.min() / unit:.4f}")
     print(f"swing_mv = {1e3 * min(swings):.1f}")
-    print(f"disabled_mv = {1e3 * disabled:.1f}")
     print(f"power_mw = {1e3 * power:.3f}")
-    simulator = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {simulator.ru_utime + simulator.ru_stime:.1f}")
+    print(f"tank_ghz = {tank / 1e9:.4f}")
+    print(f"band_code = {code}")
+    for band, frequency in found.items():
+        print(f"band_{band:02d}_ghz = {frequency / 1e9:.4f}")
+    print(f"cpu_band_search_s = {search_cpu:.1f}")
+    print(f"cpu_pulse_run_s = {cpu_seconds() - search_cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError, OSError, ValueError) as error:
+    except (BenchError, ngspice.SimulationError, waveform.WaveformError, OSError, ValueError) as error:
         print(f"outbuf bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,8 @@
-.subckt coil p n
+.subckt coil p n scale=1
 * two-turn differential coil of about 130 um outer size
-ls p mid 0.55n
-rs mid n 2.252
+* scale multiplies the inductance, and the series resistance follows its square root, which keeps the q at the new frequency
+ls p mid {0.55n * scale}
+rs mid n {2.252 * sqrt(scale)}
 * the substrate returns to node 0 because the model has only its two terminals
 cox_p p sub_p 30f
 rsub_p sub_p 0 300

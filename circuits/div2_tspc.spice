@@ -4,7 +4,7 @@
 xm_rstn rst rstb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, reset is slow
 xm_rstp rst rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* divider, stage 1 of div16_tspc scaled by 0.4 with reset added
+* divider, the 2 um base stage of div16_tspc scaled by 0.4 with reset added
 xm_t1 ta q vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ pmos stack twice the nmos for the rise
 xm_t2 tx in ta vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xm_t3 tx q vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u

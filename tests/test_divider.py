@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from txpll.divider import division_ratio, trace_delay
+from txpll.divider import cycles_between, division_ratio, trace_delay
 from txpll.waveform import WaveformError
 
 PERIOD = 125e-12
@@ -75,6 +75,48 @@ def test_missing_input_raises():
         division_ratio([], outputs)
     with pytest.raises(WaveformError):
         division_ratio(np.arange(10) * PERIOD, outputs)
+
+
+def test_cycles_between_counts_input_cycles():
+    inputs, outputs = chain(32, delay=40e-12)
+    assert cycles_between(inputs, outputs) == pytest.approx(np.full(outputs.size - 1, 32.0))
+    assert cycles_between(inputs, outputs[::2]) == pytest.approx(np.full(outputs[::2].size - 1, 64.0))
+
+
+def test_cycles_follow_a_drifting_input():
+    # the input period grows by 10 % over the run, and each output edge sits 32 input edges after the last
+    periods = PERIOD * np.linspace(1.0, 1.1, 300)
+    inputs = np.concatenate(([0.0], np.cumsum(periods)))
+    outputs = inputs[10:290:32] + 0.3 * periods[10:290:32]
+    assert division_ratio(inputs, outputs) == 32
+    assert cycles_between(inputs, outputs) == pytest.approx(32.0, abs=0.01)
+
+
+def test_output_edge_late_by_a_cycle_is_caught():
+    inputs, outputs = chain(32)
+    late = outputs.copy()
+    late[3:] += PERIOD
+    assert cycles_between(inputs, late)[2] == pytest.approx(33.0)
+    assert division_ratio(inputs, late) is None
+
+
+@pytest.mark.parametrize("case", ["nan_input", "nan_output", "one_output", "reversed_input", "short_input"])
+def test_cycles_between_rejects_bad_input(case):
+    inputs, outputs = chain(32)
+    if case == "nan_input":
+        inputs = inputs.copy()
+        inputs[7] = np.nan
+    elif case == "nan_output":
+        outputs = outputs.copy()
+        outputs[1] = np.nan
+    elif case == "one_output":
+        outputs = outputs[:1]
+    elif case == "reversed_input":
+        inputs = inputs[::-1]
+    elif case == "short_input":
+        inputs = inputs[inputs < outputs[-2]]
+    with pytest.raises(WaveformError):
+        cycles_between(inputs, outputs)
 
 
 def test_trace_delay_through_stages():

@@ -14,21 +14,28 @@ def _edges(name, edges):
     return edges
 
 
-def division_ratio(input_edges, output_edges, least_periods=4):
-    # none when the output periods do not all hold the same number of input edges
+def cycles_between(input_edges, output_edges):
+    # input cycles between successive output edges, each output edge placed between its two
+    # neighbouring input edges, so an output edge that coincides with an input edge cannot flip a count
     input_edges, output_edges = _edges("input", input_edges), _edges("output", output_edges)
-    if output_edges.size < least_periods + 1:
-        raise WaveformError(f"{output_edges.size} output edges, need {least_periods + 1}")
+    if output_edges.size < 2:
+        raise WaveformError(f"{output_edges.size} output edges, need two or more")
     if input_edges.size < 2 or input_edges[0] > output_edges[0] or input_edges[-1] < output_edges[-1]:
         raise WaveformError("the input edges do not span the output edges")
-
-    # periods rather than counts, so an output edge that coincides with an input edge cannot flip the count
-    input_period = np.median(np.diff(input_edges))
-    if np.any(np.abs(np.diff(input_edges) / input_period - 1) > 0.25):
+    spacing = np.diff(input_edges)
+    if np.any(np.abs(spacing / np.median(spacing) - 1) > 0.25):
         raise WaveformError("the input edges are not evenly spaced")
-    periods = np.diff(output_edges) / input_period
-    ratio = np.rint(periods[0])
-    if ratio < 1 or np.any(np.abs(periods - ratio) > 0.25):
+    return np.diff(np.interp(output_edges, input_edges, np.arange(input_edges.size)))
+
+
+def division_ratio(input_edges, output_edges, least_periods=4):
+    # none when the output periods do not all hold the same whole number of input cycles
+    output_edges = _edges("output", output_edges)
+    if output_edges.size < least_periods + 1:
+        raise WaveformError(f"{output_edges.size} output edges, need {least_periods + 1}")
+    cycles = cycles_between(input_edges, output_edges)
+    ratio = np.rint(cycles[0])
+    if ratio < 1 or np.any(np.abs(cycles - ratio) > 0.25):
         return None
     return int(ratio)
 
