@@ -57,6 +57,7 @@ xcw_fb fb 0 cparasitic c=10f
 xcw_cnt_clk cnt_clk 0 cparasitic c=30f
 
 .control
+set num_threads=1
 save v(tankp) v(tankn) v(halfp) v(halfn) v(half) v(fb) v(cnt_clk) i(vcml) i(vconv) i(vdiv16) i(vcount)
 tran {step} {stop} 0 {step}
 wrdata chain.txt v(tankp) v(tankn) v(halfp) v(halfn) v(half) v(fb) v(cnt_clk) i(vcml) i(vconv) i(vdiv16) i(vcount)

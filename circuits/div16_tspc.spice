@@ -1,16 +1,17 @@
 .subckt div16_tspc in out vdd vss
 
 * stage 1, q1 fed back to the input so each clock rise toggles it
-* 1.5 times the 2 um base stage, with its output pmos doubled, because q1 stopped short of the rail in a 5 ghz half period at the slow corner
-xm_s11 s1a q1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ pmos stack twice the nmos for the rise
-xm_s12 s1x in s1a vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm_s13 s1x q1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm_s14 s1y in vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u $ precharge of the evaluate node
-xm_s15 s1y s1x s1b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm_s16 s1b in vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm_s17 q1 s1y vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ drives the buffer and the feedback, twice the stack so q1 rises before the precharge cuts it off
-xm_s18 q1 in s1c vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm_s19 s1c s1y vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* about twice the 2 um base stage in its clocked devices and its q1 pull-down, because at the slow corner
+* q1 did not fall in a 5 ghz half period while s1y was precharged only to 0.83 v
+xm_s11 s1a q1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pmos stack twice the nmos for the rise
+xm_s12 s1x in s1a vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_s13 s1x q1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_s14 s1y in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.275p ad=1.275p ps=6.36u pd=6.36u $ precharges s1y near the rail within a half period at the slow corner
+xm_s15 s1y s1x s1b vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.275p ad=1.275p ps=6.36u pd=6.36u
+xm_s16 s1b in vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.275p ad=1.275p ps=6.36u pd=6.36u
+xm_s17 q1 s1y vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=9.36u pd=9.36u $ drives the buffer and the feedback, as wide as the pull-down stack so q1 rises before the precharge cuts it off
+xm_s18 q1 in s1c vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=7.36u pd=7.36u $ pulls q1 down in half a period against the buffer and feedback load
+xm_s19 s1c s1y vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=7.36u pd=7.36u
 xm_b1n c2 q1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ buffers the dynamic output, large enough that stage 2's clock has clean edges at 2.5 ghz
 xm_b1p c2 q1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 

@@ -1,7 +1,9 @@
 TX PLL datasheet
 ================
 
-The PLL multiplies a 250 MHz reference by 32 to give the 8.000 GHz clock of a half-rate 16 Gb/s transmitter lane on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump loop around a complementary LC oscillator, tuned by a 5-bit segmented switched-capacitor bank and a segmented MOS varactor. Every figure on this page comes from the schematic with estimated wire loads, and names the bench and corner of the run that made it. No block is drawn yet.
+The PLL multiplies a 250 MHz reference by 32 to give the 8.000 GHz clock of a half-rate 16 Gb/s transmitter lane on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump loop around a complementary LC oscillator, tuned coarsely by a 5-bit segmented switched-capacitor bank (seven thermometer cells of 4C and binary cells of 2C and C) and finely by a segmented MOS varactor. At start-up the control logic parks the control voltage, trims the pump current against an on-die replica of the filter resistor, picks the bank code by a binary band search that counts divided oscillator cycles, and then closes the loop.
+
+Every figure on this page comes from one ``signoff run signoff/txpll.toml`` of this tree, named below, and says whether it comes from the schematic with estimated wire loads or from the phase-domain model with parameters that the same bench measured on the schematic at the same corner. No block is drawn yet, so no figure comes from an extracted layout.
 
 Corners
 -------
@@ -58,7 +60,10 @@ The analog top is the subcircuit txpll in circuits/txpll.spice. Digital inputs a
      - fb divided by 2, 125 MHz
    * - wide
      - out
-     - sticky flag, set in a reference cycle in which up and dn differ by more than 400 ps
+     - sticky flag, set in a reference cycle in which up and dn differ by more than the 400 ps window
+   * - trim_high
+     - out
+     - result of the Icp x R comparison, high when the trimmed pump current through the filter resistor's replica is above its threshold
    * - vctrl
      - inout
      - control voltage, for test
@@ -73,10 +78,13 @@ The analog top is the subcircuit txpll in circuits/txpll.spice. Digital inputs a
      - each edge clears wide, and a set during the clear pulse wins
    * - park
      - in
-     - high connects vctrl to vdd/2 and turns the pump off
+     - high turns the pump off and connects vctrl to the park voltage, vdd/2 plus about 0.7 mV/K above 42 C
    * - trim0 to trim2
      - in
-     - pump current 260 uA x (0.76 + 0.06 code), middle code 4
+     - pump trim code, Icp = I4 x (0.76 + 0.06 code), middle code 4
+   * - trim_check
+     - in
+     - high enables the Icp x R comparison, which draws no current while low
    * - bias_en
      - in
      - enables bias_cgm
@@ -90,267 +98,281 @@ The analog top is the subcircuit txpll in circuits/txpll.spice. Digital inputs a
      - supply
      - 1.2 V and ground
 
-Loop
-----
+Control logic
+-------------
 
-.. list-table::
+The control logic is the SystemVerilog module txpll_ctrl in rtl/txpll_ctrl.sv, with its timing in the package txpll_pkg (rtl/txpll_pkg.sv). It runs on three clocks that enter as input ports: clk_logic for the sequencer, the searches, the lock detector and the registers, cnt_clk for the band-search counter, and fb for the reference-loss detector. Every flip-flop has an asynchronous reset, and each clock domain leaves reset two of its own clock cycles after rstb rises.
+
+After reset the logic calibrates on its own. It holds the band code at 16, parks the control voltage, holds the PFD reset and enables the bias, then waits for the bias and the oscillator to start. It sets the pump trim by three comparisons and searches the band code over six counting windows, as described below. It then releases park, enables the PFD and waits for lock. In the logic bench, with band tables shaped like those of the three corners, lock is reached 17.6 to 17.7 us after reset.
+
+The pump trim is set by successive approximation from code 4. Each comparison holds trim_check high for 16 cycles and reads the synchronised trim_high at its end, and a high result clears the bit under trial. The band search decides the five code bits from the most significant one. Each trial code is applied for 16 cycles, and both edges of cnt_clk are then counted over 256 cycles, which gives 512 counts at 8.000 GHz. A count above 512 keeps the bit, because a higher code adds capacitance and lowers the frequency. A sixth window measures the code on the other side of the crossing from the fifth trial, and the code whose count is nearer 512 is kept, a tie going to the code of the sixth window. The counter saturates, and its count is read through a request and acknowledge pair once it has stopped. An acknowledge that is missing for 32 cycles reads as a count of 0.
+
+Calibration fails when the final count lies more than 3 counts from 512, or when lock is not declared within 512 cycles of closing the loop. cal_fail is then set and the loop stays parked with the PFD held reset until the calibration is started again. Lock is declared after 32 clean clk_logic cycles in a row and dropped on any cycle in which wide was set. The logic toggles clear once each clk_logic cycle and samples wide at the same edge.
+
+The reference-loss detector samples a reference/4 toggle on fb and flags a loss when the toggle has not moved for 6 fb cycles, which the logic bench measures at 7.2 reference periods after the first missing edge. While the reference is missing the codes stay frozen, park is high, the PFD is held reset and the lock pin is low. When the toggle has kept moving for 8 fb cycles, ref_lost falls. If the loop had been closed, park is released, the PFD is enabled and the loop relocks from mid-range, 0.72 us after the return in the logic bench. The lock timeout then starts again. A loss during the trim or band search repeats the comparison or window that it interrupted.
+
+Setting CTRL.manual_band before the calibration starts skips the band search and the count check, and the band code then follows BAND.override whenever no search is running. Setting CTRL.trim_override skips the trim search and drives trim from CTRL.trim_value. Clearing CTRL.enable turns the bias off, parks the loop and clears lock, and setting it again restarts from the start-up wait. Writing 1 to CTRL.start repeats the calibration from the trim search, and is ignored during the start-up wait and while the logic is disabled. Register writes in the first two clk_logic cycles after rstb rises are lost, because the register block is still held in reset.
+
+.. list-table:: Timing of the control logic
    :header-rows: 1
 
    * - Parameter
      - Value
-   * - charge-pump current Icp
-     - 260 uA at the middle trim code
-   * - loop filter
-     - R 6.7 kOhm (rppd) in series with C1 28 pF, C2 1.6 pF across (cap_cmim)
-   * - Kvco at lock, design
-     - 300 MHz/V
-   * - unity-gain frequency
-     - 2.56 MHz
-   * - closed-loop bandwidth
-     - 3.90 MHz
-   * - phase margin
-     - 60.6 degrees
-   * - peaking
-     - 1.9 dB
+   * - start-up wait (StartupCycles)
+     - 448 clk_logic cycles, 3.58 us
+   * - each trim comparison (TrimCompareCycles)
+     - 16 clk_logic cycles
+   * - settling before each window (SettleCycles)
+     - 16 clk_logic cycles
+   * - counting window (WindowCycles)
+     - 256 clk_logic cycles
+   * - target count and tolerance (TargetCount, CountTolerance)
+     - 512, ±3 counts (one count is 15.6 MHz)
+   * - acknowledge timeout (AckTimeoutCycles)
+     - 32 clk_logic cycles
+   * - clean cycles for lock (LockCycles)
+     - 32 clk_logic cycles
+   * - lock timeout after closing (LockTimeoutCycles)
+     - 512 clk_logic cycles
+   * - loss and return of the reference (LossFbCycles, ReturnFbCycles)
+     - 6 and 8 fb cycles
+   * - band and trim codes after reset (ResetBandCode, ResetTrimCode)
+     - 16 and 4
 
-These come from the full transfer function Icp Kvco Z(s) / (N s), with C2 and half a reference period of sampling delay, at the design values (``python -m model.loop``, model). The model bench, which takes Icp and Kvco from block simulations at each corner, is not built yet.
-
-Results
--------
-
-From the loop bench (``signoff run``), in its two-run form. The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner to five points of the band nearest 8 GHz. It starts at the control voltage for 8.000 GHz with fb 300 ps behind the reference and runs for 1 us. The ten-cycle run has every analog block on transistors, with the transmitter load, and starts in lock after a phase step. Power is the supply power of every analog block over its last four reference cycles.
-
-.. list-table::
+.. list-table:: Ports of txpll_ctrl
    :header-rows: 1
 
-   * - Figure
-     - typ
-     - slow
-     - fast
-     - Limit
-   * - band code
-     - 15
-     - 14
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk_logic
+     - in
+     - 1
+     - reference divided by 2, 125 MHz
+   * - cnt_clk
+     - in
+     - 1
+     - fb divided by 2, 125 MHz at lock, counted on both edges
+   * - fb
+     - in
+     - 1
+     - divided oscillator, 250 MHz at lock
+   * - rstb
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - wide
+     - in
+     - 1
+     - sticky flag of the PFD, asynchronous
+   * - trim_high
+     - in
+     - 1
+     - result of the pump-trim comparison, asynchronous
+   * - reg_address
+     - in
+     - 2
+     - register address
+   * - reg_write_data
+     - in
      - 16
-     -
-   * - vctrl at lock (V)
-     - 0.562
-     - 0.613
-     - 0.624
-     -
-   * - phase error at the start of the settling run (ps)
-     - 305
-     - 306
-     - 304
-     -
-   * - largest phase error over the last 20 reference cycles (ps)
-     - 28.3
-     - 46.5
-     - 16.5
-     - at most 100
-   * - phase step of the ten-cycle run (ps)
-     - 237
-     - 223
-     - 247
-     -
-   * - cycles with a wrong count or a correction of the wrong sign
-     - 0
-     - 0
-     - 0
-     - 0
-   * - supply power in lock (mW)
-     - 16.2
-     - 12.2
-     - 21.5
-     - at most 32 at typ
+     - write data
+   * - reg_write
+     - in
+     - 1
+     - write strobe, taken at the rising edge of clk_logic
+   * - reg_read_data
+     - out
+     - 16
+     - read data of the addressed register, combinational from reg_address
+   * - t[6:0], b1, b0
+     - out
+     - 9
+     - band code, 4 x (number of t lines high, t0 first) + 2 b1 + b0, 16 after reset
+   * - pfd_en
+     - out
+     - 1
+     - low holds the PFD reset
+   * - clear
+     - out
+     - 1
+     - toggles once each clk_logic cycle, and each edge clears wide
+   * - park
+     - out
+     - 1
+     - high turns the pump off and parks vctrl
+   * - trim[2:0]
+     - out
+     - 3
+     - pump trim code, 4 after reset
+   * - trim_check
+     - out
+     - 1
+     - high during the trim comparisons
+   * - bias_en
+     - out
+     - 1
+     - enables bias_cgm, high after reset
+   * - out_en
+     - out
+     - 1
+     - enables the transmitter clock, from CTRL.out_en
+   * - lock
+     - out
+     - 1
+     - lock flag, low from the reference-loss flag until the loop has relocked
+   * - ref_lost
+     - out
+     - 1
+     - high from the reference-loss flag until the reference has returned
 
-The phase step of the ten-cycle run is placed from a run with the PFD held reset, and the divider's phase moves by some tens of picoseconds between the two runs, so the step is less than 300 ps. The settling error that remains after 1 us is the static phase error of the pfd and pump.
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Register
+     - Field
+     - Bits
+     - Access
+     - Reset
+     - Function
+   * - CTRL (0)
+     - enable
+     - 0
+     - RW
+     - 1
+     - low turns the bias off, parks the loop and clears lock
+   * -
+     - start
+     - 1
+     - W
+     - 0
+     - writing 1 repeats the calibration from the trim search, reads 0
+   * -
+     - manual_band
+     - 2
+     - RW
+     - 0
+     - skips the band search and drives the band code from BAND.override
+   * -
+     - out_en
+     - 3
+     - RW
+     - 0
+     - drives the out_en pin
+   * -
+     - trim_override
+     - 4
+     - RW
+     - 0
+     - skips the trim search and drives trim from trim_value
+   * -
+     - trim_value
+     - 7:5
+     - RW
+     - 4
+     - pump trim code used with trim_override
+   * -
+     - trim
+     - 10:8
+     - R
+     - 4
+     - pump trim code in use
+   * - BAND (1)
+     - override
+     - 4:0
+     - RW
+     - 16
+     - band code used with manual_band
+   * -
+     - calibrated
+     - 12:8
+     - R
+     - 16
+     - band code found by the last band search
+   * - STATUS (2)
+     - lock
+     - 0
+     - R
+     - 0
+     - lock flag
+   * -
+     - cal_fail
+     - 1
+     - R
+     - 0
+     - the last calibration failed, and the loop is parked
+   * -
+     - ref_lost
+     - 2
+     - R
+     - 0
+     - the reference is missing, synchronised to clk_logic
+   * -
+     - busy
+     - 3
+     - R
+     - 1
+     - a calibration is running
+   * -
+     - count
+     - 15:6
+     - R
+     - 0
+     - count of the last window, and of the chosen code once the search has ended
+
+Unused bits read 0, and address 3 reads 0.
+
+Loop
+----
+
+The loop filter is a series rppd resistor of 6.7 kOhm and cap_cmim C1 of 28 pF, with C2 of 1.6 pF across. The pump current at trim code 4 is set so that Icp x R x Kvco at lock equals 260 uA x 6.7 kOhm x 300 MHz/V at the typical corner with the measured Kvco, which gives about 232 uA. bias_cgm runs in weak inversion with a resistor of about four fifths rsil and one fifth rppd, so Icp x R_filter follows the process and temperature corners within a few percent. rsil and rppd come from different process steps, so before the band search the logic trims the pump by three comparisons of a copy of the trimmed current through a replica of the filter resistor against a fraction of vdd. The model bench runs the same rule at the two resistor splits (rsil and rppd at opposite ends of their spread).
+
+With the design values (``python -m model.loop``, model) the loop has 2.56 MHz of unity-gain frequency, 3.90 MHz of closed-loop bandwidth, 60.6 degrees of phase margin and 1.9 dB of peaking, from the full transfer function Icp Kvco Z(s) / (N s) with C2 and half a reference period of sampling delay. The measured figures at each corner follow.
+
+.. include:: figures.rst
+
+Model bench
+-----------
+
+The model bench measures the pump's up and down currents by DC runs over the control range at the trim code that the on-die comparison and the logic's search choose, the filter by AC runs, the park voltage, the bands that the search visits at the park voltage and Kvco as the slope at the lock voltage +-25 mV. The time-domain model then runs from reset through the start-up wait, the trim search, the six counting windows and the lock detector with the logic's own timing, read from rtl/txpll_pkg.sv, and gives the lock time, the reference-loss flag time and the relock time. The control-voltage headroom is the worst distance from either end of 0.25 V to vdd - 0.25 V that the counted search can leave, with the count's quantisation and the tie rule. The drift rows calibrate at one temperature end at 1.14 V and measure the lock voltage at the other with the same code.
+
+The jitter is an estimate from simulated device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The pump, filter, reference buffer and dividers are taken from ``.noise`` at their bias points (each divider and buffer stage held at its switching point, its noise over its slew), and the oscillator from its impulse sensitivity, found from 20 small charge kicks in one transient, with its device noise from ``.noise`` at eight points along the cycle. Each source is shaped by the closed loop with the measured parameters and integrated from 10 kHz to 100 MHz. The reference's own noise is taken as a floor of -150 dBc/Hz and stated apart.
+
+.. image:: plots/phase_noise.png
+
+Loop on transistors
+-------------------
+
+The loop bench runs in the two-run form at every corner, because the whole transistor deck for 1 us is estimated at about an hour of CPU a corner from the ten-cycle run's time, over the 30 minutes that allow it. The choice is made from that estimate and printed as loop_form.
+
+The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner from the model bench's measurements. It runs closed for 160 ns, so that refbuf's self-bias has settled, and the reference's edges are then delayed by 300 ps. The largest phase error over the last 20 reference cycles of 1 us is the lock error, and the largest difference between the run's phase response and the model's with the same parameters, as a share of the step, is the model's agreement. The ten-cycle run has every analog block on transistors, with the transmitter load and clear toggled once each clk_logic cycle as the logic does. It starts in lock, with fb lagging for five cycles and then leading for five, and each cycle is judged by its count of 32 tank cycles and by the step of vctrl across it against the sign of the phase error.
 
 .. image:: plots/lock_transient.png
 
 Oscillator and bank
 -------------------
 
-From the vco bench (``signoff run``, schematic), with every one of the 32 bands run at vctrl of 0.25 V, vdd/2 and vdd - 0.25 V, the tank loaded by div2_cml and outbuf, and the divider chain driven alone at rising frequency for its margin.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - fast
-     - Limit
-   * - lowest frequency (GHz)
-     - 7.293
-     - 7.166
-     - 7.385
-     - at most 7.80
-   * - highest frequency (GHz)
-     - 8.901
-     - 8.894
-     - 8.839
-     - at least 8.20
-   * - least band overlap (%)
-     - 76.6
-     - 72.9
-     - 79.6
-     - at least 10
-   * - divider margin (%)
-     - 32.3
-     - -3.0
-     - 50.4
-     - at least 10
-   * - least varactor span over band step
-     - 4.40
-     - 3.81
-     - 5.08
-     - at least 3
-   * - band nearest 8 GHz at mid-range
-     - 15
-     - 14
-     - 16
-     -
-   * - vctrl for 8 GHz in that band (V)
-     - 0.555
-     - 0.626
-     - 0.627
-     -
-   * - Kvco over that band (MHz/V)
-     - 287
-     - 302
-     - 268
-     - 250 to 350
-   * - differential swing, peak (V)
-     - 0.94
-     - 0.80
-     - 1.07
-     -
-   * - oscillator supply (mA)
-     - 2.58
-     - 2.13
-     - 3.33
-     -
-
-Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The band step at mid-range falls from 58 MHz at code 0 to 36 MHz at code 31 at typical (44 MHz at code 15). The divider chain works to 8.63 GHz at the slow corner, below the oscillator's top, so the divider margin row is unmet there. The coil's pi model has a Q of 11.0 at 8 GHz and 0.56 nH.
+The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml and outbuf into the transmitter load, and searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH.
 
 .. image:: plots/tuning_curves.png
 
 Phase detector and pump
 -----------------------
 
-From the pfdcp bench (``signoff run``, schematic): the pfd and pump in the loop's drive conditions, with the reference through refbuf. The static phase error is the offset of fb from ref at zero average pump current on the loop filter, and the spur comes from the vctrl ripple at 250 MHz with the oscillator's gain at its lock point at the same corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - fast
-     - Limit
-   * - static phase error (ps)
-     - 24.3
-     - 47.3
-     - 13.5
-     - at most 100
-   * - reference spur (dBc)
-     - -61.8
-     - -63.0
-     - -57.1
-     - at most -40
-   * - Kvco at the lock point (MHz/V)
-     - 353
-     - 355
-     - 325
-     -
-   * - Icp x R_filter (kOhm uA)
-     - 1850
-     - 1778
-     - 2074
-     - 1742 design
-   * - R_filter (kOhm)
-     - 6.68
-     - 7.49
-     - 5.96
-     -
-   * - pfd and pump power (mW)
-     - 0.60
-     - 0.50
-     - 0.76
-     -
-
-Kvco at the lock point is the slope of a cubic fitted to five points of the band nearest 8 GHz, found by a binary search at mid-range, and it lies above the band's average slope in the oscillator table. The pump's up and down currents in this bench read 8 to 10% apart, because a source held on for many cycles drives the dummy node to a rail. A DC run of the pump alone gives 3% at typical, and the bench's figure is not used for a row. Icp x R_filter is 6% above its design value at typical and 19% above at fast, outside the architecture's share of +-8%. Over the ten mismatch samples at typical, the static phase error stayed at or below 32.7 ps and the spur at or below -57.1 dBc.
+The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The wide flag is run with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it.
 
 Output buffer
 -------------
 
-From the outbuf bench (``signoff run``, schematic): an 8 GHz differential sine of 0.8 V through 50 Ohm a side stands in for the tank, and en is toggled at eight offsets over one period for both enable and disable, into the transmitter load.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - fast
-     - Limit
-   * - shortest pulse on enable or disable (UI)
-     - 0.383
-     - 0.106
-     - 0.460
-     - at least 0.45
-   * - output swing, differential (mV)
-     - 319
-     - 133
-     - 548
-     -
-   * - power (mW)
-     - 8.29
-     - 6.23
-     - 11.15
-     -
-
-The pulse on enable and disable is still too short at the typical and slow corners. The latch clock is small and nearly sinusoidal, so the last synchroniser latch switches slowly into the gate's phase. A limiting clock for the latches and the gate is the planned fix.
+The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and toggles en through two logic inverters at twelve offsets over one period for both enable and disable, into the transmitter load. Pulse widths are in periods of the measured tank frequency.
 
 Run time
 --------
 
-CPU time of one run of each bench at the typical corner, from the same ``signoff run`` on 8 cores, shared with the other benches. Each ngspice run uses one thread.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - CPU time at typ
-     - Runs in CI
-   * - vco (96 oscillator cases in two processes, then the divider chain)
-     - 33 min
-     - 3
-   * - pfdcp (filter, pump currents, oscillator gain, three locked runs)
-     - 11 min
-     - 13, with ten mismatch samples
-   * - outbuf
-     - 0.6 min
-     - 3
-   * - loop, band search and oscillator fit
-     - 2.3 min
-     - 3
-   * - loop, settling run
-     - 9.7 min
-     - 3
-   * - loop, ten-cycle run on transistors with its prerun
-     - 9.0 min
-     - 3
-   * - loop, whole transistor deck for 1 us, estimated from the ten-cycle run
-     - 116 min
-     - not run
-
-The whole ``signoff run`` took 50 minutes of wall time on 8 cores, over the 30 minutes that CI aims at and under its limit of 120.
-
-The loop bench runs in the two-run form at every corner, because the whole transistor deck is estimated at 110 to 116 minutes of CPU a corner from the ten-cycle run (typ, slow and fast), well over the 30 minutes that allow it. The choice is fixed in benches/loop.py and recorded here. The whole deck for 1 us was not run.
+Each bench prints the CPU time of its parts, and the table above gives each bench's CPU time at each corner. The pfdcp bench also runs ten mismatch samples at the typical corner, and each [[fault]] reruns its row at every corner. Each ngspice run uses one thread.
 
 Not done yet
 ------------
 
-Every row of the specification that is not yet met, and every part that is not yet built, stands in signoff/pending with its reason. The model bench, the control logic, the drawn and extracted bank, the crossings of process, supply and temperature, and the mismatch runs of the pump are among them.
+Every row that is not met and every part that is not built stands in signoff/pending with its reason. The drawn and extracted bank, the logic's OpenROAD flow, the crossings of process, supply and temperature and the whole transistor loop for 1 us are among them.

@@ -37,7 +37,15 @@ Dividers
 - cml2cmos missed edges at 4 GHz because its self-biased inverters had a gain near one there and a cross-coupled pair added hysteresis. A resistor-tail preamplifier, 100 fF coupling capacitors and two inverters replace them.
 - A duty-cycle feedback through rhigh from the output to the input made a relaxation oscillator at the slow corner and was dropped.
 - Floating TSPC nodes forced source stepping in the operating point, about 6 s a run. The divider decks set ``.option rshunt=1e10``.
-- At the slow corner cml2cmos swings only 0.1 to 0.9 V at 4.5 GHz and the first TSPC stage fails near a 9 GHz input, so the chain works only to 8.63 GHz. This is open.
+- At the slow corner cml2cmos swung only 0.1 to 0.9 V at 4.5 GHz and the first TSPC stage failed near a 9 GHz input. Driven by the tank, the first-cut chain did not divide at all at the top of the control range at slow.
+- Self-biased CMOS inverters have a gain near one at 5 GHz at the slow corner. The converter's gain now comes from a pair with a current-mirror load, whose output swings about 0.6 V into an AC-coupled inverter and an 8/16 um driver.
+- A cross-coupled inverter pair in the converter latched and stopped the clock, and two extra inverters let the duty cycle drift.
+- Stage 1 of div16_tspc stopped short of the rail within a 5 GHz half period at slow, and the buffer after it gave stage 2 ragged edges. With the converter's 45 ps edges, stage 1 failed at 5.0 GHz at slow even from a full-swing clock, and with 25 ps edges it worked to 5.5 GHz. Its clocked devices and the q1 pull-down are now about twice the other stages', and its buffer is doubled.
+- With a converter output reaching only about 0.95 V, q1 rose late and stayed high for about 150 ps of its 400 ps period, so stage 2 miscounted. The converter now has two AC-coupled self-biased inverters, each holding its own trip point, and a 12/24 um driver, and its output runs from 0.02 to 1.16 V at a 9.98 GHz input at slow. The chain then divides to 9.98 GHz at slow, against 8.81, 9.13 and 9.19 GHz for the three converters tried before.
+- A wider converter pair loaded div2_cml, which swings only about 0.25 V a side at 10 GHz at slow, enough to make it miscount. The pair stays 8 um, and its rppd tail is 1.5 um wide so that it gets enough current at slow.
+- The converter's self-bias settles with a time constant of about 2 ns at slow, so a divider check started before 5 ns miscounted the first fb period.
+- A second operating point with ``.ic`` failed to converge and then hung in the transient's operating point on one divider variant. The tank benches start the tank with a 100 ps pulse on a small kit nmos switch on one tank node instead, with an idle twin on the other.
+- The plan's divider tank of 0.83 of the inductance runs only 1.098 times higher, under the 10% margin that is to be shown. The bench's coil is 0.78 of the inductance at the same Q, 1.135 times higher at typical.
 
 pfd and cpump
 -------------
@@ -66,6 +74,15 @@ bias_cgm
 - The gate filter of 100 kOhm and 2.4 pF gave 175 kHz and 3.5 us of settling, and 50 kOhm with 0.6 pF gave 586 kHz. 100 kOhm with 0.6 pF was meant to give 303 kHz, but the filter also sees about 14 pF of output gates, so the bias settled in about 3 us. The filter resistor is now 33 kOhm, and the outputs settle within 1% in 1.5 us at slow, inside the sequencer's 448-cycle wait.
 - With an all-rsil resistor Icp x R_filter rose 11.5% at fast, because the slope factor rises about 5% when cold and the nmos mirror ratio about 4% from unequal drain voltages. The resistor is now about four fifths rsil and one fifth rppd, and the mirror 8 um long, which gives +2.4% at slow and +4.0% at fast.
 - ``.option temp`` in a deck does not override the header's ``.temp``. Temperature sweeps use ``option temp=`` inside ``.control``.
+
+Loop bench
+----------
+
+- With trap at 80 ps and the default trtol, the settling run's phase error carried up to 26 ps of numerical noise and the lock error read 40 ps. ``trtol=1`` removes it at about twice the CPU time.
+- At slow an edge made by the reference's own phase move was taken as the first checked edge. Only reference edges after the first checked fb edge less half a period are taken.
+- The fb period taken from the first edges, while the tank's swing was still growing, read 4.056 ns and placed only 203 ps of lag. The last fb interval is measured instead, in a window set from the last edge.
+- Near lock the PFD and pump deliver more charge than Icp times the phase error, because the up and dn widths move by 1.3 to 1.7 times the phase error and the pump answers dn about 100 ps and up about 200 ps after the PFD. The transistor loop therefore settles a little faster than the model, which uses the DC pump current, and the agreement is 13 to 17% against 20%.
+- At the lock voltage from the oscillator bench the whole transistor deck runs 0.3% below 8 GHz, because its loading differs from the bench's, so the ten-cycle run starts in phase but drifts about 10 ps a cycle.
 
 Model bench and noise
 ---------------------
@@ -98,4 +115,7 @@ outbuf
 - At a tank common mode of 0.6 V the input pair's tail was left with 15 mV. The input is AC-coupled and self-biased.
 - An lv nmos of 0.13 um carries only about 40 uA/um at 0.7 V of gate drive, and the first sizing left the tails in triode. The stages were resized.
 - CML stages with 0.3 V of swing have less than unit gain at 8 GHz, which gave 32/68 pulses at the output. Swings of 0.48 V give 49/51.
-- The latch clock is only about 0.25 V differential and nearly sinusoidal, so the clock pairs never fully steer and the last latch takes about 200 ps to switch, which shortens the first and last pulses on enable and disable. A separately delayed gate clock, a faster last latch and a stronger clock buffer did not fix it. A limiting clock for the latches and the gate is the next step.
+- The latch clock is only about 0.25 V differential and nearly sinusoidal, so the clock pairs never fully steer. A separately delayed gate clock, a faster last latch and a stronger clock buffer did not fix it in the first cut.
+- With the real tank driving the bench, the first cut gives 0.427 UI at typical and 0.135 UI at slow. Four limiting clocks for the last latch and the gate (from the shared clock, from the coupled tank, a second stage for the gate, a faster last latch) gave at best 0.379 at typical and 0.123 at slow, and the first cut's latch was kept.
+- Probes at slow show that none of the four latches steers fully. The clock swings 0.25 V a side against clock pairs at about 50 uA/um, so the synchroniser behaves as a delay line and the gate crosses at whatever clock phase the enable arrives in. Every tail under a stacked pair has only 0.11 to 0.16 V across it at slow.
+- Clocking the latches from the tank through 150 fF fixes the phase at which they change, and wider hold pairs make them regenerate. The best such variant gave 0.430 at typical, 0.166 at slow and 0.464 at fast, still short of 0.45 at slow. Its latch clock leads the gate's clock by about a quarter period, so the gate starts to fall during the gate's high half, and delaying either clock made slow or fast worse. It also loads the tank enough to move the band at 8 GHz, so it was not adopted. A gated tail switched by a latch whose input settles half a period before it opens is the next structure to try.

@@ -1,0 +1,235 @@
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("typ", "slow", "fast")
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+TABLES = {
+    "vco": ("Oscillator", [
+        ("lowest frequency (GHz)", "fmin_ghz"),
+        ("highest frequency (GHz)", "fmax_ghz"),
+        ("least band overlap (%)", "overlap_pct"),
+        ("divider margin (%)", "divider_margin_pct"),
+        ("least varactor span over band step", "span_over_step_min"),
+        ("band step at code 0 (MHz)", "band_step_mhz_00"),
+        ("band step at code 31 (MHz)", "band_step_mhz_31"),
+        ("band nearest 8 GHz", "lock_code"),
+        ("lock voltage (V)", "lock_vctrl_v"),
+        ("Kvco at lock, slope over +-25 mV (MHz/V)", "kvco_mhz_per_v"),
+        ("differential swing, peak (V)", "swing_v"),
+        ("oscillator supply (mA)", "supply_ma"),
+        ("largest oxide voltage, bank off (V)", "oxide_bank_off_v"),
+        ("largest oxide voltage, bank on (V)", "oxide_bank_on_v"),
+        ("largest oxide voltage, varactor (V)", "oxide_varactor_v"),
+    ]),
+    "pfdcp": ("Phase detector and pump", [
+        ("up current at code 4, vdd/2 (uA)", "icp_up_ua"),
+        ("down current at code 4, vdd/2 (uA)", "icp_dn_ua"),
+        ("worst up-down mismatch, 0.25 V to vdd-0.25 V (%)", "updn_mismatch_pct"),
+        ("R_filter (kOhm)", "r_filter_kohm"),
+        ("Icp x R_filter at code 4 (V)", "icp_r_v"),
+        ("loop gain at code 4, over design", "loop_gain"),
+        ("trim code chosen by the comparison", "trim_code"),
+        ("loop gain at the chosen code", "trim_loop_gain"),
+        ("park voltage (V)", "park_v"),
+        ("park error (mV)", "park_error_mv"),
+        ("static phase error (ps)", "phase_error_ps"),
+        ("reference spur (dBc)", "spur_dbc"),
+        ("wide at 0 ps", "wide_0ps"),
+        ("wide at +100 ps and -100 ps", ("wide_lead_100ps", "wide_lag_100ps")),
+        ("wide at +520 ps and -520 ps", ("wide_lead_520ps", "wide_lag_520ps")),
+        ("wide window, fb leading (ps)", "wide_window_lead_ps"),
+        ("wide window, fb lagging (ps)", "wide_window_lag_ps"),
+        ("bias settling to 1% (us)", "bias_settle_us"),
+        ("pump current settling (us)", "icp_settle_us"),
+    ]),
+    "outbuf": ("Output buffer", [
+        ("tank frequency (GHz)", "tank_ghz"),
+        ("shortest pulse on enable (UI)", "min_enable_pulse_ui"),
+        ("shortest pulse on disable (UI)", "min_disable_pulse_ui"),
+        ("output swing, differential (mV)", "swing_mv"),
+        ("power (mW)", "power_mw"),
+    ]),
+    "model": ("Loop model", [
+        ("charge-pump current Icp (uA)", "icp_ua"),
+        ("trim code", "trim_code"),
+        ("R_filter (kOhm)", "r_filter_kohm"),
+        ("C1 (pF)", "c1_pf"),
+        ("C2 (pF)", "c2_pf"),
+        ("Kvco at lock (MHz/V)", "kvco_mhz_per_v"),
+        ("loop gain over design", "loop_gain"),
+        ("closed-loop bandwidth (MHz)", "bandwidth_mhz"),
+        ("phase margin (deg)", "phase_margin_deg"),
+        ("peaking (dB)", "peaking_db"),
+        ("bandwidth, split a (MHz)", "split_a_bandwidth_mhz"),
+        ("phase margin, split a (deg)", "split_a_phase_margin_deg"),
+        ("trim code, split a", "split_a_trim_code"),
+        ("bandwidth, split b (MHz)", "split_b_bandwidth_mhz"),
+        ("phase margin, split b (deg)", "split_b_phase_margin_deg"),
+        ("trim code, split b", "split_b_trim_code"),
+        ("park voltage (V)", "park_v"),
+        ("band code", "band_code"),
+        ("lock voltage (V)", "vctrl_lock_v"),
+        ("control-voltage headroom after search (V)", "vctrl_headroom_v"),
+        ("headroom, calibrated at -40 C, run at 125 C, 1.14 V (V)", "drift_cold_hot_headroom_v"),
+        ("headroom, calibrated at 125 C, run at -40 C, 1.14 V (V)", "drift_hot_cold_headroom_v"),
+        ("lock time from reset (us)", "lock_us"),
+        ("reference-loss flag (reference periods)", "refloss_periods"),
+        ("relock after the reference returns (us)", "relock_us"),
+    ]),
+    "noise": ("Jitter estimate from simulated device noise, 10 kHz to 100 MHz", [
+        ("charge pump (ps rms)", "jitter_pump_ps"),
+        ("loop filter resistor (ps rms)", "jitter_filter_ps"),
+        ("reference buffer (ps rms)", "jitter_reference_buffer_ps"),
+        ("dividers (ps rms)", "jitter_dividers_ps"),
+        ("oscillator (ps rms)", "jitter_oscillator_ps"),
+        ("total (ps rms)", "jitter_ps"),
+        ("reference's own noise, not in the total (ps rms)", "reference_jitter_ps"),
+    ]),
+    "loop": ("Loop on transistors", [
+        ("band code", "band_code"),
+        ("trim code", "trim_code"),
+        ("largest phase error over the last 20 reference cycles (ps)", "lock_error_ps"),
+        ("largest difference from the model's step response (% of the step)", "model_error_pct"),
+        ("phase step of the ten-cycle run, fb lagging (ps)", "transistor_lag_ps"),
+        ("phase step of the ten-cycle run, fb leading (ps)", "transistor_lead_ps"),
+        ("cycles with a wrong count or a correction of the wrong sign", "cycle_faults"),
+        ("cycles with wide set", "wide_cycles"),
+        ("supply power in lock (mW)", "power_mw"),
+        ("whole transistor deck for 1 us, estimated (CPU min)", "whole_deck_cpu_min_estimate"),
+    ]),
+}
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIGS = (ROOT / "signoff" / "txpll.limits.toml", ROOT / "signoff" / "txpll.toml")
+MODEL_BENCHES = ("model",)
+
+CPU = [("vco", "vco"), ("pfdcp", "pfdcp"), ("outbuf", "outbuf"), ("model", "model"), ("loop", "loop"), ("logic", "logic")]
+
+
+class FiguresError(RuntimeError):
+    pass
+
+
+def read_log(path):
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if match := FIGURE.match(line):
+            found[match[1]] = float(match[2])
+    if not found:
+        raise FiguresError(f"{path} holds no figures")
+    return found
+
+
+def runs(spec):
+    figures = {}
+    for bench in {name for name, _ in CPU}:
+        for corner in CORNERS:
+            log = spec / bench / corner / "command.log"
+            if log.is_file():
+                figures[bench, corner] = read_log(log)
+    if not figures:
+        raise FiguresError(f"no bench logs under {spec}")
+    return figures
+
+
+def value(figures, bench, corner, name):
+    source = "model" if bench == "noise" else bench
+    found = figures.get((source, corner))
+    if found is None:
+        return "not run"
+    names = name if isinstance(name, tuple) else (name,)
+    if any(item not in found for item in names):
+        return "not printed"
+    return " and ".join(f"{found[item]:.4g}" for item in names)
+
+
+def table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def limits():
+    rows = {}
+    for path in CONFIGS:
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            bounds = []
+            if "min" in row:
+                bounds.append(f"at least {row['min']:g}")
+            if "max" in row:
+                bounds.append(f"at most {row['max']:g}")
+            rows[row["name"]] = (row["figure"].split(".")[0], ", ".join(bounds) + f" {row.get('unit', '')}".rstrip(),
+                                 row.get("stretch", False), row.get("corners", CORNERS))
+    return rows
+
+
+def row_figures(spec):
+    path = spec / "values.csv"
+    if not path.is_file():
+        raise FiguresError(f"{path} is missing")
+    found = {}
+    with path.open() as handle:
+        for entry in csv.DictReader(handle):
+            name, where = entry["row"], entry["where"]
+            if " sample " in where:
+                corner = where.split()[0] + " samples"
+                found.setdefault((name, corner), []).append(float(entry["value"]))
+            else:
+                found[name, where] = [float(entry["value"])]
+    return found
+
+
+def rows_table(spec):
+    found = row_figures(spec)
+    body = []
+    for name, (bench, bound, stretch, corners) in limits().items():
+        cells = []
+        for corner in CORNERS:
+            if corner not in corners:
+                cells.append("")
+                continue
+            values = found.get((name, corner)) or found.get((name, corner + " samples"))
+            if values is None:
+                cells.append("not run")
+            elif len(values) > 1:
+                cells.append(f"{min(values):.4g} to {max(values):.4g} over {len(values)} samples")
+            else:
+                cells.append(f"{values[0]:.4g}")
+        source = "model" if bench in MODEL_BENCHES else "schematic"
+        body.append([name + (" (stretch)" if stretch else ""), *cells, bound, f"{bench} bench, {source}"])
+    return table("Rows of the specification and the project", ["Row", *CORNERS, "Limit", "Run"], body)
+
+
+def render(spec, label):
+    figures = runs(spec)
+    out = [f".. generated by scripts/datasheet_figures.py from {label}; edit the script, not this file", ""]
+    out.append(rows_table(spec))
+    for bench, (title, rows) in TABLES.items():
+        body = [[text] + [value(figures, bench, corner, name) for corner in CORNERS] for text, name in rows]
+        out.append(table(title, ["Figure", *CORNERS], body))
+    cpu = [[bench] + [value(figures, source, corner, "cpu_s") for corner in CORNERS] for bench, source in CPU]
+    out.append(table("CPU time of one run (s)", ["Bench", *CORNERS], cpu))
+    return "\n".join(out)
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        print("usage: datasheet_figures.py SPEC_FOLDER RUN_LABEL OUT.rst", file=sys.stderr)
+        return 2
+    spec, label, out = Path(arguments[0]), arguments[1], Path(arguments[2])
+    try:
+        out.write_text(render(spec, label))
+    except (FiguresError, OSError) as error:
+        print(f"datasheet figures: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
