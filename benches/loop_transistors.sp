@@ -21,7 +21,8 @@ xdut ref_in txclkp txclkn fb clk_logic cnt_clk wide trim_high vctrl t0 t1 t2 t3 
 xtx txclkp txclkn vtx 0 txload
 
 .ic v(vctrl)={vlock} v(xdut.tankp)={vdd / 2 + 0.2} v(xdut.tankn)={vdd / 2 - 0.2}
-.option method=trap
+* the shunt only carries the operating point past the floating tspc nodes and the converter's coupled inverters
+.option method=trap rshunt=1e10
 .tran {step} {stop} 0 {step}
 .control
 save v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(vctrl) v(wide) v(clk_logic) i(vdd)
