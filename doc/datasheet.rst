@@ -370,7 +370,9 @@ The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and togg
 Run time
 --------
 
-Each bench prints the CPU time of its parts, and the table above gives each bench's CPU time at each corner. The pfdcp bench also runs ten mismatch samples at the typical corner, and each [[fault]] reruns its row at every corner. Each ngspice run uses one thread.
+Each bench prints the CPU time of its parts, and the last table of the figures above gives each bench's CPU time at each corner. Each ngspice run uses one thread and each bench one process. In the same run the benches took 98 CPU-minutes in all: vco 19.7, pfdcp 36.2 (three corners and ten mismatch samples at typ), outbuf 2.1, model 12.1, loop 28.0 and logic 0.1. The four planted faults rerun their rows at every corner and took 532 s of wall time. The whole of ``.ci/run`` took 1704 s of wall time on 8 cores and 127 CPU-minutes, set-up and unit tests included, within the 180 CPU-minutes that a machine of 2 cores allows. No bench run took more than 10 CPU-minutes.
+
+The loop bench's whole transistor deck for 1 us was not run. From the ten-cycle run's CPU time it is estimated at about an hour a corner, and the two-run form serves in its place.
 
 Not done yet
 ------------

@@ -20,13 +20,32 @@ Every analog block is a hand-written SPICE subcircuit in circuits/ on the kit's 
 
 ## Results
 
-The figures below come from `signoff run signoff/txpll.toml` in `.ci/run` on a clean clone of this tree. Rows judged by the model use loop parameters that the same bench measured on the schematic at the same corner. The rest come from the schematic with estimated wire loads, since no block is drawn yet. doc/datasheet.rst has every figure at each corner.
+The figures below come from one `signoff run signoff/txpll.toml` in `.ci/run` on a clean clone of this tree, on 22 December 2026. Rows judged by the model use loop parameters that the same bench measured on the schematic at the same corner. The rest come from the schematic with estimated wire loads, since no block is drawn yet. doc/datasheet.rst has every figure at each corner.
 
 | Quantity | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-RESULTS
+| lowest oscillator frequency (GHz) | 7.31 | 7.169 | 7.422 | at most 7.80 | vco bench, schematic |
+| highest oscillator frequency (GHz) | 8.878 | 8.855 | 8.85 | at least 8.20 | vco bench, schematic |
+| least band overlap (%) | 74.4 | 69.9 | 78.1 | at least 10 | vco bench, schematic |
+| divider margin (%) | 13.8 | 12.7 | 14 | at least 10 | vco bench, schematic |
+| reference spur (dBc) | -64.31 | -58.9 | -62.13 | at most -40 | pfdcp bench, schematic |
+| static phase error (ps) | 13.5 | 15.66 | 12.16 | at most 100 | pfdcp bench, schematic |
+| shortest output pulse on enable or disable (UI) | 0.4269 | 0.1349 | 0.4683 | at least 0.45 | outbuf bench, schematic |
+| closed-loop bandwidth (MHz) | 3.847 | 3.321 | 3.813 | 3 to 5 | model bench, model |
+| phase margin (deg) | 60.44 | 61.18 | 58.03 | at least 55 | model bench, model |
+| integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.1708 | 0.2038 | 0.187 | at most 1.5 | model bench, estimate from simulated device noise |
+| control-voltage headroom after search (V) | 0.3375 | 0.2003 | 0.3262 | at least 0.10 | model bench, model |
+| lock time from reset (us) | 17.95 | 18.03 | 17.95 | at most 20 | model bench, model |
+| reference-loss flag (reference periods) | 8.2 | 8.21 | 8.18 | at most 16 | model bench, model |
+| relock (us) | 0.684 | 0.708 | 0.676 | at most 4 | model bench, model |
+| largest phase error after settling (ps) | 11.46 | 8.75 | 12.97 | at most 100 | loop bench, settling run, schematic |
+| faulty cycles of ten on transistors | 0 | 0 | 0 | 0 | loop bench, ten-cycle run, schematic |
+| model against transistors, phase step (%) | 14.82 | 17.31 | 16.76 | at most 20 | loop bench, schematic and model |
+| supply power in lock (mW) | 16.84 |  |  | at most 32 at typ | loop bench, ten-cycle run, schematic |
+| logic bench failures | 0 |  |  | 0 | logic bench, Icarus |
+| unknown outputs after reset | 0 |  |  | 0 | logic bench, Icarus |
 
-Two rows are still open. The output buffer's shortest pulse on enable or disable misses 0.45 UI at the typical and slow corners, and the logic's OpenROAD flow is not written yet. signoff/pending lists them with every other open item and its reason: the drawn and extracted bank, the crossings of process, supply and temperature, and the whole transistor loop for 1 us.
+Four rows are still open. The output buffer's shortest pulse on enable or disable misses 0.45 UI at the typical and slow corners, and logic_setup, logic_hold and logic_route wait for the logic's OpenROAD flow, which is not written yet. The fault planted in outbuf's synchroniser therefore cannot be caught yet either. signoff/pending lists them with every other open item and its reason: the drawn and extracted bank, the crossings of process, supply and temperature, and the whole transistor loop for 1 us.
 
 ## Use
 
