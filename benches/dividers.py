@@ -1,5 +1,4 @@
 import argparse
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txpll import ngspice, waveform  # noqa: E402
+from txpll import bands, ngspice, waveform  # noqa: E402
 from txpll.divider import division_ratio  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "dividers.sp"
@@ -53,28 +52,10 @@ class Run:
         return self.fb_ratio == RATIO and self.count_ratio == COUNT_RATIO
 
 
-def fill(template, values):
-    # only the script's own names are replaced, so the deck's spice expressions such as {vdd} stay
-    text = template
-    for name, value in values.items():
-        if "{" + name + "}" not in text:
-            raise DividerError(f"{TEMPLATE.name} has no placeholder {name}")
-        text = text.replace("{" + name + "}", str(value))
-    return text
-
-
-def code_sources(code, vdd):
-    if not TOP_CODE <= code <= BOTTOM_CODE:
-        raise DividerError(f"band code {code} outside {TOP_CODE} to {BOTTOM_CODE}")
-    thermometer, b1, b0 = code // 4, (code >> 1) & 1, code & 1
-    levels = {f"t{index}": vdd if index < thermometer else 0.0 for index in range(7)} | {"b1": vdd * b1, "b0": vdd * b0}
-    return "\n".join(f"v{name} {name} 0 {level:.4f}" for name, level in levels.items())
-
-
 def deck(corner, code, vctrl, step, stop):
-    return fill(TEMPLATE.read_text(), {
+    return ngspice.fill(TEMPLATE.read_text(), {
         "code": code, "vctrl_volts": f"{vctrl:.4f}", "header": corner.header, "netlist": corner.netlist,
-        "code_sources": code_sources(code, corner.vdd), "coil_scale": COIL_SCALE,
+        "code_sources": bands.code_sources(code, corner.vdd), "coil_scale": COIL_SCALE,
         "step": f"{step:.4e}", "stop": f"{stop:.4e}"})
 
 
@@ -182,8 +163,7 @@ def main():
     print(f"divider_runs = {len(runs)}")
     for block, current in best.currents.items():
         print(f"{block}_mw = {current * corner.vdd * 1e3:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from txpll import bands  # noqa: E402
+from txpll import bands, ngspice  # noqa: E402
 import vco  # noqa: E402
 
 TARGET = 8.0e9
@@ -135,8 +135,8 @@ def locate(session, target=TARGET, vctrl=None):
 
 
 def lock_point(corner, name="lock", temp=None, supply=None, target=TARGET, vctrl=None):
-    start = vco.cpu_seconds()
+    start = ngspice.cpu_seconds()
     with vco.Session(corner, corner.folder / name, name, temp, supply) as session:
         found = locate(session, target, vctrl)
-    found.cpu_s = vco.cpu_seconds() - start
+    found.cpu_s = ngspice.cpu_seconds() - start
     return found

@@ -1,5 +1,4 @@
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -24,16 +23,6 @@ EXTRA_BANDS = 4
 
 class ModelError(RuntimeError):
     pass
-
-
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def cpu_self():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
 
 
 def complete(corner, name, oscillator, use, temp=None, supply=None):
@@ -76,7 +65,7 @@ def main():
     corner = ngspice.Corner()
     folder = corner.folder
     timing = logic_timing.read()
-    start_children, start_self = cpu_children(), cpu_self()
+    start_children, start_self = ngspice.cpu_seconds(), ngspice.python_seconds()
 
     # blocks at the corner, then the two temperature ends at the lowest supply
     park, high, filters = blocks.park_trim_filter(corner, folder / "blocks", ends=(COLD, HOT))
@@ -104,10 +93,10 @@ def main():
     # bands the counted search can read at the corner
     oscillator = Oscillator(dict(point.frequencies), point.kvco, park["corner"])
     outcomes, oscillator = complete(corner, "lock_extra", oscillator, lambda oscillator: search_outcomes(oscillator, timing))
-    cpu_measure = cpu_children() - start_children + cpu_self() - start_self
+    cpu_measure = ngspice.cpu_seconds() - start_children + ngspice.python_seconds() - start_self
 
     # loop at the corner and at the splits
-    model_start = cpu_self()
+    model_start = ngspice.python_seconds()
     loop = parameters.loop()
     splits = {}
     for case in blocks.SPLITS:
@@ -135,7 +124,7 @@ def main():
     relocks = [calibration.relock_time(timing, oscillator, pump, code, theta, parity=parity)
                for code in {code for code, _ in outcomes}
                for theta in np.linspace(0, 1, THETAS, endpoint=False) for parity in (0, 1)]
-    cpu_model = cpu_self() - model_start
+    cpu_model = ngspice.python_seconds() - model_start
 
     print(f"bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.3f}")
     print(f"phase_margin_deg = {loop.phase_margin_deg():.2f}")
@@ -181,17 +170,17 @@ def main():
         print(f"drift_hot_cold_vctrl_v_{code:02d} = {voltage:.4f}")
 
     import noise
-    noise_start = cpu_children() + cpu_self()
+    noise_start = ngspice.cpu_seconds() + ngspice.python_seconds()
     for name, value in noise.figures(corner, folder, parameters).items():
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise ModelError(f"the noise budget gave {name} = {value!r}")
         print(f"{name} = {value:.4g}")
-    cpu_noise = cpu_children() + cpu_self() - noise_start
+    cpu_noise = ngspice.cpu_seconds() + ngspice.python_seconds() - noise_start
 
     print(f"cpu_measure_s = {cpu_measure:.1f}")
     print(f"cpu_model_s = {cpu_model:.1f}")
     print(f"cpu_noise_s = {cpu_noise:.1f}")
-    print(f"cpu_s = {cpu_children() - start_children + cpu_self() - start_self:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds() - start_children + ngspice.python_seconds() - start_self:.1f}")
 
     if failed:
         raise ModelError(f"calibration fails in the model: {failed[0]}")

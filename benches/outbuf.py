@@ -1,4 +1,3 @@
-import resource
 import sys
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txpll import ngspice, waveform  # noqa: E402
+from txpll import bands, ngspice, waveform  # noqa: E402
 from txpll.pulses import shortest_pulse_after  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "outbuf.sp"
@@ -29,32 +28,11 @@ class BenchError(RuntimeError):
     pass
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def fill(template, values):
-    # only the script's own names are replaced, so the deck's spice expressions such as {vdd} stay
-    text = template
-    for name, value in values.items():
-        if "{" + name + "}" not in text:
-            raise BenchError(f"{TEMPLATE.name} has no placeholder {name}")
-        text = text.replace("{" + name + "}", str(value))
-    return text
-
-
-def code_sources(code, vdd):
-    thermometer, b1, b0 = code // 4, (code >> 1) & 1, code & 1
-    levels = {f"t{index}": vdd if index < thermometer else 0.0 for index in range(7)} | {"b1": vdd * b1, "b0": vdd * b0}
-    return "\n".join(f"v{name} {name} 0 {level:.4f}" for name, level in levels.items())
-
-
 def simulate(corner, name, code, vctrl, enable_pwl, stop, highest):
     step = 1 / (STEPS_PER_CYCLE * highest)
-    deck = fill(TEMPLATE.read_text(), {
+    deck = ngspice.fill(TEMPLATE.read_text(), {
         "code": code, "vctrl_volts": f"{vctrl:.4f}", "header": corner.header, "netlist": corner.netlist,
-        "txload": ROOT / "benches" / "txload.spice", "code_sources": code_sources(code, corner.vdd),
+        "txload": ROOT / "benches" / "txload.spice", "code_sources": bands.code_sources(code, corner.vdd),
         "enable_pwl": enable_pwl, "step": f"{step:.4e}", "stop": f"{stop:.4e}"})
     folder = corner.folder / name
     ngspice.run(deck, folder, name)
@@ -108,7 +86,7 @@ def main():
     corner = ngspice.Corner()
     vctrl = corner.vdd / 2
     code, estimate, found = band_for_target(corner, vctrl)
-    search_cpu = cpu_seconds()
+    search_cpu = ngspice.cpu_seconds()
 
     period = 1 / estimate
     enables, disables = event_times(period)
@@ -147,8 +125,8 @@ def main():
     for band, frequency in found.items():
         print(f"band_{band:02d}_ghz = {frequency / 1e9:.4f}")
     print(f"cpu_band_search_s = {search_cpu:.1f}")
-    print(f"cpu_pulse_run_s = {cpu_seconds() - search_cpu:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_pulse_run_s = {ngspice.cpu_seconds() - search_cpu:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+from txpll import ngspice  # noqa: E402
 from txpll.ngspice import Corner, SimulationError, run  # noqa: E402
 from txpll.pump import (cycle_average, loop_gain, park_error_mv, records, spur_dbc, successive_approximation,  # noqa: E402
                         tone_amplitude, worst_mismatch_pct, zero_crossing)
@@ -148,11 +148,6 @@ def locked_figures(corner, icp, vlock, kvco):
     }
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -161,34 +156,34 @@ def main():
             raise SimulationError(f"{block} holds no devices")
     figures, cpu = {}, {}
 
-    before = cpu_seconds()
+    before = ngspice.cpu_seconds()
     lock = lock_point(corner)
-    cpu["lockpoint"] = cpu_seconds() - before
+    cpu["lockpoint"] = ngspice.cpu_seconds() - before
     figures |= {"lock_code": lock.code, "lock_vctrl_v": lock.vctrl, "kvco_mhz_per_v": lock.kvco / 1e6}
 
-    before = cpu_seconds()
+    before = ngspice.cpu_seconds()
     figures |= dc_figures(corner)
-    cpu["dc"] = cpu_seconds() - before
+    cpu["dc"] = ngspice.cpu_seconds() - before
     icp = (figures["icp_up_ua"] + figures["icp_dn_ua"]) / 2 * 1e-6
     figures["loop_gain"] = loop_gain(icp, figures["r_filter_kohm"] * 1e3, lock.kvco)
     figures["trim_loop_gain"] = figures["loop_gain"] * figures["trim_icp_ratio"]
 
-    before = cpu_seconds()
+    before = ngspice.cpu_seconds()
     figures |= locked_figures(corner, icp, lock.vctrl, lock.kvco)
-    cpu["locked"] = cpu_seconds() - before
+    cpu["locked"] = ngspice.cpu_seconds() - before
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in cpu.items():
         print(f"cpu_{name}_s = {value:.1f}", flush=True)
 
-    before = cpu_seconds()
+    before = ngspice.cpu_seconds()
     window = pfd_window.figures(corner, corner.folder / "window")
-    cpu["pfd_window"] = cpu_seconds() - before
+    cpu["pfd_window"] = ngspice.cpu_seconds() - before
     for name, value in window.items():
         print(f"{'window_' + name if name in figures else name} = {value:.6g}")
     print(f"cpu_pfd_window_s = {cpu['pfd_window']:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

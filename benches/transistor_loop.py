@@ -1,5 +1,3 @@
-import re
-import resource
 import sys
 from pathlib import Path
 
@@ -20,7 +18,6 @@ STEP = 300e-12
 WHOLE_RUN = 1e-6
 WHOLE_DECK_LIMIT_MIN = 30
 START_DELAY = 0.25
-PLACEHOLDER = re.compile(r"\{(\w+)\}")
 
 SETTLING_DECK = ROOT / "benches" / "loop_settling.sp"
 SETTLED_BEFORE_STEP = 160e-9
@@ -35,27 +32,6 @@ ENABLE_LEAD = 1e-9
 CLEAR_LAG = 0.35e-9
 TAIL = 0.25e-9
 POWER_CYCLES = 4
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def fill(template, values):
-    # only the named placeholders are filled, so that ngspice's own {expressions} stay as written
-    unused = set(values)
-
-    def value(match):
-        if match[1] not in values:
-            return match[0]
-        unused.discard(match[1])
-        return str(values[match[1]])
-
-    text = PLACEHOLDER.sub(value, template)
-    if unused:
-        raise ngspice.SimulationError(f"deck has no placeholder for {', '.join(sorted(unused))}")
-    return text
 
 
 def time_step(highest_frequency):
@@ -101,7 +77,7 @@ def settling_run(corner, folder, parameters):
         "start_phase": f"{-START_DELAY - 0.1e-9 / PERIOD:.6f}",
         "step": time_step(FREF), "stop": f"{SETTLING_STOP:.6e}",
     }
-    ngspice.run(fill(SETTLING_DECK.read_text(), values), folder, "settling", minutes=25)
+    ngspice.run(ngspice.fill(SETTLING_DECK.read_text(), values), folder, "settling", minutes=25)
     return settled(corner, folder, parameters, step_time)
 
 
@@ -144,7 +120,7 @@ def ten_cycles(corner, folder, parameters, lead_move):
         "clear_width": f"{2 * PERIOD - 50e-12:.6e}", "clear_period": f"{4 * PERIOD:.6e}",
         "cycles": CHECKED_CYCLES, "tail": f"{TAIL:.6e}",
     }
-    text = ngspice.run(fill(TRANSISTOR_DECK.read_text(), values), folder, "transistors", minutes=25)
+    text = ngspice.run(ngspice.fill(TRANSISTOR_DECK.read_text(), values), folder, "transistors", minutes=25)
     return checked_cycles(corner, folder, ngspice.values(text))
 
 
@@ -188,19 +164,19 @@ def main():
 def bench():
     corner = ngspice.Corner()
     folder = corner.folder
-    clock = cpu_seconds()
+    clock = ngspice.cpu_seconds()
     parameters = blocks.loop_parameters(corner, folder / "blocks")
-    parameters_cpu = cpu_seconds() - clock
+    parameters_cpu = ngspice.cpu_seconds() - clock
 
-    clock = cpu_seconds()
+    clock = ngspice.cpu_seconds()
     settling = settling_run(corner, folder, parameters)
-    settling_cpu = cpu_seconds() - clock
+    settling_cpu = ngspice.cpu_seconds() - clock
 
     # the reference moves so that fb leads by about the step after five cycles of correcting a lag
     corrected = model_response(parameters, np.array([LEAD_CYCLE * PERIOD]), 1.0)[0]
-    clock = cpu_seconds()
+    clock = ngspice.cpu_seconds()
     cycles = ten_cycles(corner, folder, parameters, STEP * (2 - corrected))
-    transistor_cpu = cpu_seconds() - clock
+    transistor_cpu = ngspice.cpu_seconds() - clock
     whole_deck = transistor_cpu * WHOLE_RUN / cycles["simulated"] / 60
 
     print(f"band_code = {parameters.code}")

@@ -1,5 +1,4 @@
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -54,11 +53,10 @@ def control_points(vdd):
 
 
 def code_levels(code, vdd):
-    if not 0 <= code < bands.BANDS or code != int(code):
-        raise BenchError(f"band code {code} is outside 0 to {bands.BANDS - 1}")
-    thermometer, b1, b0 = code // 4, (code >> 1) & 1, code & 1
-    levels = {f"vt{index}": vdd if index < thermometer else 0.0 for index in range(7)}
-    return levels | {"vb1": vdd * b1, "vb0": vdd * b0}
+    try:
+        return {f"v{name}": level for name, level in bands.code_levels(code, vdd).items()}
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def highest_frequency(code, vctrl):
@@ -201,16 +199,6 @@ def oscillate(corner, name, cases, temp=None, supply=None):
         return [session.oscillate(code, vctrl) for code, vctrl in cases]
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def python_seconds():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
-
-
 def oxide_probes():
     # switch of each cell size: gate on its control line, drain and source on the two plates
     switches = {f"switch_{cell}": (line, f"xbank.{cell}.a", f"xbank.{cell}.b")
@@ -250,9 +238,9 @@ def main():
     vectors = [f"v({node})" for node in nodes]
     cpu = {}
 
-    start = cpu_seconds()
+    start = ngspice.cpu_seconds()
     with Session(corner, corner.folder / "vco_bands", "vco_bands", probes=vectors) as session:
-        cpu["operating_point"] = cpu_seconds() - start
+        cpu["operating_point"] = ngspice.cpu_seconds() - start
         part = session.cpu_seconds()
         results = {}
         for code in CODES:
@@ -304,11 +292,11 @@ def main():
     sys.stdout.flush()
 
     # the divider search runs last, after the oscillator's own figures are out
-    part = cpu_seconds()
+    part = ngspice.cpu_seconds()
     margin = divider_margin(corner, fmax)
-    print(f"cpu_divider_search_s = {cpu_seconds() - part:.1f}")
+    print(f"cpu_divider_search_s = {ngspice.cpu_seconds() - part:.1f}")
     print(f"divider_margin_pct = {margin:.1f}")
-    print(f"cpu_s = {cpu_seconds() + python_seconds():.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds() + ngspice.python_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -58,3 +58,16 @@ def overlaps(table, vctrl):
 
 def least_overlap(table, vctrl):
     return float(overlaps(table, vctrl).min())
+
+
+def code_levels(code, vdd):
+    # level of each control line: code = 4 x (t lines high, t0 first) + 2 b1 + b0
+    if code != int(code) or not 0 <= code < BANDS:
+        raise ValueError(f"band code {code!r} is outside 0 to {BANDS - 1}")
+    thermometer, b1, b0 = int(code) // 4, (int(code) >> 1) & 1, int(code) & 1
+    levels = {f"t{index}": vdd if index < thermometer else 0.0 for index in range(7)}
+    return levels | {"b1": vdd * b1, "b0": vdd * b0}
+
+
+def code_sources(code, vdd):
+    return "\n".join(f"v{name} {name} 0 {level:.4f}" for name, level in code_levels(code, vdd).items())

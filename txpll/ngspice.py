@@ -1,11 +1,13 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
                    r"unable to open|could not find|undefined parameter|too (few|many) parameters", re.I)
 FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!|^\s*error: measure\s+(\w+)", re.I)
+PLACEHOLDER = re.compile(r"\{(\w+)\}")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
@@ -59,3 +61,29 @@ def values(text):
         if match := VALUE.match(line):
             found[match[1].lower()] = float(match[2])
     return found
+
+
+def fill(template, values):
+    # only the named placeholders are filled, so that ngspice's own {expressions} stay as written
+    unused = set(values)
+
+    def value(match):
+        if match[1] not in values:
+            return match[0]
+        unused.discard(match[1])
+        return str(values[match[1]])
+
+    text = PLACEHOLDER.sub(value, template)
+    if unused:
+        raise SimulationError(f"deck has no placeholder for {', '.join(sorted(unused))}")
+    return text
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def python_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
