@@ -7,9 +7,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+from model.calibration import trim_search  # noqa: E402
 from txpll import ngspice  # noqa: E402
 from txpll.ngspice import Corner, SimulationError, run  # noqa: E402
-from txpll.pump import (cycle_average, loop_gain, park_error_mv, records, spur_dbc, successive_approximation,  # noqa: E402
+from txpll.pump import (cycle_average, loop_gain, park_error_mv, records, spur_dbc,  # noqa: E402
                         tone_amplitude, worst_mismatch_pct, zero_crossing)
 from txpll.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from lockpoint import lock_point  # noqa: E402
@@ -83,7 +84,7 @@ def dc_figures(corner):
     if not resistance > 0:
         raise SimulationError(f"loop filter resistor reads {resistance} Ohm")
 
-    code = successive_approximation(lambda c: codes[c][0])
+    code, _ = trim_search({trim: high for trim, (high, _) in codes.items()})
     up_mid, down_mid = pairs[1]
     return {
         "icp_up_ua": up_mid * 1e6,

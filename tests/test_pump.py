@@ -138,33 +138,6 @@ def test_park_error_refuses_garbled_input():
             pump.park_error_mv(*args)
 
 
-def test_successive_approximation_follows_the_threshold():
-    # icp x r rises 6% a code from 0.76 at code 0; the search keeps the highest code not above the threshold
-    def search(scale, threshold=1.03):
-        return pump.successive_approximation(lambda code: scale * (0.76 + 0.06 * code) > threshold)
-    assert search(1.0) == 4
-    assert search(1.28) == 0
-    assert search(0.78) == 7
-    assert search(1.09) == 3
-    assert search(0.95) == 5
-
-
-def test_successive_approximation_tries_code_4_first_and_three_times_only():
-    tried = []
-    assert pump.successive_approximation(lambda code: tried.append(code) or False) == 7
-    assert tried == [4, 6, 7]
-    tried.clear()
-    assert pump.successive_approximation(lambda code: tried.append(code) or True) == 0
-    assert tried == [4, 2, 1]
-
-
-def test_successive_approximation_refuses_a_garbled_comparison():
-    with pytest.raises(ValueError):
-        pump.successive_approximation(lambda code: float("nan"))
-    with pytest.raises(ValueError):
-        pump.successive_approximation(lambda code: None)
-
-
 def test_records_reads_tagged_lines():
     text = "trim 0 0 1.2 1.19 2.3e-04\nnoise\npump 0.25 2.3e-04 2.2e-04\ntrim 1.2 0 0 0.01 2.4e-04\n"
     assert pump.records(text, "trim", 5, 2) == [(0.0, 0.0, 1.2, 1.19, 2.3e-4), (1.2, 0.0, 0.0, 0.01, 2.4e-4)]

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from model.loop import DESIGN
 from txpll.waveform import WaveformError, average
 
 
@@ -84,7 +85,7 @@ def zero_crossing(offsets, currents):
     raise ValueError("the average current does not change sign over the runs")
 
 
-NOMINAL_LOOP_GAIN = 260e-6 * 6.7e3 * 300e6
+NOMINAL_LOOP_GAIN = DESIGN["icp"] * DESIGN["r"] * DESIGN["kvco"]
 PARK_SLOPE = 0.7e-3
 PARK_ZERO_C = 42.0
 
@@ -105,18 +106,6 @@ def park_error_mv(park, vdd, temp):
     if not 0 < park < vdd:
         raise ValueError(f"park voltage {park} V lies outside the supply {vdd} V")
     return (park - vdd / 2 - PARK_SLOPE * (temp - PARK_ZERO_C)) * 1e3
-
-
-def successive_approximation(too_high):
-    # the sequencer's trim search: code 4 first, cleared if too high, then bits 1 and 0 tried in turn
-    code = 0
-    for bit in (4, 2, 1):
-        verdict = too_high(code | bit)
-        if verdict not in (True, False):
-            raise ValueError(f"comparison at code {code | bit} gave {verdict!r}")
-        if not verdict:
-            code |= bit
-    return code
 
 
 def records(text, tag, fields, count):
