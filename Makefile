@@ -1,4 +1,6 @@
 PYTHON := build/venv/bin/python
+# the kit's pcells run in the klayout module, which $PYTHON_EXE has; otherwise the venv's
+LAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/txpll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
@@ -6,7 +8,7 @@ LOOP_RUN = build/signoff/txpll.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN = build/signoff/txpll.sim.model/spec/model/$(CORNER)
 VCO_RUN = build/signoff/txpll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: all setup tools unit test loop model vco pfdcp outbuf logic plots bringup clean
+.PHONY: all setup tools unit layout extract test loop model vco pfdcp outbuf logic plots bringup clean
 
 all: loop
 
@@ -24,25 +26,34 @@ tools:
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+layout:
+	$(LAYOUT_PYTHON) layout/cdac_bank.py build/gds
+
+# the benches of the whole loop simulate the bank as extracted, reduced to one device per drawn resistor
+extract: setup layout
+	signoff extract signoff/cdac_bank.toml cdac_bank
+	$(PYTHON) scripts/reduce_bank.py build/extracted/cdac_bank.spice build/extracted/cdac_bank_reduced.spice
+
 # every configuration is run whole, and the first failure is reported after all have run
-test: setup tools unit
+test: setup tools unit extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-loop: setup tools
+loop: setup tools extract
 	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png || status=1; exit $$status
 
-model: setup tools
+model: setup tools extract
 	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
 	$(PYTHON) scripts/plot_phase_noise.py $(MODEL_RUN) doc/plots/phase_noise.png || status=1; exit $$status
 
-vco: setup tools
+vco: setup tools extract
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 
 plots: vco
 	$(PYTHON) scripts/plot_tuning.py $(VCO_RUN) doc/plots/tuning_curves.png
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/cdac_bank.gds doc/plots/bank_layout.png
 
-pfdcp outbuf: setup tools
+pfdcp outbuf: setup tools extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: setup tools

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import time
@@ -199,10 +200,34 @@ def oscillate(corner, name, cases, temp=None, supply=None):
         return [session.oscillate(code, vctrl) for code, vctrl in cases]
 
 
-def oxide_probes():
-    # switch of each cell size: gate on its control line, drain and source on the two plates
-    switches = {f"switch_{cell}": (line, f"xbank.{cell}.a", f"xbank.{cell}.b")
-                for cell, line in (("xt0", "t0"), ("xb1", "b1"), ("xb0", "b0"))}
+def bank_body(netlist):
+    text = Path(netlist).read_text()
+    start = re.search(r"^\.subckt\s+cdac_bank\s", text, re.M | re.I)
+    if start is None:
+        raise BenchError(f"no cdac_bank in {netlist}")
+    end = re.search(r"^\.ends", text[start.end():], re.M | re.I)
+    return text[start.end():start.end() + end.start()] if end else text[start.end():]
+
+
+def switch_plates(netlist, unit, line):
+    # the schematic names a unit's plates; in the flat extracted bank, a switch on the line joins two capacitor plates
+    body = bank_body(netlist)
+    if re.search(rf"^\s*{re.escape(unit)}\s", body, re.M | re.I):
+        return f"xbank.{unit}.a", f"xbank.{unit}.b"
+    devices = [line_.split() for line_ in body.splitlines() if line_[:1].lower() == "x"]
+    plates = {fields[2].lower() for fields in devices if len(fields) > 3 and fields[3].lower() == "cap_cmim"}
+    for fields in devices:
+        if len(fields) > 5 and fields[5].lower() == "sg13_lv_nmos" and fields[2].lower() == line:
+            drain, source = fields[1].lower(), fields[3].lower()
+            if drain in plates and source in plates:
+                return f"xbank.{drain}", f"xbank.{source}"
+    raise BenchError(f"the bank netlist has no unit {unit} and no switch on {line} between two capacitor plates")
+
+
+def oxide_probes(netlist):
+    # switch of a thermometer unit and of both binary units: gate on its control line, drain and source on the two plates
+    switches = {f"switch_{line}": (line, *switch_plates(netlist, unit, line))
+                for unit, line in (("xt0u0", "t0"), ("xb1u0", "b1"), ("xb0u0", "b0"))}
     # varactor segments: gate on the coupled node, source and drain tied to vctrl
     varactors = {f"varactor_{side}{segment}": (f"xcore.g{side}{segment}", "vctrl", "vctrl")
                  for side in "pn" for segment in (1, 2, 3)}
@@ -233,7 +258,7 @@ def main():
 
     corner = ngspice.Corner()
     vctrl = control_points(corner.vdd)
-    devices = oxide_probes()
+    devices = oxide_probes(corner.netlist)
     nodes = sorted({node for terminals in devices.values() for node in terminals} - {"vctrl"})
     vectors = [f"v({node})" for node in nodes]
     cpu = {}
@@ -261,6 +286,7 @@ def main():
     fmin, fmax = bands.frequency_range(table, vctrl)
     overlap = bands.least_overlap(table, vctrl)
     step, span = bands.steps(table, vctrl), bands.spans(table, vctrl)
+    at_target = bands.steps_at(table, vctrl, TARGET)
     switches = {name: terminals for name, terminals in devices.items() if name.startswith("switch")}
     varactors = {name: terminals for name, terminals in devices.items() if name.startswith("varactor")}
     ends = [(code, value) for code in (0, bands.BANDS - 1) for value in vctrl]
@@ -276,6 +302,10 @@ def main():
     for code in CODES:
         print(f"varactor_span_mhz_{code:02d} = {span[code] / 1e6:.2f}")
     print(f"span_over_step_min = {np.min(span / step):.2f}")
+    worst = np.unravel_index(np.argmax(at_target), at_target.shape)
+    print(f"step_8ghz_max_mhz = {at_target.max() / 1e6:.2f}")
+    print(f"step_8ghz_min_mhz = {at_target.min() / 1e6:.2f}")
+    print(f"step_8ghz_max_code = {worst[0]}")
     print(f"lock_code = {lock.code}")
     print(f"lock_vctrl_v = {lock.vctrl:.4f}")
     print(f"kvco_mhz_per_v = {lock.kvco / 1e6:.1f}")

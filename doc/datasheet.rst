@@ -357,6 +357,14 @@ The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter
 
 .. image:: plots/tuning_curves.png
 
+The bank is 31 equal unit cells, four on each thermometer line t0 to t6, two on b1 and one on b0, so that every cell has the unit's ratio. A unit is two cap_cmim plates of 4 um by 3.35 um with their top plates on the tank, an sg13_lv_nmos switch of 8 um in four fingers between the bottom plates, two rhigh bias resistors of 50 kOhm from the bottom plates to a local bias node, and a minimum inverter that pulls that node to vss when the cell is on and to the shared off-plate level of 0.8 vdd when it is off. The off-plate level comes from an rhigh divider held by a 0.15 pF cap_cmim.
+
+``layout/cdac_bank.py`` draws the unit once from the kit's parametric cells and places it 31 times in three columns of eleven rows, the middle column mirrored, with the divider in the two free slots (``make layout`` writes build/gds). Each unit is mirror-symmetric about its vertical axis, with the outp plate and its TopMetal1 bus on the left and the outn plate and bus on the right, so that the two tank nets see the same wiring and their buses never run side by side. The control lines run on Metal4 across the rail band of each row. ``signoff run signoff/cdac_bank.toml`` passes DRC with the kit's deck, matches the bank and the unit by LVS, extracts them for capacitance, and runs the bank bench on the extracted netlists at the three corners. It also plants a switch whose a side is left unconnected, which LVS catches. The bank bench drives each side of the bank with half of a 1 V test signal at 8 GHz about mid-supply and reads the differential capacitance and parallel resistance with every cell on and every cell off, and those of one unit cell.
+
+The other configuration's benches simulate the extracted bank. ``make extract`` takes Magic's netlist from ``signoff extract`` and reduces it with scripts/reduce_bank.py. It removes the floating resistor bodies that Magic leaves, by putting their capacitors in series between their neighbours, joins each bias resistor's three drawn segments into one device, joins the four fingers of each switch into one four-finger device as the schematic has it, and moves the capacitance between a tank net and a supply or control line to ground. signoff checks that this netlist matches the schematic, and it keeps 82% of Magic's wiring capacitance, the rest being the series combinations of the bodies' capacitors. In one transient at slow with the earlier 3.45 um plate, run outside CI while designing, it put band 0 39 MHz (0.45%) above Magic's own netlist and band 31 within 0.2 MHz, and a band run took about a twelfth of the time. The bank bench of signoff/cdac_bank.toml uses Magic's netlist as it is.
+
+.. image:: plots/bank_layout.png
+
 Phase detector and pump
 -----------------------
 

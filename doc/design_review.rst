@@ -89,7 +89,7 @@ The cases below were found by reading the plan and the specification, with nothi
      - The extracted bank never enters a gated row. Wiring that adds 18% to the tank capacitance at code 0 pulls the top frequency to 8.2 GHz while the vco rows, run on the schematic, still pass.
      - serious
      - A configuration of kind analog for cdac_bank with its ratio and resistance bench, and vco, model and loop benches that use the netlist extracted in the same run and fail without it.
-     - not built yet (pending cell_cdac_bank_layout, config_cdac_bank_analog)
+     - signoff/cdac_bank.toml (DRC, LVS, extraction, row bank_ratio and the bank bench), and the layout key of cdac_bank in signoff/txpll.toml, whose vco, pfdcp, outbuf, model and loop benches simulate the extraction that ``make extract`` reduces; rows vco_low, vco_high and band_overlap
    * - 13
      - Icp is set by rsil and the filter resistor is rppd. The corners move both together, so the spread cancels. With rppd 10% high, rsil 10% low and Kvco 10% high the loop gain is 1.34, above 1.28, and the opposite case gives 0.74.
      - serious
@@ -237,7 +237,7 @@ Review of the changed plan
      - bank_ratio is a whole-bank figure, so binary cells at a ratio of 2.5 pass it while each carry step grows to 59 MHz.
      - serious
      - Every cell is built from repeated unit cells, and an own row holds the largest step between adjacent codes at 8 GHz to 49 MHz on the extracted bank.
-     - not built yet (pending cell_cdac_bank_layout)
+     - 31 equal unit cells in the schematic and the layout; own row band_step_largest of the vco bench on the extracted bank, and the bank bench's unit ratio
    * - R5
      - 240 CPU-minutes on 2 cores take 120 minutes with perfect packing, at CI's limit.
      - serious

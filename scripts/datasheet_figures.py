@@ -1,8 +1,11 @@
 import csv
+import json
 import re
 import sys
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 CORNERS = ("typ", "slow", "fast")
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -16,6 +19,8 @@ TABLES = {
         ("least varactor span over band step", "span_over_step_min"),
         ("band step at code 0 (MHz)", "band_step_mhz_00"),
         ("band step at code 31 (MHz)", "band_step_mhz_31"),
+        ("largest step between adjacent codes at 8 GHz (MHz)", "step_8ghz_max_mhz"),
+        ("smallest step between adjacent codes at 8 GHz (MHz)", "step_8ghz_min_mhz"),
         ("band nearest 8 GHz", "lock_code"),
         ("lock voltage (V)", "lock_vctrl_v"),
         ("Kvco at lock, slope over +-25 mV (MHz/V)", "kvco_mhz_per_v"),
@@ -103,9 +108,32 @@ TABLES = {
     ]),
 }
 
+BANK = [
+    ("bank capacitance ratio, every cell on over every cell off", "ratio"),
+    ("bank capacitance, every cell on (fF)", "bank_c_on_ff"),
+    ("bank capacitance, every cell off (fF)", "bank_c_off_ff"),
+    ("bank parallel resistance, every cell on (kOhm)", "bank_rp_on_kohm"),
+    ("bank parallel resistance, every cell off (kOhm)", "bank_rp_off_kohm"),
+    ("unit cell capacitance ratio, on over off", "unit_ratio"),
+    ("unit cell capacitance, on (fF)", "unit_c_on_ff"),
+    ("unit cell capacitance, off (fF)", "unit_c_off_ff"),
+    ("unit cell parallel resistance, on (kOhm)", "unit_rp_on_kohm"),
+    ("unit cell parallel resistance, off (kOhm)", "unit_rp_off_kohm"),
+    ("CPU time of the bench (s)", "cpu_s"),
+]
+DRAWN = [
+    ("area of the bank (um2)", "cdac_bank.area_um2"),
+    ("area of the unit cell (um2)", "cdac_bank_unit.area_um2"),
+    ("extracted wiring capacitance of the bank, all nets (fF)", "cdac_bank.wiring_fF"),
+    ("extracted wiring capacitance of the unit cell, all nets (fF)", "cdac_bank_unit.wiring_fF"),
+]
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = (ROOT / "signoff" / "txpll.limits.toml", ROOT / "signoff" / "txpll.toml")
+BANK_CONFIGS = (ROOT / "signoff" / "cdac_bank.limits.toml", ROOT / "signoff" / "cdac_bank.toml")
 MODEL_BENCHES = ("model",)
+# benches that run the whole tank, and so the extracted bank
+TANK_BENCHES = ("vco", "pfdcp", "outbuf", "loop")
 
 CPU = [("vco", "vco"), ("pfdcp", "pfdcp"), ("outbuf", "outbuf"), ("model", "model"), ("loop", "loop"), ("logic", "logic")]
 
@@ -155,9 +183,9 @@ def table(title, header, rows):
     return "\n".join(lines) + "\n"
 
 
-def limits():
+def limits(configs=CONFIGS):
     rows = {}
-    for path in CONFIGS:
+    for path in configs:
         for row in tomllib.loads(path.read_text()).get("spec", []):
             bounds = []
             if "min" in row:
@@ -185,10 +213,20 @@ def row_figures(spec):
     return found
 
 
-def rows_table(spec):
+def source(bench):
+    if bench in MODEL_BENCHES:
+        return "model, parameters from the schematic with the bank extracted"
+    if bench in TANK_BENCHES:
+        return "schematic, bank extracted"
+    if bench == "bank":
+        return "extracted layout"
+    return "logic"
+
+
+def rows_table(spec, configs=CONFIGS, title="Rows of the specification and the project"):
     found = row_figures(spec)
     body = []
-    for name, (bench, bound, stretch, corners) in limits().items():
+    for name, (bench, bound, stretch, corners) in limits(configs).items():
         cells = []
         for corner in CORNERS:
             if corner not in corners:
@@ -201,12 +239,54 @@ def rows_table(spec):
                 cells.append(f"{min(values):.4g} to {max(values):.4g} over {len(values)} samples")
             else:
                 cells.append(f"{values[0]:.4g}")
-        source = "model" if bench in MODEL_BENCHES else "schematic"
-        body.append([name + (" (stretch)" if stretch else ""), *cells, bound, f"{bench} bench, {source}"])
-    return table("Rows of the specification and the project", ["Row", *CORNERS, "Limit", "Run"], body)
+        body.append([name + (" (stretch)" if stretch else ""), *cells, bound, f"{bench} bench, {source(bench)}"])
+    return table(title, ["Row", *CORNERS, "Limit", "Run"], body)
 
 
-def render(spec, label):
+def drawn_figures(bank):
+    path = bank / "report.json"
+    if not path.is_file():
+        raise FiguresError(f"{path} is missing")
+    found = json.loads(path.read_text()).get("figures", {})
+    missing = [name for _, name in DRAWN if name not in found]
+    if missing:
+        raise FiguresError(f"{path} has no {', '.join(missing)}")
+    return found
+
+
+def band_table(spec):
+    columns, tables = [], []
+    for corner in CORNERS:
+        path = spec / "vco" / corner / "bands.csv"
+        if not path.is_file():
+            raise FiguresError(f"{path} is missing")
+        header = path.read_text().splitlines()[0].lstrip("# ").split(",")
+        data = np.loadtxt(path, delimiter=",", ndmin=2)
+        if data.shape != (32, len(header)) or not np.all(np.isfinite(data)):
+            raise FiguresError(f"{path} is not a table of 32 bands")
+        columns += [f"{corner}, {float(value):.2f} V" for value in header[1:]]
+        tables.append(data[:, 1:])
+    frequencies = np.hstack(tables) / 1e9
+    body = [[str(code)] + [f"{value:.3f}" for value in row] for code, row in enumerate(frequencies)]
+    return table("Band frequencies (GHz) at both ends of the control range", ["Code", *columns], body)
+
+
+def bank_section(spec, bank):
+    figures = {}
+    for corner in CORNERS:
+        log = bank / "spec" / "bank" / corner / "command.log"
+        if log.is_file():
+            figures["bank", corner] = read_log(log)
+    drawn = drawn_figures(bank)
+    out = [rows_table(bank / "spec", BANK_CONFIGS, "Rows of the bank's own configuration")]
+    body = [[text] + [value(figures, "bank", corner, name) for corner in CORNERS] for text, name in BANK]
+    out.append(table("Bank and unit cell at 8 GHz, extracted", ["Figure", *CORNERS], body))
+    out.append(table("Drawn bank", ["Figure", "Value"], [[text, f"{drawn[name]:.4g}"] for text, name in DRAWN]))
+    out.append(band_table(spec))
+    return out
+
+
+def render(spec, label, bank=None):
     figures = runs(spec)
     out = [f".. generated by scripts/datasheet_figures.py from {label}; edit the script, not this file", ""]
     out.append(rows_table(spec))
@@ -215,16 +295,19 @@ def render(spec, label):
         out.append(table(title, ["Figure", *CORNERS], body))
     cpu = [[bench] + [value(figures, source, corner, "cpu_s") for corner in CORNERS] for bench, source in CPU]
     out.append(table("CPU time of one run (s)", ["Bench", *CORNERS], cpu))
+    if bank is not None:
+        out += bank_section(spec, bank)
     return "\n".join(out)
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: datasheet_figures.py SPEC_FOLDER RUN_LABEL OUT.rst", file=sys.stderr)
+    if len(arguments) not in (3, 4):
+        print("usage: datasheet_figures.py SPEC_FOLDER RUN_LABEL OUT.rst [BANK_RUN_FOLDER]", file=sys.stderr)
         return 2
     spec, label, out = Path(arguments[0]), arguments[1], Path(arguments[2])
+    bank = Path(arguments[3]) if len(arguments) == 4 else None
     try:
-        out.write_text(render(spec, label))
+        out.write_text(render(spec, label, bank))
     except (FiguresError, OSError) as error:
         print(f"datasheet figures: {error}", file=sys.stderr)
         return 1

@@ -113,3 +113,40 @@ def test_bands_out_of_order_raise():
     table[[8, 9]] = table[[9, 8]]
     with pytest.raises(bands.BandTableError):
         bands.steps(table, VCTRL)
+
+
+def tank_table(unit_steps, inductance=0.5e-9, fixed=0.3e-12, unit=20e-15, varactor=(0.0, 60e-15)):
+    # an lc tank whose bank adds unit_steps[k] units of capacitance from code k to code k + 1
+    total = fixed + unit * np.concatenate([[0.0], np.cumsum(unit_steps)])
+    capacitance = total[:, None] + np.array(varactor)[None, ::-1]
+    return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+
+
+def test_step_at_target_is_the_tank_step_there():
+    table = tank_table(np.ones(31))
+    scaled = bands.steps_at(table, VCTRL, 8e9)
+    # one unit at 8 GHz: df = 2 pi^2 L dC f^3, to first order
+    expected = 2 * np.pi ** 2 * 0.5e-9 * 20e-15 * 8e9 ** 3
+    assert scaled == pytest.approx(np.full((31, 2), expected), rel=0.02)
+
+
+def test_step_at_target_finds_a_heavy_carry():
+    # a carry that adds 1.3 units stands out wherever it lies in the range
+    units = np.ones(31)
+    units[3] = 1.3
+    scaled = bands.steps_at(tank_table(units), VCTRL, 8e9)
+    worst = np.unravel_index(np.argmax(scaled), scaled.shape)
+    assert worst[0] == 3
+    assert scaled.max() / np.median(scaled) == pytest.approx(1.3, rel=0.02)
+
+
+def test_step_at_target_refuses_a_bad_target():
+    with pytest.raises(bands.BandTableError):
+        bands.steps_at(tank_table(np.ones(31)), VCTRL, float("nan"))
+
+
+def test_step_at_target_refuses_bands_out_of_order():
+    table = tank_table(np.ones(31))
+    table[[4, 5]] = table[[5, 4]]
+    with pytest.raises(bands.BandTableError):
+        bands.steps_at(table, VCTRL, 8e9)

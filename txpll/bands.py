@@ -48,6 +48,19 @@ def steps(table, vctrl):
     return np.append(step, step[-1])
 
 
+def steps_at(table, vctrl, target):
+    # step between each pair of adjacent codes at each control point, scaled to the target frequency;
+    # the tank's step is 2 pi^2 L dC f^3, so the f^3 scaling makes every pair comparable at one frequency
+    table, _ = check_table(table, vctrl)
+    if not (np.isfinite(target) and target > 0):
+        raise BandTableError(f"target frequency {target!r} is not positive")
+    step = table[:-1] - table[1:]
+    if np.any(step <= 0):
+        raise BandTableError(f"band {int(np.argmin(step.min(axis=1))) + 1} is not below band {int(np.argmin(step.min(axis=1)))}")
+    middle = np.sqrt(table[:-1] * table[1:])
+    return step * (target / middle) ** 3
+
+
 def overlaps(table, vctrl):
     # overlap of bands k and k + 1: top of the lower band less the bottom of the upper band, over the larger of their two spans
     table, _ = check_table(table, vctrl)
