@@ -3,7 +3,7 @@ TX PLL datasheet
 
 The PLL multiplies a 250 MHz reference by 32 to give the 8.000 GHz clock of a half-rate 16 Gb/s transmitter lane on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump loop around a complementary LC oscillator, tuned coarsely by a 5-bit segmented switched-capacitor bank (seven thermometer cells of 4C and binary cells of 2C and C) and finely by a segmented MOS varactor. At start-up the control logic parks the control voltage, trims the pump current against an on-die replica of the filter resistor, picks the bank code by a binary band search that counts divided oscillator cycles, and then closes the loop.
 
-Every figure on this page comes from one ``signoff run signoff/txpll.toml`` of this tree in ``.ci/run`` on a clean clone, on 22 December 2026, unless it names another run, and the tables say whether it comes from the schematic with estimated wire loads or from the phase-domain model with parameters that the same bench measured on the schematic at the same corner. No block is drawn yet, so no figure comes from an extracted layout.
+Every figure on this page comes from one ``signoff run signoff/txpll.toml`` of this tree in ``.ci/run`` on a clean clone, on 22 December 2026, unless it names another run, and the tables say where it comes from. The bank is the one drawn block. Its own figures come from its extracted layout in ``signoff run signoff/cdac_bank.toml`` of the same CI run. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner.
 
 Corners
 -------
@@ -328,7 +328,7 @@ Loop
 
 The loop filter is a series rppd resistor of 6.7 kOhm and cap_cmim C1 of 28 pF, with C2 of 1.6 pF across. The pump current at trim code 4 is set so that Icp x R x Kvco at lock equals 260 uA x 6.7 kOhm x 300 MHz/V at the typical corner with the measured Kvco, which gives about 232 uA. bias_cgm runs in weak inversion with a resistor of about four fifths rsil and one fifth rppd, so Icp x R_filter follows the process and temperature corners within a few percent. rsil and rppd come from different process steps, so before the band search the logic trims the pump by three comparisons of a copy of the trimmed current through a replica of the filter resistor against a fraction of vdd. The model bench runs the same rule at the two resistor splits (rsil and rppd at opposite ends of their spread).
 
-With the design values (``python -m model.loop``, model) the loop has 2.56 MHz of unity-gain frequency, 3.90 MHz of closed-loop bandwidth, 60.6 degrees of phase margin and 1.9 dB of peaking, from the full transfer function Icp Kvco Z(s) / (N s) with C2 and half a reference period of sampling delay. The measured figures at each corner follow. The first table holds every row of the specification and of the project's own configuration, with its limit and the bench that judges it, and the others hold each bench's figures. The model bench's rows come from the model with parameters measured on the schematic at the same corner, and every other figure from the schematic.
+With the design values (``python -m model.loop``, model) the loop has 2.56 MHz of unity-gain frequency, 3.90 MHz of closed-loop bandwidth, 60.6 degrees of phase margin and 1.9 dB of peaking, from the full transfer function Icp Kvco Z(s) / (N s) with C2 and half a reference period of sampling delay. The measured figures at each corner follow. The first table holds every row of the specification and of the project's own configuration, with its limit and the bench that judges it, and the others hold each bench's figures. The model bench's rows come from the model with parameters measured at the same corner, and every other figure from the schematic, with the extracted bank wherever the tank runs.
 
 .. include:: figures.rst
 
@@ -378,11 +378,11 @@ The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and togg
 Run time
 --------
 
-Each bench prints the CPU time of its parts, and the last table of the figures above gives each bench's CPU time at each corner. Each ngspice run uses one thread and each bench one process. In the same run the benches took 98 CPU-minutes in all: vco 17.2, pfdcp 32.5 (three corners and ten mismatch samples at typ), outbuf 2.2, model 14.0, loop 31.8 and logic 0.2. The four planted faults rerun their rows at every corner. The whole of ``.ci/run`` took 1619 s of wall time on 8 cores and 127 CPU-minutes, set-up, unit tests and faults included, within the 180 CPU-minutes that a machine of 2 cores allows. The longest bench run took 11 CPU-minutes (the loop bench at one corner). The machine was shared with other work, so these times vary by about 10% from run to run.
+Each bench prints the CPU time of its parts, and the CPU table of the figures above gives each bench's CPU time at each corner. Each ngspice run uses one thread and each bench one process. In the same run the benches took 123 CPU-minutes in all: vco 27.0, pfdcp 39.1 (three corners and ten mismatch samples at typ), outbuf 3.6, model 20.1, loop 32.8 and logic 0.1. The four planted faults rerun their rows at every corner. The whole of ``.ci/run`` took 2049 s of wall time on 8 cores and 169 CPU-minutes, set-up, layout, extraction, the bank's own configuration, unit tests and faults included, within the 180 CPU-minutes that a machine of 2 cores allows. The extracted bank costs the tank benches up to half again of their time with the schematic bank, so little is left of that allowance. The longest bench run took 11.6 CPU-minutes (the loop bench at typ). The machine was shared with other work, so these times vary by about 10% from run to run.
 
-The loop bench's whole transistor deck for 1 us was not run. From the ten-cycle run's CPU time it is estimated at 77 to 81 CPU-minutes a corner in this run, and the two-run form serves in its place.
+The loop bench's whole transistor deck for 1 us was not run. From the ten-cycle run's CPU time it is estimated at 82 to 89 CPU-minutes a corner in this run, and the two-run form serves in its place.
 
 Not done yet
 ------------
 
-Every row that is not met and every part that is not built stands in signoff/pending with its reason. The drawn and extracted bank, the logic's OpenROAD flow, the crossings of process, supply and temperature and the whole transistor loop for 1 us are among them.
+Every row that is not met and every part that is not built stands in signoff/pending with its reason. The logic's OpenROAD flow, the crossings of process, supply and temperature and the whole transistor loop for 1 us are among them.

@@ -31,7 +31,7 @@ def main(run, output):
     axes.axhspan(7.8, 8.2, color="0.85", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"vco bench, 32 bands at the ends of the control range, {run.name} corner, schematic", fontsize=9)
+    axes.set_title(f"vco bench, 32 bands at the ends of the control range, {run.name} corner, schematic with the bank extracted", fontsize=9)
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
