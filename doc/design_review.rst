@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed to the fix given. No limit was eased. The last column names the test or run that shows the fix, or says that it is not built yet; every row marked so stands in signoff/pending.
+The plan was reviewed before design work against the requirements and the plan alone. Each finding below was worked as a concrete case, and the plan was changed to the fix given. No limit was eased. The last column names the test or run that shows the fix, and says where a part of it is not made yet; such parts stand in signoff/pending.
 
 First review
 ------------
