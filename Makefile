@@ -29,7 +29,7 @@ unit: setup
 layout:
 	$(LAYOUT_PYTHON) layout/cdac_bank.py build/gds
 
-# the benches of the whole loop simulate the bank as extracted, reduced to one device per drawn resistor
+# the benches of the whole loop simulate the bank as extracted, reduced by scripts/reduce_bank.py
 extract: setup layout
 	signoff extract signoff/cdac_bank.toml cdac_bank
 	$(PYTHON) scripts/reduce_bank.py build/extracted/cdac_bank.spice build/extracted/cdac_bank_reduced.spice

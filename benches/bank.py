@@ -35,15 +35,12 @@ def main():
     corner = ngspice.Corner()
     found = admittances(corner)
     print(f"ratio = {found['bank_c_on_ff'] / found['bank_c_off_ff']:.3f}")
-    print(f"bank_c_on_ff = {found['bank_c_on_ff']:.1f}")
-    print(f"bank_c_off_ff = {found['bank_c_off_ff']:.1f}")
-    print(f"bank_rp_on_kohm = {found['bank_rp_on_ohm'] / 1e3:.3f}")
-    print(f"bank_rp_off_kohm = {found['bank_rp_off_ohm'] / 1e3:.3f}")
     print(f"unit_ratio = {found['unit_c_on_ff'] / found['unit_c_off_ff']:.3f}")
-    print(f"unit_c_on_ff = {found['unit_c_on_ff']:.2f}")
-    print(f"unit_c_off_ff = {found['unit_c_off_ff']:.2f}")
-    print(f"unit_rp_on_kohm = {found['unit_rp_on_ohm'] / 1e3:.2f}")
-    print(f"unit_rp_off_kohm = {found['unit_rp_off_ohm'] / 1e3:.2f}")
+    for name in FIGURES:
+        if name.endswith("_ohm"):
+            print(f"{name[:-4]}_kohm = {found[name] / 1e3:.3f}")
+        else:
+            print(f"{name} = {found[name]:.2f}")
     print(f"cpu_s = {ngspice.cpu_seconds() + ngspice.python_seconds():.1f}")
 
 

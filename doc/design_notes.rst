@@ -43,3 +43,96 @@ The figures in this section come from ``signoff run signoff/cdac_bank.toml`` and
 - With the 18 um switch the extracted bank's ratio was 2.08 to 2.27 against 3.06 to 3.41 on the schematic. The switch's interleaved Metal1 strips put 1.96 fF between the plates, and each plate carries about 1.5 fF to the substrate from its Metal5 and its wiring, so the off capacitance rose by half. The switch was cut to 8 um in four fingers, which gave 2.67 to 2.96 extracted with the 3.45 um plate and gives 2.62 to 2.91 with the 3.35 um plate, at an on-state Q of about 25 against 45.
 - A narrower square plate broke TopMetal1's notch rule (TM1.b) where the bus strap meets the plate, so the plate keeps its 4 um width and is shortened instead.
 - Magic's netlist of the bank made a band run about eight times slower than the schematic's, which took the vco bench to 12 CPU-minutes a corner even after the first reduction. Magic keeps each rhigh body as a floating net, each bias resistor as three devices and each switch finger as a device of its own. scripts/reduce_bank.py removes each floating net exactly, by putting its capacitors in series between each pair of its neighbours, joins each resistor's segments into one device, sharing the inner nets' capacitance between the ends, joins the fingers of each transistor into one device of as many fingers, and moves the capacitance between a tank net and a quiet port to ground. With the 3.45 um plate, band 0 at slow then ran in 6 s against 75 s with Magic's netlist and 5 s with the schematic, and 39 MHz (0.45%) above Magic's netlist, and within 0.2 MHz at band 31. Joining the resistor segments alone lowered band 0 by 27 MHz, because the kit's resistor model puts the capacitance of the whole body at the ends, now nearer the plate, and joining the fingers raised it by 66 MHz, because the model then treats the four fingers' junctions as one multi-finger device's.
+
+Dividers
+--------
+
+- A tail source under a clock common mode of 0.6 V left div2_cml no headroom and its latches stuck. The clock is AC-coupled, and the clock devices are the tail sources, replica-biased.
+- A perfectly symmetric div2_cml stays at its metastable point in a noiseless run. 1 fF more wire on outn than on outp breaks the tie.
+- A 3 um latch pair on about 500 Ohm had a loop gain below one and did not hold. The pair is 8 um on about 850 Ohm.
+- cml2cmos missed edges at 4 GHz because its self-biased inverters had a gain near one there and a cross-coupled pair added hysteresis. A resistor-tail preamplifier, 100 fF coupling capacitors and two inverters replace them.
+- A duty-cycle feedback through rhigh from the output to the input made a relaxation oscillator at the slow corner and was dropped.
+- Floating TSPC nodes forced source stepping in the operating point, about 6 s a run. The divider decks set ``.option rshunt=1e10``.
+- At the slow corner cml2cmos swung only 0.1 to 0.9 V at 4.5 GHz and the first TSPC stage failed near a 9 GHz input. Driven by the tank, the first-cut chain did not divide at all at the top of the control range at slow.
+- Self-biased CMOS inverters have a gain near one at 5 GHz at the slow corner. The converter's gain now comes from a pair with a current-mirror load, whose output swings about 0.6 V into an AC-coupled inverter and an 8/16 um driver.
+- A cross-coupled inverter pair in the converter latched and stopped the clock, and two extra inverters let the duty cycle drift.
+- Stage 1 of div16_tspc stopped short of the rail within a 5 GHz half period at slow, and the buffer after it gave stage 2 ragged edges. With the converter's 45 ps edges, stage 1 failed at 5.0 GHz at slow even from a full-swing clock, and with 25 ps edges it worked to 5.5 GHz. Its clocked devices and the q1 pull-down are now about twice the other stages', and its buffer is doubled.
+- With a converter output reaching only about 0.95 V, q1 rose late and stayed high for about 150 ps of its 400 ps period, so stage 2 miscounted. The converter now has two AC-coupled self-biased inverters, each holding its own trip point, and a 12/24 um driver, and its output runs from 0.02 to 1.16 V at a 9.98 GHz input at slow. The chain then divides to 9.98 GHz at slow, against 8.81, 9.13 and 9.19 GHz for the three converters tried before.
+- A wider converter pair loaded div2_cml, which swings only about 0.25 V a side at 10 GHz at slow, enough to make it miscount. The pair stays 8 um, and its rppd tail is 1.5 um wide so that it gets enough current at slow.
+- The converter's self-bias settles with a time constant of about 2 ns at slow, so a divider check started before 5 ns miscounted the first fb period.
+- A second operating point with ``.ic`` failed to converge and then hung in the transient's operating point on one divider variant. The tank benches start the tank with a 100 ps pulse on a small kit nmos switch on one tank node instead, with an idle twin on the other.
+- The plan's divider tank of 0.83 of the inductance runs only 1.098 times higher, under the 10% margin that is to be shown. The bench's coil is 0.78 of the inductance at the same Q, 1.135 times higher at typical.
+
+pfd and cpump
+-------------
+
+- The reset loop took 290 to 380 ps at first, because a fan-out-of-4 delay is about 66 ps here. The reset is driven straight from the flip-flop outputs through one NOR, and the series reset pmos and the delay stages were dropped.
+- The TSPC output node is dynamic and floats while its clock stands still, so a PFD input that stopped gave false resets at the fast corner. Weak keepers from the first output inverter hold it, so a flip-flop with a stopped clock also keeps its state through a reference loss.
+- The first window detector, an RC integrator of the up-dn difference against an inverter threshold, set only between 400 and 550 ps at slow and gave runts near its threshold. It was replaced by a sampling detector on each output's exclusive pulse.
+- rppd into cap_cmim moved the window's RC by 21% either way, because both parts follow the same passive corner. A pmos gate held in inversion is the capacitor, and a Schmitt trigger whose threshold is a steady fraction of the supply squares the ramp.
+- A ramp driven from the pulse level turned around when the pulse ended near the window, which gave partial clocks and runt sets over about 50 ps at slow. An arm latch now makes every ramp complete, and the sampling latch has feedback.
+- With the pump connected, dnb lags dn by about 150 ps at slow, so an exclusive pulse made from up and dnb was ended by the PFD's reset, which brought the reset width back into the window. The exclusive pulses are made from up and dn through local inverters.
+- A sampling latch that was too slow at slow still read high for a pulse that had ended up to 80 ps before its clock. The latch is wider and samples a separate, lightly loaded copy of the pulse.
+- The nmos pump source moved 12 to 35% over the control range, from strong drain-induced barrier lowering at lengths of 3 um and less. A cascode and a cascoded reference diode bring it to about 2%.
+- Wide single-finger devices gave wrong currents in this card, so every device keeps its finger width at 8 um or less.
+- When one pump source was held on for many cycles, the dummy node ran to a rail because the replica amplifier could absorb only 20 to 40 uA. A class-AB replica amplifier with a floating source between its output gates now sinks and sources the whole Icp, and the dummy node stays within 26 mV of vctrl. The pump currents are measured by DC runs.
+- The class-AB amplifier first had 4 to 5 mV of offset, because the sink under its floating source sat at 0.43 V of drain against 0.17 V on the reference. A cascode on that sink removes it.
+- With aligned inputs the up switch's gate was low for 24 ps against the down switch's 97 ps. Once park gating moved into a NOR ahead of the drivers, the up switch still turned on about 70 ps after the down switch, because the NOR's 4 um series pmos pulled the driver input up slowly. With 8 um pmos and 2 um nmos in the NOR the four switch-gate edges are 46 to 51 ps, and aligned inputs give -0.4 fC a cycle.
+- The pump did not start when the bias was enabled after the supply, because vcn and vbp each need the other to conduct. An nmos follower from ibias to vcn starts them and is off in operation.
+- Switching the Icp x R comparison's cascode gate onto vcn shared 0.7 pF with the cascode bias line, so the replica took over 100 ns to recover at slow and the first comparison read high. The comparison's copy is switched above its resistors instead.
+- The first park sizing gave +7.7 mV at 42 C and 0.745 mV/K. After bias_cgm took rppd into its resistor the slope fell about 4%, and the park resistors were scaled up 3%.
+- The comparison's threshold is a fraction of vdd, so at 1.14 V the trim search aims Icp x R about 5% low and picks one code lower at slow.
+
+bias_cgm
+--------
+
+- A weak-inversion nmos core had a diode gate-source voltage of 0.09 V at ff and 125 C, below 4kT/q, so the current rose 17% hot. The core is now pmos, where the diode sits near 0.3 V.
+- The gate filter of 100 kOhm and 2.4 pF gave 175 kHz and 3.5 us of settling, and 50 kOhm with 0.6 pF gave 586 kHz. 100 kOhm with 0.6 pF was meant to give 303 kHz, but the filter also sees about 14 pF of output gates, so the bias settled in about 3 us. The filter resistor is now 33 kOhm, and the outputs settle within 1% in 1.5 us at slow, inside the sequencer's 448-cycle wait.
+- With an all-rsil resistor Icp x R_filter rose 11.5% at fast, because the slope factor rises about 5% when cold and the nmos mirror ratio about 4% from unequal drain voltages. The resistor is now about four fifths rsil and one fifth rppd, and the mirror 8 um long, which gives +2.4% at slow and +4.0% at fast.
+- ``.option temp`` in a deck does not override the header's ``.temp``. Temperature sweeps use ``option temp=`` inside ``.control``.
+
+Loop bench
+----------
+
+- With trap at 80 ps and the default trtol, the settling run's phase error carried up to 26 ps of numerical noise and the lock error read 40 ps. ``trtol=1`` removes it at about twice the CPU time.
+- At slow an edge made by the reference's own phase move was taken as the first checked edge. Only reference edges after the first checked fb edge less half a period are taken.
+- The fb period taken from the first edges, while the tank's swing was still growing, read 4.056 ns and placed only 203 ps of lag. The last fb interval is measured instead, in a window set from the last edge.
+- Near lock the PFD and pump deliver more charge than Icp times the phase error, because the up and dn widths move by 1.3 to 1.7 times the phase error and the pump answers dn about 100 ps and up about 200 ps after the PFD. The transistor loop therefore settles a little faster than the model, which uses the DC pump current, and the agreement is 13 to 17% against 20%.
+- At the lock voltage from the oscillator bench the whole transistor deck runs 0.3% below 8 GHz, because its loading differs from the bench's, so the ten-cycle run starts in phase but drifts about 10 ps a cycle.
+
+Model bench and noise
+---------------------
+
+- The resistor splits also move the oscillator, because rsil sets its tail current: at typical the split moved Kvco to 327 and 351 MHz/V against 339 and the frequency by -17 and +15 MHz. The bench measures the slope at each split at the corner's lock voltage.
+- The PFD holds dn while the reference is missing, so fb slows before the loss flag rises. The flag time is taken as a bound with vctrl at 0 V.
+- A first pump fault that halved the up reference diode also moved the park voltage, which mirrors the same bias, so the bandwidth fell instead of rising. The fault doubles the base fingers of both sources instead.
+- One noise deck for all stage copies took over 10 CPU-minutes, because the DC sweeps re-converged the dynamic TSPC nodes and the bias cell at every point. One small deck a stage with ``.option rshunt=1e9`` takes 12 to 25 s.
+- Holding only a block's input at its trip point left later stages at the rails. Each stage's own input is held, and a stage whose output is not within 50 mV of mid-supply fails the run.
+- Output noise over output slew at a static trip point counted flicker noise with the stage's whole DC gain, which gave 1.17 ps a feedback edge. The smaller of the output-referred and input-referred estimates is taken, which gives 0.29 ps.
+- Kicks of one sign stepped through the period in order made a mean sensitivity look like frequency drift. The kicks alternate in sign, are taken out of order and are fitted together under a polynomial drift.
+- ``.noise`` needs ``ac`` on its input source, and after a DC sweep the noise plot is reached with ``setplot previous``.
+
+Control logic
+-------------
+
+- rstb that starts low at time 0 gives Icarus no falling edge, so the asynchronous resets never ran. The benches start rstb high and drive it low.
+- A 3 us reference loss left the rising-edge counter at 511 with or without saturation. The loss in that case is 5 us, where a wrapping counter reads 254.
+- A falling-edge counter sharing the rising-edge counter's synchroniser made every count even, which halves the resolution. Each edge's counter has its own two-flop synchroniser.
+- Register writes in the first two clk_logic cycles after reset are lost to the reset synchroniser, so the bench waits four cycles.
+
+refbuf
+------
+
+- A self-bias of 200 kOhm and 2.4 pF (480 ns) let a square input settle the input at the inverter's trip point, which gave a 35% duty cycle. The self-bias is 10 kOhm with 0.6 pF.
+
+outbuf
+------
+
+- At a tank common mode of 0.6 V the input pair's tail was left with 15 mV. The input is AC-coupled and self-biased.
+- An lv nmos of 0.13 um carries only about 40 uA/um at 0.7 V of gate drive, and the first sizing left the tails in triode. The stages were resized.
+- CML stages with 0.3 V of swing have less than unit gain at 8 GHz, which gave 32/68 pulses at the output. Swings of 0.48 V give 49/51.
+- The latch clock is only about 0.25 V differential and nearly sinusoidal, so the clock pairs never fully steer. A separately delayed gate clock, a faster last latch and a stronger clock buffer did not fix it in the first cut.
+- With the real tank driving the bench, the first cut gives 0.427 UI at typical and 0.135 UI at slow. Four limiting clocks for the last latch and the gate (from the shared clock, from the coupled tank, a second stage for the gate, a faster last latch) gave at best 0.379 at typical and 0.123 at slow, and the first cut's latch was kept.
+- Probes at slow show that none of the four latches steers fully. The clock swings 0.25 V a side against clock pairs at about 50 uA/um, so the synchroniser behaves as a delay line and the gate crosses at whatever clock phase the enable arrives in. Every tail under a stacked pair has only 0.11 to 0.16 V across it at slow.
+- Clocking the latches from the tank through 150 fF fixes the phase at which they change, and wider hold pairs make them regenerate. The best such variant gave 0.430 at typical, 0.166 at slow and 0.464 at fast, still short of 0.45 at slow. Its latch clock leads the gate's clock by about a quarter period, so the gate starts to fall during the gate's high half, and delaying either clock made slow or fast worse. It also loads the tank enough to move the band at 8 GHz, so it was not adopted. A gated tail switched by a latch whose input settles half a period before it opens is the next structure to try.
+- With the extracted bank in the tank the first cut gives 0.434 UI at typical, 0.101 at slow and 0.473 at fast (clean-clone CI run), so the shortest pulse follows small changes of the tank's swing and frequency.

@@ -133,7 +133,7 @@ CONFIGS = (ROOT / "signoff" / "txpll.limits.toml", ROOT / "signoff" / "txpll.tom
 BANK_CONFIGS = (ROOT / "signoff" / "cdac_bank.limits.toml", ROOT / "signoff" / "cdac_bank.toml")
 MODEL_BENCHES = ("model",)
 # benches that run the whole tank, and so the extracted bank
-TANK_BENCHES = ("vco", "pfdcp", "outbuf", "loop")
+TANK_BENCHES = ("vco", "pfdcp", "outbuf")
 
 CPU = [("vco", "vco"), ("pfdcp", "pfdcp"), ("outbuf", "outbuf"), ("model", "model"), ("loop", "loop"), ("logic", "logic")]
 
@@ -220,6 +220,8 @@ def source(bench):
         return "schematic, bank extracted"
     if bench == "bank":
         return "extracted layout"
+    if bench == "loop":
+        return "schematic, the ten-cycle run with the bank extracted"
     return "logic"
 
 

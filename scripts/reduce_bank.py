@@ -137,23 +137,22 @@ def merge_chains(netlist):
     keep = []
     merged = set()
     for path, nets in chains(netlist):
-        devices = [netlist.devices[index] for index in path]
         if len(path) == 1:
             continue
+        devices = [netlist.devices[index] for index in path]
         widths = {device["parameters"].get("w") for device in devices}
         bodies = {device["nodes"][2] for device in devices}
         if len(widths) != 1 or len(bodies) != 1:
             raise ReduceError(f"segments of unequal width or body between {nets[0]} and {nets[-1]}")
         lengths = [number(device["parameters"]["l"]) for device in devices]
-        plate_end = nets[-1] in plates and nets[0] not in plates
-        if plate_end:
+        if nets[-1] in plates and nets[0] not in plates:
             nets, lengths = nets[::-1], lengths[::-1]
         near, far = nets[0], nets[-1]
         along = 0.0
         for net, length in zip(nets[1:-1], lengths):
             along += length
             share = along / sum(lengths)
-            near_share = (1 - share) ** 2 if (nets[0] in plates) else 1 - share
+            near_share = (1 - share) ** 2 if near in plates else 1 - share
             for other, value in netlist.remove(net).items():
                 netlist.add(other, near, value * near_share)
                 netlist.add(other, far, value * (1 - near_share))
@@ -230,8 +229,8 @@ def main(arguments):
         return 1
     netlist.comments = [f"* {netlist.header.split()[1]} reduced by scripts/reduce_bank.py from {source}"]
     target.write_text(netlist.text())
-    print(f"{source}: {before * 1e15:.1f} fF of wiring, {len(netlist.devices)} devices; "
-          f"{target}: {netlist.capacitance() * 1e15:.1f} fF")
+    print(f"{source}: {before * 1e15:.1f} fF of wiring; {target}: {netlist.capacitance() * 1e15:.1f} fF "
+          f"and {len(netlist.devices)} devices")
     return 0
 
 

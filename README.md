@@ -40,7 +40,7 @@ The figures below come from one `signoff run signoff/txpll.toml` in `.ci/run` on
 | lock time from reset (us) | 17.94 | 17.93 | 17.97 | at most 20 | model bench, model |
 | reference-loss flag (reference periods) | 8.22 | 8.21 | 8.17 | at most 16 | model bench, model |
 | relock (us) | 0.684 | 0.692 | 0.684 | at most 4 | model bench, model |
-| largest phase error after settling (ps) | 9.76 | 11.7 | 13.65 | at most 100 | loop bench, settling run, schematic |
+| largest phase error after settling (ps) | 9.76 | 11.7 | 13.65 | at most 100 | loop bench, settling run, schematic (no tank) |
 | faulty cycles of ten on transistors | 0 | 0 | 0 | 0 | loop bench, ten-cycle run, schematic, bank extracted |
 | model against transistors, phase step (%) | 15.6 | 16.57 | 16.66 | at most 20 | loop bench, schematic with the bank extracted, and model |
 | supply power in lock (mW) | 16.86 |  |  | at most 32 at typ | loop bench, ten-cycle run, schematic, bank extracted |
