@@ -378,7 +378,7 @@ The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and togg
 Run time
 --------
 
-Each bench prints the CPU time of its parts, and the CPU table of the figures above gives each bench's CPU time at each corner. Each ngspice run uses one thread and each bench one process. In the same run the benches took 123 CPU-minutes in all: vco 27.0, pfdcp 39.1 (three corners and ten mismatch samples at typ), outbuf 3.6, model 20.1, loop 32.8 and logic 0.1. The four planted faults rerun their rows at every corner. The whole of ``.ci/run`` took 2049 s of wall time on 8 cores and 169 CPU-minutes, set-up, layout, extraction, the bank's own configuration, unit tests and faults included, within the 180 CPU-minutes that a machine of 2 cores allows. The extracted bank costs the tank benches up to half again of their time with the schematic bank, so little is left of that allowance. The longest bench run took 11.6 CPU-minutes (the loop bench at typ). The machine was shared with other work, so these times vary by about 10% from run to run.
+Each bench prints the CPU time of its parts, and the CPU table of the figures above gives each bench's CPU time at each corner. Each ngspice run uses one thread and each bench one process. In the same run the benches took 123 CPU-minutes in all: vco 27.0, pfdcp 39.1 (three corners and ten mismatch samples at typ), outbuf 3.6, model 20.1, loop 32.8 and logic 0.1. The four planted faults rerun their rows at every corner. The whole of ``.ci/run`` took 2049 s of wall time on 8 cores and 169 CPU-minutes, set-up, layout, extraction, the bank's own configuration, unit tests and faults included, within the 180 CPU-minutes that a machine of 2 cores allows. The extracted bank costs the tank benches up to half again of their time with the schematic bank, so little is left of that allowance. Two later clean-clone runs of the same design took 144 and 182.5 CPU-minutes, the second over the allowance, so the CPU time of the tank benches still has to come down. The longest bench run took 11.6 CPU-minutes (the loop bench at typ). The machine was shared with other work, so these times vary by about 10% from run to run.
 
 The loop bench's whole transistor deck for 1 us was not run. From the ten-cycle run's CPU time it is estimated at 82 to 89 CPU-minutes a corner in this run, and the two-run form serves in its place.
 
