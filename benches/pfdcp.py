@@ -14,7 +14,6 @@ from txpll.pump import (cycle_average, loop_gain, park_error_mv, records, spur_d
                         tone_amplitude, worst_mismatch_pct, zero_crossing)
 from txpll.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from lockpoint import lock_point  # noqa: E402
-import pfd_window  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 PERIOD = 4e-9
@@ -176,14 +175,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in cpu.items():
-        print(f"cpu_{name}_s = {value:.1f}", flush=True)
-
-    before = ngspice.cpu_seconds()
-    window = pfd_window.figures(corner, corner.folder / "window")
-    cpu["pfd_window"] = ngspice.cpu_seconds() - before
-    for name, value in window.items():
-        print(f"{'window_' + name if name in figures else name} = {value:.6g}")
-    print(f"cpu_pfd_window_s = {cpu['pfd_window']:.1f}")
+        print(f"cpu_{name}_s = {value:.1f}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 

@@ -35,7 +35,6 @@ TABLES = {
         ("down current at code 4, vdd/2 (uA)", "icp_dn_ua"),
         ("worst up-down mismatch, 0.25 V to vdd-0.25 V (%)", "updn_mismatch_pct"),
         ("R_filter (kOhm)", "r_filter_kohm"),
-        ("Icp x R_filter at code 4 (V)", "icp_r_v"),
         ("loop gain at code 4, over design", "loop_gain"),
         ("trim code chosen by the comparison", "trim_code"),
         ("loop gain at the chosen code", "trim_loop_gain"),
@@ -43,6 +42,8 @@ TABLES = {
         ("park error (mV)", "park_error_mv"),
         ("static phase error (ps)", "phase_error_ps"),
         ("reference spur (dBc)", "spur_dbc"),
+    ]),
+    "window": ("Wide flag and settling", [
         ("wide at 0 ps", "wide_0ps"),
         ("wide at +100 ps and -100 ps", ("wide_lead_100ps", "wide_lag_100ps")),
         ("wide at +520 ps and -520 ps", ("wide_lead_520ps", "wide_lag_520ps")),
@@ -50,6 +51,7 @@ TABLES = {
         ("wide window, fb lagging (ps)", "wide_window_lag_ps"),
         ("bias settling to 1% (us)", "bias_settle_us"),
         ("pump current settling (us)", "icp_settle_us"),
+        ("Icp x R_filter at code 4 (V)", "icp_r_v"),
     ]),
     "outbuf": ("Output buffer", [
         ("tank frequency (GHz)", "tank_ghz"),
@@ -135,7 +137,7 @@ MODEL_BENCHES = ("model",)
 # benches that run the whole tank, and so the extracted bank
 TANK_BENCHES = ("vco", "pfdcp", "outbuf")
 
-CPU = [("vco", "vco"), ("pfdcp", "pfdcp"), ("outbuf", "outbuf"), ("model", "model"), ("loop", "loop"), ("logic", "logic")]
+CPU = [("vco", "vco"), ("pfdcp", "pfdcp"), ("window", "window"), ("outbuf", "outbuf"), ("model", "model"), ("loop", "loop"), ("logic", "logic")]
 
 
 class FiguresError(RuntimeError):

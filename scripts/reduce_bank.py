@@ -8,6 +8,8 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]?)[a-z
 RESISTOR = "rhigh"
 # ports that carry the tank; the others are supplies and static control lines
 SIGNALS = ("outp", "outn")
+# couplings under an attofarad, most of them left by eliminating the floating bodies, go to ground
+FAINT = 1e-18
 
 
 class ReduceError(RuntimeError):
@@ -176,6 +178,17 @@ def ground_quiet(netlist, ground="vss"):
                 netlist.add(other, ground, value)
 
 
+def ground_faint(netlist, ground="vss", least=FAINT):
+    # each end keeps its total, and the matrix loses the entries that slow the solver without moving a frequency
+    for net in sorted(netlist.coupling):
+        for other, value in list(netlist.coupling.get(net, {}).items()):
+            if value < least and ground not in (net, other):
+                netlist.coupling[net].pop(other)
+                netlist.coupling[other].pop(net)
+                netlist.add(net, ground, value)
+                netlist.add(other, ground, value)
+
+
 def merge_fingers(netlist):
     # the fingers of one drawn transistor come out as devices in parallel; they become one device
     # of as many fingers, as the schematic has it, with their widths and junctions summed
@@ -214,6 +227,7 @@ def reduce(text):
     merge_chains(netlist)
     merge_fingers(netlist)
     ground_quiet(netlist)
+    ground_faint(netlist)
     return netlist, before
 
 

@@ -89,3 +89,12 @@ def test_capacitance_to_a_quiet_port_moves_to_ground_and_the_tank_keeps_its_own(
 def test_without_a_ground_port_the_quiet_nets_have_nowhere_to_go():
     with pytest.raises(reduce_bank.ReduceError):
         reduce_bank.reduce(UNIT.replace(".subckt unit outp on bias vss", ".subckt unit outp on bias gnd"))
+
+
+def test_a_coupling_under_an_attofarad_goes_to_ground_at_both_ends():
+    netlist, _ = reduce_bank.reduce(UNIT.replace("C0 a vss 2e-15", "C0 a vss 2e-15\nC5 a outp 0.4e-18\nC6 b outp 3e-18"))
+    reference, _ = reduce_bank.reduce(UNIT.replace("C0 a vss 2e-15", "C0 a vss 2e-15\nC6 b outp 3e-18"))
+    assert "outp" not in netlist.coupling["a"]
+    assert netlist.coupling["b"]["outp"] == pytest.approx(3e-18)
+    assert netlist.coupling["a"]["vss"] == pytest.approx(reference.coupling["a"]["vss"] + 0.4e-18, rel=1e-9)
+    assert netlist.coupling["outp"]["vss"] == pytest.approx(reference.coupling["outp"]["vss"] + 0.4e-18, rel=1e-9)
