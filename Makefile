@@ -4,11 +4,12 @@ LAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/txpll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
+JOBS ?= 4
 LOOP_RUN = build/signoff/txpll.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN = build/signoff/txpll.sim.model/spec/model/$(CORNER)
 VCO_RUN = build/signoff/txpll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: all setup tools unit layout extract test loop model vco pfdcp outbuf logic plots bringup clean
+.PHONY: all setup tools unit layout extract test loop model vco pfdcp outbuf logic flow plots bringup crossings whole-loop power clean
 
 all: loop
 
@@ -20,7 +21,7 @@ $(PYTHON): requirements.txt
 	touch $@
 
 tools:
-	@for tool in ngspice iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice iverilog vvp tclsh yosys openroad signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
 
 unit: setup
@@ -59,8 +60,24 @@ pfdcp outbuf: setup tools extract
 logic: setup tools
 	signoff sim $(CONFIG) logic --corner typ
 
+flow:
+	tclsh flow/flow.tcl build/flow
+
 bringup: setup tools
 	$(PYTHON) benches/bringup.py build/bringup
 
+# each block's shortest bench once at the crossing corners of sweeps/, outside CI; a miss or a failed run stays in the table
+crossings: setup tools extract
+	@status=0; $(PYTHON) scripts/crossings.py -j $(JOBS) || status=$$?; \
+	$(PYTHON) scripts/crossings_table.py || status=1; exit $$status
+
 clean:
 	rm -rf build/signoff build/bringup build/work
+
+# the whole transistor deck for a microsecond at typical, outside CI
+whole-loop: setup tools extract
+	signoff sim sweeps/whole_loop.toml whole_loop --corner typ --out build/whole_loop
+
+# the supply power of each block on transistors at typical, outside CI
+power: setup tools extract
+	signoff sim sweeps/whole_loop.toml power --corner typ --out build/power

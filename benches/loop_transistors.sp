@@ -1,4 +1,4 @@
-loop ten reference cycles, every block on transistors, started in lock
+loop on transistors, every block, started in lock with a phase step
 .include {header}
 .include {netlist}
 .include {txpll}
@@ -25,7 +25,7 @@ xtx txclkp txclkn vtx 0 txload
 .option method=trap rshunt=1e10
 .tran {step} {stop} 0 {step}
 .control
-save v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(vctrl) v(wide) v(clk_logic) i(vdd)
+save v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(vctrl) v(wide) v(clk_logic) i(vdd){probes}
 stop when time > {pause}
 run
 
@@ -67,6 +67,6 @@ print pause fb_period buffer_delay first_fb first_ref shift finish
 delete all
 stop when time > $&finish
 resume
-wrdata transistors.txt v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(vctrl) v(wide) v(clk_logic) i(vdd)
+wrdata transistors.txt v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(vctrl) v(wide) v(clk_logic) i(vdd){probes}
 .endc
 .end

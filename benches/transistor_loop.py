@@ -109,19 +109,24 @@ def settled(corner, folder, parameters, step_time):
 def ten_cycles(corner, folder, parameters, lead_move):
     # the run pauses once the oscillator and dividers run, places the reference 300 ps ahead of the next fb edges,
     # then moves it so that fb leads for the last cycles
+    placed = transistor_run(corner, folder, parameters, lead_move, CHECKED_CYCLES, 25)
+    return checked_cycles(corner, folder, placed)
+
+
+def transistor_run(corner, folder, parameters, lead_move, cycles, minutes, top=ROOT / "circuits" / "txpll.spice", probes=""):
     values = {
-        "header": corner.header, "netlist": corner.netlist, "txpll": ROOT / "circuits" / "txpll.spice",
+        "header": corner.header, "netlist": corner.netlist, "txpll": top,
         "txload": ROOT / "benches" / "txload.spice", "fref": f"{FREF:.6e}", "start_delay": START_DELAY,
         "controls": controls(parameters, {"pfd_en": "pwl(0 0 1 0)", "rstb": "pwl(0 0 1 0)"}),
         "vlock": f"{parameters.vctrl:.6f}", "step": time_step(RATIO * FREF),
-        "stop": f"{PAUSE + (CHECKED_CYCLES + 4) * PERIOD:.6e}", "pause": f"{PAUSE:.6e}", "half": f"{corner.vdd / 2:.4f}",
+        "stop": f"{PAUSE + (cycles + 4) * PERIOD:.6e}", "pause": f"{PAUSE:.6e}", "half": f"{corner.vdd / 2:.4f}",
         "period": f"{PERIOD:.6e}", "enable_lead": f"{ENABLE_LEAD:.6e}", "lag": f"{STEP:.6e}", "lead_cycle": LEAD_CYCLE,
         "lead_move": f"{lead_move:.6e}", "clear_lag": f"{CLEAR_LAG:.6e}", "vdd_volts": f"{corner.vdd:.4f}",
         "clear_width": f"{2 * PERIOD - 50e-12:.6e}", "clear_period": f"{4 * PERIOD:.6e}",
-        "cycles": CHECKED_CYCLES, "tail": f"{TAIL:.6e}",
+        "cycles": cycles, "tail": f"{TAIL:.6e}", "probes": probes,
     }
-    text = ngspice.run(ngspice.fill(TRANSISTOR_DECK.read_text(), values), folder, "transistors", minutes=25)
-    return checked_cycles(corner, folder, ngspice.values(text))
+    text = ngspice.run(ngspice.fill(TRANSISTOR_DECK.read_text(), values), folder, "transistors", minutes=minutes)
+    return ngspice.values(text)
 
 
 def checked_cycles(corner, folder, placed):
@@ -161,12 +166,17 @@ def main():
         return 1
 
 
+def preset(corner):
+    # codes, trim and the lock voltage from the block benches at the corner, and their cpu time
+    clock = ngspice.cpu_seconds()
+    parameters = blocks.loop_parameters(corner, corner.folder / "blocks")
+    return parameters, ngspice.cpu_seconds() - clock
+
+
 def bench():
     corner = ngspice.Corner()
     folder = corner.folder
-    clock = ngspice.cpu_seconds()
-    parameters = blocks.loop_parameters(corner, folder / "blocks")
-    parameters_cpu = ngspice.cpu_seconds() - clock
+    parameters, parameters_cpu = preset(corner)
 
     clock = ngspice.cpu_seconds()
     settling = settling_run(corner, folder, parameters)
