@@ -20,6 +20,8 @@ STOP = 2.4e-9
 WINDOW = 0.9e-9
 KICK = 0.005
 DRIFT = 1e-3
+# a tank whose swing still grows reads low; at ss and -40 C one grew by a fifth across the window and read 46 MHz low
+SWING_DRIFT = 0.05
 STEPS_PER_CYCLE = 50
 TARGET = 8.0e9
 # thin-oxide mos, gate to source at most 1.65 V at 125 C (kit process specification, section 2, nmos and pmos)
@@ -184,6 +186,11 @@ def measure(path, label, names=PROBES, step=None, stop=STOP):
     late = waveform.differential_frequency(time, data["outp"], data["outn"], middle, least_cycles=2)
     if abs(late - early) > DRIFT * frequency:
         raise Unsettled(f"{label} has not settled in {stop * 1e9:.1f} ns: {early / 1e9:.4f} GHz then {late / 1e9:.4f} GHz")
+    differential = data["outp"] - data["outn"]
+    first = np.ptp(differential[(time >= start) & before]) / 2
+    second = np.ptp(differential[time >= middle]) / 2
+    if abs(second - first) > SWING_DRIFT * second:
+        raise Unsettled(f"{label} has not settled in {stop * 1e9:.1f} ns: its swing went from {first:.3f} V to {second:.3f} V")
     if step is not None and step * frequency * STEPS_PER_CYCLE > 1:
         raise BenchError(f"{label} ran {1 / (step * frequency):.0f} steps a cycle, fewer than {STEPS_PER_CYCLE}")
     inside = time >= start
