@@ -22,6 +22,7 @@ KICK = 0.005
 DRIFT = 1e-3
 # a tank whose swing still grows reads low; at ss and -40 C one grew by a fifth across the window and read 46 MHz low
 SWING_DRIFT = 0.05
+RETRIES = (1, 2, 4)
 STEPS_PER_CYCLE = 50
 TARGET = 8.0e9
 # thin-oxide mos, gate to source at most 1.65 V at 125 C (kit process specification, section 2, nmos and pmos)
@@ -129,11 +130,13 @@ class Session:
             time.sleep(0.02)
 
     def oscillate(self, code, vctrl, probes=(), names=()):
-        # a slow start, seen at ss and -40 C, gets one run of twice the length before it counts as a failure
-        try:
-            return self.run(code, vctrl, probes, names, STOP)
-        except Unsettled:
-            return self.run(code, vctrl, probes, names, 2 * STOP)
+        # a slow start, seen at ss and -40 C, gets runs of twice and four times the length before it counts as a failure
+        for scale in RETRIES:
+            try:
+                return self.run(code, vctrl, probes, names, scale * STOP)
+            except Unsettled:
+                if scale == RETRIES[-1]:
+                    raise
 
     def run(self, code, vctrl, probes, names, stop):
         index, self.count = self.count, self.count + 1

@@ -20,8 +20,9 @@ def analyse(corner, folder, parameters, placed):
         raise ngspice.SimulationError("the run did not report where it placed the reference")
     data = waveform.read_wrdata(folder / "transistors.txt", ["ref", "fb", "tankp", "tankn", "vctrl", "wide", "clk_logic", "idd"])
     time = data["time"]
-    if time[-1] < placed["finish"] - 1e-12:
-        raise ngspice.SimulationError(f"the run stopped at {time[-1]:g} s, before {placed['finish']:g} s")
+    # ngspice rounds the stop time to six digits, some picoseconds at a microsecond, so half the tail must remain
+    if time[-1] < placed["finish"] - loop.TAIL / 2:
+        raise ngspice.SimulationError(f"the run stopped at {time[-1]:.6e} s, before {placed['finish']:.6e} s")
 
     half = corner.vdd / 2
     start = placed["first_fb"] - loop.PERIOD / 2
@@ -56,15 +57,21 @@ def analyse(corner, folder, parameters, placed):
     }
 
 
-def main():
+def main(arguments):
     corner = ngspice.Corner()
     folder = corner.folder
     parameters, parameters_cpu = loop.preset(corner)
 
-    # the reference is placed 300 ps from the fb edges once the oscillator runs, and is never moved again
-    clock = ngspice.cpu_seconds()
-    placed = loop.transistor_run(corner, folder, parameters, 0.0, CYCLES, MINUTES)
-    transistor_cpu = ngspice.cpu_seconds() - clock
+    # with --analyse, a finished run's waveform and log in the run folder are read again without simulating
+    if arguments == ["--analyse"]:
+        placed, transistor_cpu = ngspice.values((folder / "transistors.log").read_text()), None
+    elif arguments:
+        raise ngspice.SimulationError("usage: whole_loop.py [--analyse]")
+    else:
+        # the reference is placed 300 ps from the fb edges once the oscillator runs, and is never moved again
+        clock = ngspice.cpu_seconds()
+        placed = loop.transistor_run(corner, folder, parameters, 0.0, CYCLES, MINUTES)
+        transistor_cpu = ngspice.cpu_seconds() - clock
     figures = analyse(corner, folder, parameters, placed)
 
     print(f"band_code = {parameters.code}")
@@ -73,14 +80,15 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"parameters_cpu_s = {parameters_cpu:.0f}")
-    print(f"transistor_cpu_s = {transistor_cpu:.0f}")
-    print(f"cpu_s = {parameters_cpu + transistor_cpu:.0f}")
+    if transistor_cpu is not None:
+        print(f"transistor_cpu_s = {transistor_cpu:.0f}")
+        print(f"cpu_s = {parameters_cpu + transistor_cpu:.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (ngspice.SimulationError, waveform.WaveformError, lock.LockError) as failure:
         print(f"whole loop failed: {failure}", file=sys.stderr)
         sys.exit(1)

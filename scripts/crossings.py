@@ -185,6 +185,16 @@ def simulate(corner, bench, out, names):
     return summarise(corner, bench, folder, names, returncode, log, cpu_seconds, " ".join(command))
 
 
+def read_summary(path):
+    if not path.is_file():
+        raise CrossingsError(f"{path} is missing, so there is nothing to merge with")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != COLUMNS:
+            raise CrossingsError(f"{path} does not have the summary's columns")
+        return list(reader)
+
+
 def write_summary(rows, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
@@ -199,6 +209,7 @@ def main(argv=None):
     parser.add_argument("--corners", default="")
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--merge", action="store_true", help="keep the summary's rows of the runs not repeated")
     args = parser.parse_args(argv)
     os.chdir(ROOT)
 
@@ -220,6 +231,9 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: simulate(*job, out, names[job[1]]), jobs))
     rows = [row for result in results for row in result]
+    if args.merge:
+        repeated = set(jobs)
+        rows = [row for row in read_summary(out / "summary.csv") if (row["corner"], row["bench"]) not in repeated] + rows
     write_summary(rows, out / "summary.csv")
 
     misses = [f"{row['corner']} {row['bench']} {row['row']}: {row['verdict']}" for row in rows if failing(row["verdict"])]
