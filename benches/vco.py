@@ -18,10 +18,12 @@ CODES = range(bands.BANDS)
 MARGIN = 0.25
 STOP = 2.4e-9
 WINDOW = 0.9e-9
-KICK = 0.005
+# the tank starts near its final swing, because from a small kick it grows with a time constant of 4 ns at ss and -40 C
+KICK = 0.2
 DRIFT = 1e-3
-# a tank whose swing still grows reads low; at ss and -40 C one grew by a fifth across the window and read 46 MHz low
-SWING_DRIFT = 0.05
+# a tank whose swing still moves reads off: at ss and -40 C one growing by a fifth across the window read 46 MHz low,
+# and one falling by 4.5% read 8 MHz high
+SWING_DRIFT = 0.02
 RETRIES = (1, 2, 4)
 STEPS_PER_CYCLE = 50
 TARGET = 8.0e9

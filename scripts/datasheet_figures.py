@@ -208,8 +208,9 @@ def limits(configs=CONFIGS):
                 bounds.append(f"at least {row['min']:g}")
             if "max" in row:
                 bounds.append(f"at most {row['max']:g}")
+            corners = row.get("corners", ["typ"] if "samples" in row else CORNERS)
             rows[row["name"]] = (row["figure"].split(".")[0], ", ".join(bounds) + f" {row.get('unit', '')}".rstrip(),
-                                 row.get("stretch", False), row.get("corners", CORNERS))
+                                 row.get("stretch", False), corners)
     return rows
 
 
@@ -247,7 +248,16 @@ def row_figures(spec):
     return found
 
 
-def source(bench):
+# the loop bench's rows come from its two runs
+LOOP_SOURCES = {
+    "lock_error_ps": "schematic, settling run with a behavioural oscillator and dividers",
+    "model_error_pct": "schematic, settling run against the model",
+    "cycle_faults": "schematic, ten-cycle run of every block with the bank extracted",
+    "power_mw": "schematic, ten-cycle run of every block with the bank extracted",
+}
+
+
+def source(bench, figure=""):
     if bench in MODEL_BENCHES:
         return "model, parameters from the schematic with the bank extracted"
     if bench in TANK_BENCHES:
@@ -255,10 +265,12 @@ def source(bench):
     if bench == "bank":
         return "extracted layout"
     if bench == "loop":
-        return "schematic, the ten-cycle run with the bank extracted"
+        return LOOP_SOURCES.get(figure, "schematic")
     if bench == "flow":
         return "routed logic, OpenROAD"
-    return "logic, Icarus"
+    if bench == "logic":
+        return "logic, Icarus"
+    return "schematic"
 
 
 def rows_table(spec, configs=CONFIGS, title="Rows of the specification and the project"):
@@ -285,7 +297,8 @@ def row_cells(spec, configs=CONFIGS):
             else:
                 cells.append(f"{values[0]:.4g}")
         least = f"{margin(every, rows[name]):.3g}" if every else "not run"
-        body.append([name + (" (stretch)" if stretch else ""), *cells, bound, least, f"{bench} bench, {source(bench)}"])
+        figure = rows[name]["figure"].split(".", 1)[-1]
+        body.append([name + (" (stretch)" if stretch else ""), *cells, bound, least, f"{bench} bench, {source(bench, figure)}"])
     return body
 
 

@@ -32,6 +32,12 @@ def test_a_swing_still_growing_by_a_tenth_is_unsettled(tmp_path):
         vco.measure(growing, "growing")
 
 
-def test_a_swing_growing_by_a_fiftieth_counts_as_settled(tmp_path):
-    slow = tank_run(tmp_path / "run.txt", lambda time: 0.8 * np.exp((time - vco.STOP) / 30e-9))
+def test_a_swing_growing_by_a_hundredth_counts_as_settled(tmp_path):
+    slow = tank_run(tmp_path / "run.txt", lambda time: 0.8 * np.exp((time - vco.STOP) / 45e-9))
     assert vco.measure(slow, "slow").frequency == pytest.approx(FREQUENCY, rel=1e-4)
+
+
+def test_a_swing_falling_by_a_twentieth_is_unsettled(tmp_path):
+    falling = tank_run(tmp_path / "run.txt", lambda time: 0.8 * np.exp(-(time - vco.STOP) / 10e-9))
+    with pytest.raises(vco.Unsettled):
+        vco.measure(falling, "falling")
