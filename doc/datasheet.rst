@@ -3,7 +3,7 @@ TX PLL datasheet
 
 The PLL multiplies a 250 MHz reference by 32 to give the 8.000 GHz clock of a half-rate 16 Gb/s transmitter lane on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump loop around a complementary LC oscillator, tuned coarsely by a 5-bit segmented switched-capacitor bank (seven thermometer cells of 4C and binary cells of 2C and C) and finely by a segmented MOS varactor. At start-up the control logic parks the control voltage, trims the pump current against an on-die replica of the filter resistor, picks the bank code by a binary band search that counts divided oscillator cycles, and then closes the loop.
 
-Every figure on this page comes from one ``signoff run signoff/txpll.toml`` of this tree in ``.ci/run`` on a clean clone, on 22 December 2026, unless it names another run, and the tables say where it comes from. The bank is the one drawn block. Its own figures come from its extracted layout in ``signoff run signoff/cdac_bank.toml`` of the same CI run. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner.
+Every figure on this page comes from one ``.ci/run`` on a clean clone of commit 218b214 on 22 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
 
 Corners
 -------
@@ -98,20 +98,47 @@ The analog top is the subcircuit txpll in circuits/txpll.spice. Digital inputs a
      - supply
      - 1.2 V and ground
 
-Control logic
--------------
+Operation
+---------
 
-The control logic is the SystemVerilog module txpll_ctrl in rtl/txpll_ctrl.sv, with its timing in the package txpll_pkg (rtl/txpll_pkg.sv). It runs on three clocks that enter as input ports: clk_logic for the sequencer, the searches, the lock detector and the registers, cnt_clk for the band-search counter, and fb for the reference-loss detector. Every flip-flop has an asynchronous reset, and each clock domain leaves reset two of its own clock cycles after rstb rises.
+The control logic is the SystemVerilog module txpll_ctrl in rtl/txpll_ctrl.sv, with its timing in the package txpll_pkg (rtl/txpll_pkg.sv). It runs on three clocks that enter as input ports: clk_logic for the sequencer, the searches, the lock detector and the registers, cnt_clk for the band-search counter, and fb for the reference-loss detector. Every flip-flop has an asynchronous reset, and each clock domain leaves reset two of its own clock cycles after rstb rises. Register writes in the first two clk_logic cycles after rstb rises are lost, because the register block is still held in reset.
 
-After reset the logic calibrates on its own. It holds the band code at 16, parks the control voltage, holds the PFD reset and enables the bias, then waits for the bias and the oscillator to start. It sets the pump trim by three comparisons and searches the band code over six counting windows, as described below. It then releases park, enables the PFD and waits for lock. In the logic bench, with band tables shaped like those of the three corners, lock is reached 17.6 to 17.7 us after reset.
+Calibration
+~~~~~~~~~~~
+
+After reset the logic calibrates on its own. It holds the band code at 16, parks the control voltage, holds the PFD reset and enables the bias, then waits for the bias and the oscillator to start. It sets the pump trim by three comparisons and searches the band code over six counting windows. It then releases park, enables the PFD and waits for lock. In the logic bench, with band tables shaped like those of the three corners, lock is reached 17.6 to 17.7 us after reset, and the model bench gives the lock times of each corner in the rows table below.
 
 The pump trim is set by successive approximation from code 4. Each comparison holds trim_check high for 16 cycles and reads the synchronised trim_high at its end, and a high result clears the bit under trial. The band search decides the five code bits from the most significant one. Each trial code is applied for 16 cycles, and both edges of cnt_clk are then counted over 256 cycles, which gives 512 counts at 8.000 GHz. A count above 512 keeps the bit, because a higher code adds capacitance and lowers the frequency. A sixth window measures the code on the other side of the crossing from the fifth trial, and the code whose count is nearer 512 is kept, a tie going to the code of the sixth window. The counter saturates, and its count is read through a request and acknowledge pair once it has stopped. An acknowledge that is missing for 32 cycles reads as a count of 0.
 
-Calibration fails when the final count lies more than 3 counts from 512, or when lock is not declared within 512 cycles of closing the loop. cal_fail is then set and the loop stays parked with the PFD held reset until the calibration is started again. Lock is declared after 32 clean clk_logic cycles in a row and dropped on any cycle in which wide was set. The logic toggles clear once each clk_logic cycle and samples wide at the same edge.
+Calibration fails when the final count lies more than 3 counts from 512, or when lock is not declared within 512 cycles of closing the loop. cal_fail is then set and the loop stays parked with the PFD held reset until the calibration is started again. Writing 1 to CTRL.start repeats the calibration from the trim search, and is ignored during the start-up wait and while the logic is disabled.
+
+Lock
+~~~~
+
+Lock is declared after 32 clean clk_logic cycles in a row and dropped on any cycle in which wide was set. The logic toggles clear once each clk_logic cycle and samples wide at the same edge. The lock pin and STATUS.lock carry the flag.
+
+Reference loss
+~~~~~~~~~~~~~~
 
 The reference-loss detector samples a reference/4 toggle on fb and flags a loss when the toggle has not moved for 6 fb cycles, which the logic bench measures at 7.2 reference periods after the first missing edge. While the reference is missing the codes stay frozen, park is high, the PFD is held reset and the lock pin is low. When the toggle has kept moving for 8 fb cycles, ref_lost falls. If the loop had been closed, park is released, the PFD is enabled and the loop relocks from mid-range, 0.72 us after the return in the logic bench. The lock timeout then starts again. A loss during the trim or band search repeats the comparison or window that it interrupted.
 
-Setting CTRL.manual_band before the calibration starts skips the band search and the count check, and the band code then follows BAND.override whenever no search is running. Setting CTRL.trim_override skips the trim search and drives trim from CTRL.trim_value. Clearing CTRL.enable turns the bias off, parks the loop and clears lock, and setting it again restarts from the start-up wait. Writing 1 to CTRL.start repeats the calibration from the trim search, and is ignored during the start-up wait and while the logic is disabled. Register writes in the first two clk_logic cycles after rstb rises are lost, because the register block is still held in reset.
+Manual band and trim
+~~~~~~~~~~~~~~~~~~~~
+
+Setting CTRL.manual_band before the calibration starts skips the band search and the count check, and the band code then follows BAND.override whenever no search is running. Setting CTRL.trim_override skips the trim search and drives trim from CTRL.trim_value.
+
+Output enable
+~~~~~~~~~~~~~
+
+CTRL.out_en drives the out_en pin, which enables the transmitter clock. outbuf retimes the enable on the 8 GHz clock through a four-latch synchroniser, so that the first and last pulses at txclkp and txclkn are meant to be whole. The shortest pulse on enable or disable misses the specification's 0.45 period at the typical and slow corners (see the rows table and Open items). out_en is low after reset.
+
+Disable
+~~~~~~~
+
+Clearing CTRL.enable turns the bias off, parks the loop and clears lock, and setting it again restarts from the start-up wait.
+
+Control logic
+-------------
 
 .. list-table:: Timing of the control logic
    :header-rows: 1
@@ -323,14 +350,59 @@ Setting CTRL.manual_band before the calibration starts skips the band search and
 
 Unused bits read 0, and address 3 reads 0.
 
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+``flow/flow.tcl`` takes rtl/ through the kit's stock OpenROAD flow for ihp-sg13g2 with flow/config.mk and the constraints in flow/txpll_ctrl.sdc, and is the flow bench of signoff/txpll.toml (``make flow`` runs it alone). Synthesis reads the SystemVerilog with Yosys's slang front end. The flow repairs at the slow and fast Liberty corners of the kit's standard cells (1.08 V and 125 C, 1.32 V and -40 C), which lie outside the PLL's own supply range on both sides, and the routed design is then timed at each corner in a session of its own with a 5% derate (0.95 early, 1.05 late) and the flow's extracted parasitics. clk_logic and cnt_clk have periods of 8 ns and fb of 4 ns. Each crossing between them ends in a synchroniser, so it gets a maximum delay of the receiving half-period or period with the clock latencies ignored and no hold check. The count bus into clk_logic is held across the request and acknowledge handshake and read two clk_logic edges after acknowledge, so one period bounds its skew. The 5% derate is also in the constraints, so that the flow's own repair sees it. The flow's figures are in the results below.
+
+Results
+-------
+
+Every row of the specification and of the project's own configuration is in the first table, with its figure at each corner, its limit, the least margin over the corners and samples (negative where a row is missed), the bench and run that judge it, and whether the figure comes from the model, the schematic or the extracted layout. The tables after it hold each bench's other figures at each corner, the flow's figures, the CPU time of each bench, and the bank's own configuration.
+
+.. include:: figures.rst
+
+Power by block
+~~~~~~~~~~~~~~
+
+``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, on the tree of the results above. The blocks add up to the supply's own 16.93 mW, against the loop bench's 16.86 mW in CI and the specification's 32 mW. The transmitter load is supplied apart and is not counted.
+
+.. list-table:: Power by block at typ, in lock (make power)
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+   * - outbuf
+     - 8.29
+   * - vco_core
+     - 3.00
+   * - div2_cml
+     - 2.32
+   * - cml2cmos
+     - 1.83
+   * - cpump
+     - 0.60
+   * - div16_tspc
+     - 0.42
+   * - pfd
+     - 0.19
+   * - bias_cgm
+     - 0.13
+   * - refbuf
+     - 0.12
+   * - cdac_bank
+     - 0.01
+   * - div2_tspc, clk_logic and cnt_clk
+     - 0.01
+   * - total
+     - 16.93
+
 Loop
 ----
 
 The loop filter is a series rppd resistor of 6.7 kOhm and cap_cmim C1 of 28 pF, with C2 of 1.6 pF across. The pump current at trim code 4 is set so that Icp x R x Kvco at lock equals 260 uA x 6.7 kOhm x 300 MHz/V at the typical corner with the measured Kvco, which gives about 232 uA. bias_cgm runs in weak inversion with a resistor of about four fifths rsil and one fifth rppd, so Icp x R_filter follows the process and temperature corners within a few percent. rsil and rppd come from different process steps, so before the band search the logic trims the pump by three comparisons of a copy of the trimmed current through a replica of the filter resistor against a fraction of vdd. The model bench runs the same rule at the two resistor splits (rsil and rppd at opposite ends of their spread).
 
-With the design values (``python -m model.loop``, model) the loop has 2.56 MHz of unity-gain frequency, 3.90 MHz of closed-loop bandwidth, 60.6 degrees of phase margin and 1.9 dB of peaking, from the full transfer function Icp Kvco Z(s) / (N s) with C2 and half a reference period of sampling delay. The measured figures at each corner follow. The first table holds every row of the specification and of the project's own configuration, with its limit and the bench that judges it, and the others hold each bench's figures. The model bench's rows come from the model with parameters measured at the same corner, and every other figure from the schematic, with the extracted bank wherever the tank runs.
-
-.. include:: figures.rst
+With the design values (``python -m model.loop``, model) the loop has 2.56 MHz of unity-gain frequency, 3.90 MHz of closed-loop bandwidth, 60.6 degrees of phase margin and 1.9 dB of peaking, from the full transfer function Icp Kvco Z(s) / (N s) with C2 and half a reference period of sampling delay. The measured figures at each corner are in the results above.
 
 Model bench
 -----------
@@ -348,12 +420,14 @@ The loop bench runs in the two-run form at every corner, because the whole trans
 
 The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner from the model bench's measurements. It runs closed for 160 ns, so that refbuf's self-bias has settled, and the reference's edges are then delayed by 300 ps. The largest phase error over the last 20 reference cycles of 1 us is the lock error, and the largest difference between the run's phase response and the model's with the same parameters, as a share of the step, is the model's agreement. The ten-cycle run has every analog block on transistors, with the transmitter load and clear toggled once each clk_logic cycle as the logic does. It starts in lock, with fb lagging for five cycles and then leading for five, and each cycle is judged by its count of 32 tank cycles and by the step of vctrl across it against the sign of the phase error.
 
+``make whole-loop`` runs the whole transistor deck once at the typical corner, outside CI (benches/whole_loop.py, the loop bench's transistor deck with every analog block on transistors and the extracted bank). It starts in lock from the preset band code 17, trim code 4 and a control voltage of 0.644 V, places the reference so that fb lags by 291 ps once the oscillator and dividers run, and then runs 251 reference cycles (1 us) without moving it again. Every fb period held 32 tank cycles. The phase error settled to within a tenth of the step in 236 ns, the largest error over the last 20 reference cycles (the lock error) was 15.7 ps against 100 ps, and the run's phase response agreed with the model's to 11.4% of the step, against 9.8 ps and 15.6% for the two-run form at typ in CI. The settled error was -15.4 ps, and the supply power over the last 20 cycles 16.67 mW. The transistor run took about 82 CPU-minutes, read from the process table while it ran on a machine shared with other runs, against the 30 minutes a corner that would let CI run it, so the two-run form stays in CI. The bench's own end check stopped it after the run, because ngspice rounds the stop time to six digits, 3.4 ps short of the requested end at 1 us. The check was mended, and the figures above come from the same run's waveform analysed again with ``benches/whole_loop.py --analyse``, which gave no CPU time of its own for the transistor run.
+
 .. image:: plots/lock_transient.png
 
 Oscillator and bank
 -------------------
 
-The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml and outbuf into the transmitter load, and searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH.
+The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml and outbuf into the transmitter load, and searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH.
 
 .. image:: plots/tuning_curves.png
 
@@ -361,28 +435,55 @@ The bank is 31 equal unit cells, four on each thermometer line t0 to t6, two on 
 
 ``layout/cdac_bank.py`` draws the unit once from the kit's parametric cells and places it 31 times in three columns of eleven rows, the middle column mirrored, with the divider in the two free slots (``make layout`` writes build/gds). Each unit is mirror-symmetric about its vertical axis, with the outp plate and its TopMetal1 bus on the left and the outn plate and bus on the right, so that the two tank nets see the same wiring and their buses never run side by side. The control lines run on Metal4 across the rail band of each row. ``signoff run signoff/cdac_bank.toml`` passes DRC with the kit's deck, matches the bank and the unit by LVS, extracts them for capacitance, and runs the bank bench on the extracted netlists at the three corners. It also plants a switch whose a side is left unconnected, which LVS catches. The bank bench drives each side of the bank with half of a 1 V test signal at 8 GHz about mid-supply and reads the differential capacitance and parallel resistance with every cell on and every cell off, and those of one unit cell.
 
-The other configuration's benches simulate the extracted bank. ``make extract`` takes Magic's netlist from ``signoff extract`` and reduces it with scripts/reduce_bank.py. It removes the floating resistor bodies that Magic leaves, by putting their capacitors in series between their neighbours, joins each bias resistor's three drawn segments into one device, joins the four fingers of each switch into one four-finger device as the schematic has it, and moves the capacitance between a tank net and a supply or control line to ground. signoff checks that this netlist matches the schematic, and it keeps 82% of Magic's wiring capacitance, the rest being the series combinations of the bodies' capacitors. In one transient at slow with the earlier 3.45 um plate, run outside CI while designing, it put band 0 39 MHz (0.45%) above Magic's own netlist and band 31 within 0.2 MHz, and a band run took about a twelfth of the time. The bank bench of signoff/cdac_bank.toml uses Magic's netlist as it is.
+The other configuration's benches simulate the extracted bank. ``make extract`` takes Magic's netlist from ``signoff extract`` and reduces it with scripts/reduce_bank.py. It removes the floating resistor bodies that Magic leaves, by putting their capacitors in series between their neighbours, joins each bias resistor's three drawn segments into one device, joins the four fingers of each switch into one four-finger device as the schematic has it, and moves the capacitance between a tank net and a supply or control line to ground. Couplings under an attofarad, most of them left by removing the bodies, go to ground at both ends, which leaves 683 of 1,628 and cut the CPU time of a tank run by about 14% without moving its frequency. signoff checks that this netlist matches the schematic, and it keeps 82% of Magic's wiring capacitance, the rest being the series combinations of the bodies' capacitors. In one transient at slow with the earlier 3.45 um plate, run outside CI while designing, it put band 0 39 MHz (0.45%) above Magic's own netlist and band 31 within 0.2 MHz, and a band run took about a twelfth of the time. The bank bench of signoff/cdac_bank.toml uses Magic's netlist as it is.
 
 .. image:: plots/bank_layout.png
 
 Phase detector and pump
 -----------------------
 
-The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The wide flag is run with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it.
+The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The window bench runs the wide flag with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it with fb leading and with fb lagging. The project's rows wide_window_lead and wide_window_lag hold each to 300 to 500 ps, the 400 ps of the design within a quarter either way. The same bench gives the settling of bias_cgm and of the pump current after enable. It runs at the three corners only, because no mismatch row uses it.
 
 Output buffer
 -------------
 
 The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and toggles en through two logic inverters at twelve offsets over one period for both enable and disable, into the transmitter load. Pulse widths are in periods of the measured tank frequency.
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges that the three corners leave out: slow devices cold, fast devices hot at the low supply, and the passives' corners against the transistors' in both directions. It runs the vco, pfdcp, outbuf and model benches of sweeps/crossings.toml, which adds the four corners to signoff/txpll.toml, and the bank bench of sweeps/bank_crossings.toml, all on the extracted bank and without mismatch samples. The tables below are generated from that run, misses and failed runs included.
+
+Every row is met at the four crossings except two. output_pulse misses at all four, from 0.070 UI at slow_fast_passives to 0.308 UI at slow_cold, as it misses at typ and slow (see Open items). The project's own band_step_largest is 50.0 MHz at slow_cold against 49 MHz, between codes 30 and 31 scaled to 8 GHz, while the steps of the bands around 8 GHz there are 45 to 49 MHz before scaling. At that crossing the model's control-voltage headroom after the band search is still 0.24 V against 0.10 V, so the search leaves the varactor near mid-range. A unit plate about 2% smaller would bring the step under 49 MHz, and it is not drawn yet, so the miss stands in signoff/pending with its figure. The bank's ratio is least at slow_fast_passives, 2.55 against 2.5, and the bandwidth, 3.59 MHz, is least there too.
+
+The first pass at slow_cold read a 99 MHz step, because tanks that were still starting passed the vco bench's settling test, and the bench was mended as the design notes describe under Crossings. The vco bench was then run again at all four crossings with the mended bench (``scripts/crossings.py --benches vco --merge``, on commit a5c1533). The pfdcp, outbuf, model and bank figures come from the whole ``make crossings`` run of commit 218b214, whose tank runs still started from a 10 mV kick.
+
+.. include:: crossings.rst
+
 Run time
 --------
 
-Each bench prints the CPU time of its parts, and the CPU table of the figures above gives each bench's CPU time at each corner. Each ngspice run uses one thread and each bench one process. In the same run the benches took 123 CPU-minutes in all: vco 27.0, pfdcp 39.1 (three corners and ten mismatch samples at typ), outbuf 3.6, model 20.1, loop 32.8 and logic 0.1. The four planted faults rerun their rows at every corner. The whole of ``.ci/run`` took 2049 s of wall time on 8 cores and 169 CPU-minutes, set-up, layout, extraction, the bank's own configuration, unit tests and faults included, within the 180 CPU-minutes that a machine of 2 cores allows. The extracted bank costs the tank benches up to half again of their time with the schematic bank, so little is left of that allowance. Two later clean-clone runs of the same design took 144 and 182.5 CPU-minutes, the second over the allowance, so the CPU time of the tank benches still has to come down. The longest bench run took 11.6 CPU-minutes (the loop bench at typ). The machine was shared with other work, so these times vary by about 10% from run to run.
+Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. In the CI run of the results the benches took 120 CPU-minutes: vco 26.9, pfdcp 25.7 (three corners and ten mismatch samples at typ), window 2.8, outbuf 4.0, model 20.5, loop 35.7, logic 0.2 and flow 4.0. The four planted faults rerun their rows at every corner. The longest bench run took 12.3 CPU-minutes (the loop bench at typ).
 
-The loop bench's whole transistor deck for 1 us was not run. From the ten-cycle run's CPU time it is estimated at 82 to 89 CPU-minutes a corner in this run, and the two-run form serves in its place.
+.. list-table:: Clean-clone runs of .ci/run
+   :header-rows: 1
 
-Not done yet
-------------
+   * - Commit
+     - Wall time (s)
+     - CPU time (min)
+     - Conditions
+   * - 4d6a975
+     - 1738
+     - 124
+     - the flow bench's script not yet committed, so the flow failed at once and the window bench had no row and was not run
+   * - 218b214
+     - 2567
+     - 166
+     - the run of the results, on a machine loaded by the crossings run and the whole transistor loop
 
-Every row that is not met and every part that is not built stands in signoff/pending with its reason. The logic's OpenROAD flow, the crossings of process, supply and temperature and the whole transistor loop for 1 us are among them.
+The machine is shared, and its load moves the CPU time of the same bench by up to a third: the loop bench, unchanged between the first two runs, took 28.5 CPU-minutes in the first and 35.7 in the second. Every run stayed within the 180 CPU-minutes that a machine of 2 cores allows.
+
+Open items
+----------
+
+One row of the specification is not met. output_pulse, the shortest pulse at txclkp and txclkn on enable or disable, is 0.434 UI at typ, 0.101 UI at slow and 0.473 UI at fast against at least 0.45, in the CI run above. At slow the 8 GHz clock is too small, and the lv devices carry too little current in a stack of tail, clock pair and data pair at 1.14 V, for the synchroniser's latches to steer, so they act as a delay line and the gate crosses at whatever clock phase the enable arrives in. Four limiting clocks and 25 other structural variants were run, the best at slow giving 0.166 UI and none reaching 0.45 there (design notes, outbuf). The row stands in signoff/pending as unmet with these figures. The fault planted in the last latch's clock phase is judged on this row, so it can catch nothing while the row misses, and it stands in signoff/pending too.

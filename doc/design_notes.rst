@@ -136,3 +136,18 @@ outbuf
 - Probes at slow show that none of the four latches steers fully. The clock swings 0.25 V a side against clock pairs at about 50 uA/um, so the synchroniser behaves as a delay line and the gate crosses at whatever clock phase the enable arrives in. Every tail under a stacked pair has only 0.11 to 0.16 V across it at slow.
 - Clocking the latches from the tank through 150 fF fixes the phase at which they change, and wider hold pairs make them regenerate. The best such variant gave 0.430 at typical, 0.166 at slow and 0.464 at fast, still short of 0.45 at slow. Its latch clock leads the gate's clock by about a quarter period, so the gate starts to fall during the gate's high half, and delaying either clock made slow or fast worse. It also loads the tank enough to move the band at 8 GHz, so it was not adopted. A gated tail switched by a latch whose input settles half a period before it opens is the next structure to try.
 - With the extracted bank in the tank the first cut gives 0.434 UI at typical, 0.101 at slow and 0.473 at fast (clean-clone CI run), so the shortest pulse follows small changes of the tank's swing and frequency.
+- Six further variants were run with the extracted bank: a rail-to-rail clock from the tank through inverter chains, a pre-amplifier and clock buffer at twice the current, the gate pair beside the clock pair rather than under it, a last latch at lower current density with a 0.6 V gate swing and wider gate pairs, the same with a degenerated output driver, and that driver with the gate pairs back at 12 um. The best at slow gave 0.359 UI at typical, 0.152 at slow and 0.483 at fast, worse than the first cut at typical, and the inverter chains lost their swing stage by stage at slow. At slow a 1 um lv nmos of 0.13 um carries only 66 uA at 0.8 V of gate drive, so a stack of tail, clock pair and data pair does not fit in 1.14 V and the tails sit at 0.13 to 0.16 V. Driven by an ideal square clock of 0.2 V a side, used only as a diagnostic on a copy, the first cut still gave 0.097 UI at slow, so the clock's shape is not the whole cause. The last latch moves the gate only halfway in a half period, and the output stage starts its first pulse from its full DC low. The first cut was kept.
+
+Run time
+--------
+
+- With the extracted bank, three clean-clone CI runs took 144 to 182.5 CPU-minutes, one of them over the 180 that a machine of two cores allows. The reduction's elimination of the floating resistor bodies left 1,628 couplings in the bank, half of them below 1e-22 F, and each added entries to the matrix of every tank run. Couplings under an attofarad now go to ground at both ends, which leaves 683. In one transient of three bands at slow this cut the CPU time by 14% and moved no frequency by more than 20 Hz.
+- The wide flag's window and the settling of bias and pump ran inside the pfdcp bench, so the ten mismatch samples repeated them at 45 s each while no sampled row uses them. They now run as the window bench at the three corners alone.
+- After both changes a clean-clone CI run took 124 CPU-minutes (1738 s of wall time on 8 cores), the logic's flow not yet included.
+
+Crossings
+---------
+
+- At ss, 1.14 V and -40 C the first crossings run read a 99 MHz step between adjacent codes at 8 GHz, against 49 MHz. Bands 19 and 21 each read 46 MHz low at one end of the control range. Their tanks started from a 10 mV kick and were still growing, by 14 to 27% across the measured window, yet their frequency moved by less than the vco bench's 0.1% settling test between the window's halves. Run for 9.6 ns, band 19 gave a step of 42 MHz. The bench was given a second test, on the swing across the window, with a third run of four times the length.
+- With that test the vco bench failed at the same crossing. Band 26 at 0.25 V grew from the small kick with a time constant of about 4 ns and was still growing after 9.6 ns, so the tank's start-up margin is small there, although it does start.
+- Each run now starts with 0.2 V on each side of the tank's common mode, near its final swing. A falling swing reads high just as a growing one reads low (band 31 at that crossing read 8 MHz high while its swing fell by 5% across the window), so the swing must change by less than 2% across the window. At the slow corner no run then needs a second length, and the large start reads within 4 MHz of a band run for 9.6 ns.

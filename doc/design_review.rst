@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements and the plan alone. Each finding below was worked as a concrete case, and the plan was changed to the fix given. No limit was eased. The last column names the test or run that shows the fix, and says where a part of it is not made yet; such parts stand in signoff/pending.
+The plan was reviewed before design work against the requirements and the plan alone. Each finding below was worked as a concrete case, and the plan was changed to the fix given. No limit was eased. The last column names the test or run that shows the fix.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - A strong-inversion constant-gm cell gives a loop gain of 0.76 at ss, wcs, -40 C and 1.37 at ff, bcs, 125 C, outside the 0.75 to 1.28 window.
      - serious
      - bias_cgm runs in weak inversion with an rsil resistor, so Icp follows kT/q over R_bias. A 3-bit pump trim is held at its middle code.
-     - model rows bandwidth and phase_margin, own rows bandwidth_split_a and bandwidth_split_b with the trim search; the crossings run is not made yet
+     - model rows bandwidth and phase_margin, own rows bandwidth_split_a and bandwidth_split_b with the trim search, and the same rows at the four corners of make crossings, passives against transistors among them
    * - 4
      - A top band 100 MHz short reads inside the old tolerance, so the loop closes on a rail and neither cal_fail nor lock rises. A stopped cnt_clk hangs the count handshake.
      - serious
@@ -49,12 +49,12 @@ First review
      - The whole transistor loop deck, about 250 PSP devices for 400,000 steps, can pass the 30-minute run limit.
      - serious
      - The loop run is fixed at 1 us. The choice between the whole deck and the two-run form is made once per corner from a measured run time and recorded.
-     - loop bench figure whole_deck_cpu_min_estimate, and the CPU time of each bench at typical in the datasheet
+     - loop bench figure whole_deck_cpu_min_estimate, and the whole transistor deck run once at typical by make whole-loop, with its CPU time in the datasheet
    * - 8
      - An absolute 400 ps window on the widths of up and dn rejects a correct lock at the slow corner, where the reset delay alone reaches 300 to 375 ps.
      - minor
      - The window is judged on the difference of up and dn.
-     - pfdcp bench figures wide_window_lead_ps and wide_window_lag_ps at every corner
+     - own rows wide_window_lead and wide_window_lag of the window bench at every corner
    * - 9
      - pfd had no port for the window, and a flag updated every reference cycle but read on clk_logic is seen only every other cycle.
      - minor
@@ -143,8 +143,8 @@ The first transistor cut, with the loop locking at the three corners in its two-
    * - L6
      - outbuf's shortest pulse was 0.106 UI at slow, because the last latch saw a small sinusoidal clock and switched over about 200 ps.
      - serious
-     - A limiting clock stage for the last latch and the gate pair.
-     - row output_pulse
+     - A limiting clock stage for the last latch and the gate pair. None of the limiting clocks or later variants reached 0.45 UI at slow, and the first cut was kept (design notes, outbuf).
+     - row output_pulse, still missed at typ and slow and listed in signoff/pending with its best figures
    * - L7
      - At slow the chain divided to 8.6 GHz only, because cml2cmos did not reach full swing and the first TSPC stage failed near 4.9 GHz.
      - serious
@@ -174,7 +174,7 @@ The first transistor cut, with the loop locking at the three corners in its two-
      - The wide flag, an RC integrator against an inverter threshold, set only between 400 and 550 ps at slow.
      - moderate
      - A sampling detector on each output's exclusive pulse.
-     - pfdcp figures wide_window_lead_ps and wide_window_lag_ps
+     - own rows wide_window_lead and wide_window_lag of the window bench at every corner
    * - L13
      - Kvco at lock came from a cubic through five points, which cannot follow the ripple of three varactor segments.
      - moderate
@@ -222,7 +222,7 @@ Review of the changed plan
      - A wide flag made by letting each output, delayed by the window, sample the other is set in every cycle at zero phase error, because both outputs are reset after 150 to 300 ps.
      - serious
      - The flag is judged on each output's exclusive pulse, delayed by the window, clocking a flop that samples the same pulse.
-     - pfdcp figures wide_0ps, wide_lead_100ps, wide_lag_100ps, wide_lead_520ps and wide_lag_520ps at every corner
+     - window bench figures wide_0ps, wide_lead_100ps, wide_lag_100ps, wide_lead_520ps and wide_lag_520ps at every corner, and the rows on its window
    * - R2
      - A divider bench driven by the real tank cannot reach 1.1 times the tank's own highest frequency.
      - serious
