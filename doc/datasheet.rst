@@ -3,7 +3,7 @@ TX PLL datasheet
 
 The PLL multiplies a 250 MHz reference by 32 to give the 8.000 GHz clock of a half-rate 16 Gb/s transmitter lane on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump loop around a complementary LC oscillator, tuned coarsely by a 5-bit segmented switched-capacitor bank (seven thermometer cells of 4C and binary cells of 2C and C) and finely by a segmented MOS varactor. At start-up the control logic parks the control voltage, trims the pump current against an on-die replica of the filter resistor, picks the bank code by a binary band search that counts divided oscillator cycles, and then closes the loop.
 
-Every figure on this page comes from one ``.ci/run`` on a clean clone of commit 218b214 on 22 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
+Every figure on this page comes from one ``.ci/run`` on a clean clone of commit 2685785 on 22 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
 
 Corners
 -------
@@ -420,7 +420,7 @@ The loop bench runs in the two-run form at every corner, because the whole trans
 
 The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner from the model bench's measurements. It runs closed for 160 ns, so that refbuf's self-bias has settled, and the reference's edges are then delayed by 300 ps. The largest phase error over the last 20 reference cycles of 1 us is the lock error, and the largest difference between the run's phase response and the model's with the same parameters, as a share of the step, is the model's agreement. The ten-cycle run has every analog block on transistors, with the transmitter load and clear toggled once each clk_logic cycle as the logic does. It starts in lock, with fb lagging for five cycles and then leading for five, and each cycle is judged by its count of 32 tank cycles and by the step of vctrl across it against the sign of the phase error.
 
-``make whole-loop`` runs the whole transistor deck once at the typical corner, outside CI (benches/whole_loop.py, the loop bench's transistor deck with every analog block on transistors and the extracted bank). It starts in lock from the preset band code 17, trim code 4 and a control voltage of 0.644 V, places the reference so that fb lags by 291 ps once the oscillator and dividers run, and then runs 251 reference cycles (1 us) without moving it again. Every fb period held 32 tank cycles. The phase error settled to within a tenth of the step in 236 ns, the largest error over the last 20 reference cycles (the lock error) was 15.7 ps against 100 ps, and the run's phase response agreed with the model's to 11.4% of the step, against 9.8 ps and 15.6% for the two-run form at typ in CI. The settled error was -15.4 ps, and the supply power over the last 20 cycles 16.67 mW. The transistor run took about 82 CPU-minutes, read from the process table while it ran on a machine shared with other runs, against the 30 minutes a corner that would let CI run it, so the two-run form stays in CI. The bench's own end check stopped it after the run, because ngspice rounds the stop time to six digits, 3.4 ps short of the requested end at 1 us. The check was mended, and the figures above come from the same run's waveform analysed again with ``benches/whole_loop.py --analyse``, which gave no CPU time of its own for the transistor run.
+``make whole-loop`` runs the whole transistor deck once at the typical corner, outside CI (benches/whole_loop.py, the loop bench's transistor deck with every analog block on transistors and the extracted bank). It starts in lock from the preset band code 17, trim code 4 and a control voltage of 0.644 V, places the reference so that fb lags by 291 ps once the oscillator and dividers run, and then runs 251 reference cycles (1 us) without moving it again. Every fb period held 32 tank cycles. The phase error settled to within a tenth of the step in 236 ns, the largest error over the last 20 reference cycles (the lock error) was 15.7 ps against 100 ps, and the run's phase response agreed with the model's to 11.4% of the step, against 10.5 ps and 15.2% for the two-run form at typ in CI. The settled error was -15.4 ps, and the supply power over the last 20 cycles 16.67 mW. The transistor run took about 82 CPU-minutes, read from the process table while it ran on a machine shared with other runs, against the 30 minutes a corner that would let CI run it, so the two-run form stays in CI. The bench's own end check stopped it after the run, because ngspice rounds the stop time to six digits, 3.4 ps short of the requested end at 1 us. The check was mended, and the figures above come from the same run's waveform analysed again with ``benches/whole_loop.py --analyse``, which gave no CPU time of its own for the transistor run.
 
 .. image:: plots/lock_transient.png
 
@@ -463,7 +463,7 @@ The first pass at slow_cold read a 99 MHz step, because tanks that were still st
 Run time
 --------
 
-Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. In the CI run of the results the benches took 120 CPU-minutes: vco 26.9, pfdcp 25.7 (three corners and ten mismatch samples at typ), window 2.8, outbuf 4.0, model 20.5, loop 35.7, logic 0.2 and flow 4.0. The four planted faults rerun their rows at every corner. The longest bench run took 12.3 CPU-minutes (the loop bench at typ).
+Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. In the CI run of the results the benches took 118 CPU-minutes: vco 25.6, pfdcp 26.4 (three corners and ten mismatch samples at typ), window 3.0, outbuf 3.6, model 19.3, loop 35.1, logic 0.2 and flow 4.4. The four planted faults rerun their rows at every corner. The longest bench run took 12.2 CPU-minutes (the loop bench at typ).
 
 .. list-table:: Clean-clone runs of .ci/run
    :header-rows: 1
@@ -479,9 +479,13 @@ Each bench prints the CPU time of its parts, and the CPU table in the results gi
    * - 218b214
      - 2567
      - 166
-     - the run of the results, on a machine loaded by the crossings run and the whole transistor loop
+     - on a machine loaded by the crossings run and the whole transistor loop
+   * - 2685785
+     - 1960
+     - 158
+     - the run of the results, with no other work of this project on the machine
 
-The machine is shared, and its load moves the CPU time of the same bench by up to a third: the loop bench, unchanged between the first two runs, took 28.5 CPU-minutes in the first and 35.7 in the second. Every run stayed within the 180 CPU-minutes that a machine of 2 cores allows.
+The machine is shared with other work, and the CPU time of the same bench varies by up to a quarter from run to run: the loop bench, whose simulations were the same in all three runs, took 28.5, 35.7 and 35.1 CPU-minutes. Every run stayed within the 180 CPU-minutes that a machine of 2 cores allows, the run of the results with 22 CPU-minutes to spare. The rest of each run is the set-up, the bank's own configuration, the unit tests and the four faults, two of which rerun the model bench at every corner.
 
 Open items
 ----------

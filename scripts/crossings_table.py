@@ -72,7 +72,7 @@ def render(rows, config):
             "edit the scripts, not this file", "",
             "Each block's shortest testbench is run once, outside CI, at the crossings of the specification's "
             "process, supply and temperature ranges that the sign-off corners leave out. "
-            f"A figure that misses the specification's limit is marked {MISS}. "
+            f"A figure that misses its row's limit is marked {MISS}. "
             "A run that gave no figure is listed as not measured or failed, with the end of its log below its table.", ""]
     text += corner_settings(config)
 
