@@ -133,12 +133,12 @@ class Session:
 
     def oscillate(self, code, vctrl, probes=(), names=()):
         # a slow start, seen at ss and -40 C, gets runs of twice and four times the length before it counts as a failure
-        for scale in RETRIES:
+        for scale in RETRIES[:-1]:
             try:
                 return self.run(code, vctrl, probes, names, scale * STOP)
             except Unsettled:
-                if scale == RETRIES[-1]:
-                    raise
+                pass
+        return self.run(code, vctrl, probes, names, RETRIES[-1] * STOP)
 
     def run(self, code, vctrl, probes, names, stop):
         index, self.count = self.count, self.count + 1

@@ -9,6 +9,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from crossings_table import COLUMNS, TableError, read_summary
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = {
     "vco": "sweeps/crossings.toml",
@@ -20,7 +22,6 @@ CONFIGS = {
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUS = re.compile(r"(met|measured|missed|not measured)( on the schematic)?( \(stretch\))?")
-COLUMNS = ["corner", "bench", "row", "figure", "limit", "verdict", "unit", "cpu_s", "command", "note"]
 TAIL_LINES = 15
 
 
@@ -185,16 +186,6 @@ def simulate(corner, bench, out, names):
     return summarise(corner, bench, folder, names, returncode, log, cpu_seconds, " ".join(command))
 
 
-def read_summary(path):
-    if not path.is_file():
-        raise CrossingsError(f"{path} is missing, so there is nothing to merge with")
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames != COLUMNS:
-            raise CrossingsError(f"{path} does not have the summary's columns")
-        return list(reader)
-
-
 def write_summary(rows, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
@@ -246,6 +237,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CrossingsError, OSError, tomllib.TOMLDecodeError) as error:
+    except (CrossingsError, TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         sys.exit(2)

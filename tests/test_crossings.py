@@ -109,12 +109,7 @@ def test_a_summary_with_a_short_line_fails(tmp_path):
         crossings_table.read_summary(summary)
 
 
-def test_a_summary_to_merge_with_must_exist_and_have_its_columns(tmp_path):
-    with pytest.raises(crossings.CrossingsError):
-        crossings.read_summary(tmp_path / "summary.csv")
-    (tmp_path / "summary.csv").write_text("corner,bench\nslow_cold,vco\n")
-    with pytest.raises(crossings.CrossingsError):
-        crossings.read_summary(tmp_path / "summary.csv")
+def test_a_written_summary_reads_back_for_a_merge(tmp_path):
     row = {name: "" for name in crossings.COLUMNS} | {"corner": "slow_cold", "bench": "vco", "row": "vco_low"}
     crossings.write_summary([row], tmp_path / "summary.csv")
     assert crossings.read_summary(tmp_path / "summary.csv") == [row]
