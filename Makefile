@@ -50,8 +50,9 @@ model: setup tools extract
 vco: setup tools extract
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 
-plots: vco
-	$(PYTHON) scripts/plot_tuning.py $(VCO_RUN) doc/plots/tuning_curves.png
+plots: setup tools extract
+	for corner in typ slow fast; do signoff sim $(CONFIG) vco --corner $$corner --out build/signoff/tuning/$$corner || exit 1; done
+	$(PYTHON) scripts/plot_tuning.py $(foreach corner,typ slow fast,build/signoff/tuning/$(corner)/spec/vco/$(corner)) doc/plots/tuning_curves.png
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/cdac_bank.gds doc/plots/bank_layout.png
 
 pfdcp outbuf: setup tools extract

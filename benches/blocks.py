@@ -11,14 +11,16 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from model.calibration import trim_search  # noqa: E402
 from model.loop import LoopParameters  # noqa: E402
-from txpll import ngspice, waveform  # noqa: E402
+from txpll import bands, ngspice, waveform  # noqa: E402
 import lockpoint  # noqa: E402
+import pdgain  # noqa: E402
 import vco  # noqa: E402
 
 MARGIN = 0.25
 SWEEP_STEP = 0.01
 FIT_BAND = (1e4, 2e8)
 FIT_LIMIT = 0.02
+TARGET = 8.0e9
 
 # sheet resistances of the kit's resistor corners, in ohms a square
 SPLITS = {
@@ -81,14 +83,20 @@ def fetch(found, name):
 # park voltage, trim comparisons and filter
 
 def park_trim_filter(corner, folder, ends=(), cases=RESISTORS):
-    """One DC and AC run: park voltages at the corner and at each (temp, supply) of ends, then the comparison at
-    every trim code and the filter for each resistor case."""
+    """One DC and AC run: park voltages, trim comparisons and the filter at the corner's resistor cases, and the
+    same at each (temp, supply) of ends with the corner's resistors."""
     vdd = corner.vdd
     lines = ["op", "let park_corner = v(vctrl)", "print park_corner"]
     for index, (temp, supply) in enumerate(ends):
         lines += [f"option temp={temp:.2f}", f"alter vsupply dc = {supply:.4f}",
                   *alter({"vpark": supply, "vupb": supply, "vdnb": supply} | trim_levels(4, supply)),
                   "op", f"let park_end{index} = v(vctrl)", f"print park_end{index}"]
+        lines += alter({"vcheck": supply})
+        for code in range(8):
+            lines += alter(trim_levels(code, supply))
+            lines += ["op", f"let high_end{index}_{code} = v(trim_high)", f"print high_end{index}_{code}"]
+        lines += ["ac dec 20 1e4 1e9", "let zr = real(v(probe))", "let zi = imag(v(probe))",
+                  f"wrdata filter_end{index}.txt zr zi", *alter({"vcheck": 0.0})]
     for case in cases:
         lines += resistor_lines(case)
         lines += [f"option temp={corner.temp:.2f}",
@@ -101,9 +109,12 @@ def park_trim_filter(corner, folder, ends=(), cases=RESISTORS):
     found = ngspice.values(ngspice.run(deck("blocks_trim", corner, vdd, lines), folder, "blocks_trim"))
 
     park = {"corner": fetch(found, "park_corner")}
+    high, filters = {}, {}
     for index, end in enumerate(ends):
         park[end] = fetch(found, f"park_end{index}")
-    high, filters = {}, {}
+        high[end] = {code: comparison(fetch(found, f"high_end{index}_{code}"), end[1], f"{end} code {code}")
+                     for code in range(8)}
+        filters[end] = fit_filter(folder / f"filter_end{index}.txt")
     for case in cases:
         high[case] = {code: comparison(fetch(found, f"high_{case}_{code}"), vdd, f"{case} code {code}") for code in range(8)}
         filters[case] = fit_filter(folder / f"filter_{case}.txt")
@@ -147,16 +158,20 @@ def fit_filter(path):
 
 # pump currents
 
-def pump_currents(corner, folder, trims):
-    """DC sweeps of vctrl with up, then dn, held on, at the trim code chosen for each resistor case."""
-    vdd = corner.vdd
-    sweep = f"dc vhold {MARGIN:.4f} {vdd - MARGIN + 1e-6:.4f} {SWEEP_STEP}"
+def pump_currents(corner, folder, trims, conditions=None):
+    """DC sweeps of vctrl with up, then dn, held on, at the trim code chosen for each case. A case is a resistor
+    case, or a key of conditions, which gives its (temp, supply) with the corner's resistors."""
+    conditions = conditions or {}
     lines = []
-    for case, trim in trims.items():
-        lines += resistor_lines(case) + alter(trim_levels(trim, vdd))
+    # an alterparam holds until the end of the run, so the splits come last
+    for case, trim in sorted(trims.items(), key=lambda item: item[0] in SPLITS):
+        temp, vdd = conditions.get(case, (corner.temp, corner.vdd))
+        sweep = f"dc vhold {MARGIN:.4f} {vdd - MARGIN + 1e-6:.4f} {SWEEP_STEP}"
+        lines += resistor_lines(case) if case in SPLITS else []
+        lines += [f"option temp={temp:.2f}", *alter({"vsupply": vdd}), *alter(trim_levels(trim, vdd))]
         lines += alter({"vup": vdd, "vupb": 0.0, "vdn": 0.0, "vdnb": vdd}) + [sweep, f"wrdata up_{case}.txt i(vhold)"]
         lines += alter({"vup": 0.0, "vupb": vdd, "vdn": vdd, "vdnb": 0.0}) + [sweep, f"wrdata dn_{case}.txt i(vhold)"]
-    ngspice.run(deck("blocks_pump", corner, vdd, lines), folder, "blocks_pump")
+    ngspice.run(deck("blocks_pump", corner, corner.vdd, lines), folder, "blocks_pump")
     pumps = {}
     for case in trims:
         up = waveform.read_wrdata(folder / f"up_{case}.txt", ["current"])
@@ -191,25 +206,40 @@ class Gain:
     frequency: float
 
 
-def split_gains(corner, name, point, cases=tuple(SPLITS)):
-    """Slope of the corner's lock band at the corner's lock voltage +-25 mV with each split's resistors, because a
-    split moves bias_cgm's rsil and with it the oscillator's tail current. The search at the split would leave the
-    control voltage as near the park voltage as at the corner, so the slope is taken where the corner locks."""
-    gains = {}
+def gain_at_lock(session, code, estimate, target=TARGET):
+    """The pair +-25 mV about the estimate, then about its crossing again if that lies more than 12.5 mV away. A
+    crossing beyond the control range is extrapolated from the pair at the range's end, so that the headroom shows it."""
+    lowest = lockpoint.EDGE + lockpoint.OFFSET
+    highest = session.supply - lockpoint.EDGE - lockpoint.OFFSET
+    clamp = lambda voltage: min(max(voltage, lowest), highest)
+    centre = clamp(estimate)
+    for _ in range(lockpoint.TRIES):
+        low, high = (session.oscillate(code, centre + sign * lockpoint.OFFSET) for sign in (-1, 1))
+        points = (low.vctrl, low.frequency), (high.vctrl, high.frequency)
+        gain = lockpoint.slope(*points)
+        voltage = lockpoint.crossing(*points, target)
+        if abs(clamp(voltage) - centre) <= lockpoint.OFFSET / 2:
+            return Gain(code, voltage, gain, target)
+        centre = clamp(voltage)
+    raise BlockError(f"band {code}: the lock voltage moved by more than {lockpoint.OFFSET / 2 * 1e3:.1f} mV "
+                     f"in {lockpoint.TRIES} tries")
+
+
+def band_sweep(corner, name, code):
+    """Kvco over +-25 mV at midpoints from 0.35 V to vdd - 0.35 V on one band."""
+    midpoints = bands.sweep_midpoints(corner.vdd)
     with vco.Session(corner, corner.folder / name, name) as session:
-        for case in cases:
-            session.send(resistor_lines(case) + [f"save v(outp) v(outn) i(vvco) {vco.TAIL} v(vctrl)"])
-            low, high = (session.oscillate(point.code, point.vctrl + sign * lockpoint.OFFSET) for sign in (-1, 1))
-            gain = lockpoint.slope((low.vctrl, low.frequency), (high.vctrl, high.frequency))
-            frequency = low.frequency + gain * (point.vctrl - low.vctrl)
-            gains[case] = Gain(point.code, point.vctrl, gain, frequency)
-    return gains
+        runs = [session.oscillate(code, voltage) for voltage in bands.sweep_points(midpoints)]
+    return bands.band_slopes(code, [run.setting for run in runs], [run.vctrl for run in runs],
+                             [run.frequency for run in runs], midpoints)
 
 
-def parameters(corner, point, trim, pump, filter_):
+def parameters(corner, point, trim, pump, filter_, pd_gain=1.0, temp=None, vdd=None):
     up, dn = pump.at(point.vctrl)
     return LoopParameters(icp=(up + dn) / 2, icp_up=up, icp_dn=dn, kvco=point.kvco, r=filter_.r, c1=filter_.c1,
-                          c2=filter_.c2, vctrl=point.vctrl, code=point.code, trim=trim, vdd=corner.vdd, temp=corner.temp)
+                          c2=filter_.c2, vctrl=point.vctrl, code=point.code, trim=trim,
+                          vdd=corner.vdd if vdd is None else vdd, temp=corner.temp if temp is None else temp,
+                          pd_gain=pd_gain)
 
 
 def loop_parameters(corner, folder):
@@ -218,4 +248,5 @@ def loop_parameters(corner, folder):
     trim, _ = trim_search(high["corner"])
     point = lock(corner, "lock", park["corner"])
     pumps = pump_currents(corner, folder, {"corner": trim})
-    return parameters(corner, point, trim, pumps["corner"], filters["corner"])
+    gain = pdgain.measure_cases(corner, folder / "pd_gain", [("corner", point.vctrl, trim, [])])["corner"]
+    return parameters(corner, point, trim, pumps["corner"], filters["corner"], gain.ratio)

@@ -33,8 +33,7 @@ xcw_vctrl vctrl 0 cparasitic c=15f
 xcore tankp tankn vctrl ibias_vco supply_tank 0 vco_core
 xbank tankp tankn t0 t1 t2 t3 t4 t5 t6 b0 b1 supply_tank 0 cdac_bank
 xcoil tankp tankn coil scale={coil_scale}
-xcw_tankp tankp 0 cparasitic c=10f
-xcw_tankn tankn 0 cparasitic c=10f
+xwire tankp tankn 0 tank_wire
 
 * start-up kick, a switch that pulls tankp down for 100 ps, and its idle twin on tankn keeps the load even
 vkick kick 0 pwl(0 0 10p {vdd} 110p {vdd} 120p 0)

@@ -25,7 +25,7 @@ xtx txclkp txclkn vtx 0 txload
 .option method=trap rshunt=1e10
 .tran {step} {stop} 0 {step}
 .control
-save v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(vctrl) v(wide) v(clk_logic) i(vdd){probes}
+save v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(vctrl) v(wide) v(clk_logic) i(vdd) v(xdut.xfilter.zero){probes}
 stop when time > {pause}
 run
 
@@ -67,6 +67,6 @@ print pause fb_period buffer_delay first_fb first_ref shift finish
 delete all
 stop when time > $&finish
 resume
-wrdata transistors.txt v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(vctrl) v(wide) v(clk_logic) i(vdd){probes}
+wrdata transistors.txt v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(vctrl) v(wide) v(clk_logic) i(vdd) v(xdut.xfilter.zero){probes}
 .endc
 .end

@@ -1,3 +1,4 @@
+import contextlib
 import math
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ from model import calibration, logic_timing  # noqa: E402
 from model.calibration import MissingBand, Oscillator, headroom, search_outcomes, trim_search  # noqa: E402
 from txpll import ngspice  # noqa: E402
 import blocks  # noqa: E402
+import pdgain  # noqa: E402
 import vco  # noqa: E402
 
 TARGET = 8.0e9
@@ -19,6 +21,7 @@ HOT = (125.0, 1.14)
 PHASES = 16
 THETAS = 8
 EXTRA_BANDS = 4
+BANDWIDTH = (3.0, 5.0)
 
 
 class ModelError(RuntimeError):
@@ -28,37 +31,76 @@ class ModelError(RuntimeError):
 def complete(corner, name, oscillator, use, temp=None, supply=None):
     # the counted search may read a band that the simulated search passed by when a count lands on an edge, so such
     # a band is simulated at the park voltage and the model runs again
-    for attempt in range(EXTRA_BANDS + 1):
-        try:
-            return use(oscillator), oscillator
-        except MissingBand as missing:
-            if attempt == EXTRA_BANDS:
-                raise
-            result = vco.oscillate(corner, f"{name}_band{missing.code}", [(missing.code, oscillator.park)], temp, supply)
-            frequencies = oscillator.frequencies | {missing.code: result[0].frequency}
-            oscillator = Oscillator(frequencies, oscillator.kvco, oscillator.park)
+    with contextlib.ExitStack() as stack:
+        session = None
+        for attempt in range(EXTRA_BANDS + 1):
+            try:
+                return use(oscillator), oscillator
+            except MissingBand as missing:
+                if attempt == EXTRA_BANDS:
+                    raise
+                if session is None:
+                    session = stack.enter_context(vco.Session(corner, corner.folder / name, name, temp, supply))
+                frequency = session.oscillate(missing.code, oscillator.park).frequency
+                oscillator = Oscillator(oscillator.frequencies | {missing.code: frequency}, oscillator.kvco, oscillator.park)
 
 
-def drift_headroom(corner, timing, calibrated, park_calibrated, end_calibrated, other, park_other, end_other, name):
-    """Lock voltage at the other temperature end with the code that the search leaves at the calibrating end."""
-    temp, supply = end_other
+def drift_locks(corner, timing, calibrated, park_calibrated, end_calibrated, other, park_other, end_other, name):
+    """Lock voltage and gain at the other temperature end of every code that the search at the calibrating end can
+    leave."""
     oscillator = Oscillator(dict(calibrated.frequencies), calibrated.kvco, park_calibrated)
     outcomes, _ = complete(corner, f"{name}_search", oscillator, lambda oscillator: search_outcomes(oscillator, timing),
                            *end_calibrated)
-    voltages = {}
-    for code in sorted({code for code, _ in outcomes}):
-        if code == other.code:
-            voltages[code] = other.vctrl
-            continue
-        if code in other.frequencies:
-            frequency = other.frequencies[code]
-        else:
-            frequency = vco.oscillate(corner, f"{name}_park{code}", [(code, park_other)], temp, supply)[0].frequency
-        # one run at the estimate, then the measured gain for the rest of the way
-        estimate = min(max(park_other + (TARGET - frequency) / other.kvco, 0.05), supply - 0.05)
-        measured = vco.oscillate(corner, f"{name}_code{code}", [(code, estimate)], temp, supply)[0].frequency
-        voltages[code] = estimate + (TARGET - measured) / other.kvco
-    return min(headroom(voltage, supply) for voltage in voltages.values()), voltages
+    locks = {}
+    codes = sorted({code for code, _ in outcomes})
+    if other.code in codes:
+        locks[other.code] = blocks.Gain(other.code, other.vctrl, other.kvco, TARGET)
+    if set(codes) - set(locks):
+        with vco.Session(corner, corner.folder / name, name, *end_other) as session:
+            for code in sorted(set(codes) - set(locks)):
+                if code in other.frequencies:
+                    frequency = other.frequencies[code]
+                else:
+                    frequency = session.oscillate(code, park_other).frequency
+                estimate = park_other + (TARGET - frequency) / other.kvco
+                locks[code] = blocks.gain_at_lock(session, code, estimate)
+    return locks
+
+
+def split_locks(corner, timing, oscillator, code, name):
+    """Lock voltage and gain of every code that the search can leave with each split's resistors. A split moves
+    bias_cgm's rsil and with it the oscillator's tail current, and so every band by about the same offset, which is
+    measured on the corner's band at the park voltage."""
+    found = {}
+    with vco.Session(corner, corner.folder / name, name) as session:
+        for case in blocks.SPLITS:
+            session.send(blocks.resistor_lines(case) + [f"save v(outp) v(outn) i(vvco) {vco.TAIL} v(vctrl)"])
+            measured = {}
+            offset = session.oscillate(code, oscillator.park).frequency - oscillator.at_park(code)
+            measured[code] = oscillator.at_park(code) + offset
+            for _ in range(EXTRA_BANDS + 1):
+                frequencies = {band: value + offset for band, value in oscillator.frequencies.items()} | measured
+                split = Oscillator(frequencies, oscillator.kvco, oscillator.park)
+                try:
+                    outcomes = search_outcomes(split, timing)
+                    break
+                except MissingBand as missing:
+                    measured[missing.code] = session.oscillate(missing.code, oscillator.park).frequency
+            else:
+                raise ModelError(f"{case}: the search still reads unmeasured bands")
+            found[case] = {kept: blocks.gain_at_lock(session, kept, split.lock_voltage(kept, TARGET))
+                           for kept in sorted({kept for kept, _ in outcomes})}
+    return found
+
+
+def worst_loop(loops):
+    # the bandwidth nearest an edge of its window, and the least phase margin
+    bandwidth = min((loop.bandwidth_hz() for loop in loops), key=lambda value: window_margin(value / 1e6))
+    return bandwidth, min(loop.phase_margin_deg() for loop in loops)
+
+
+def window_margin(bandwidth):
+    return min(bandwidth - BANDWIDTH[0], BANDWIDTH[1] - bandwidth)
 
 
 def main():
@@ -71,9 +113,6 @@ def main():
     park, high, filters = blocks.park_trim_filter(corner, folder / "blocks", ends=(COLD, HOT))
     trims = {case: trim_search(high[case])[0] for case in blocks.RESISTORS}
     point = blocks.lock(corner, "lock", park["corner"])
-    pumps = blocks.pump_currents(corner, folder / "blocks", trims)
-    parameters = blocks.parameters(corner, point, trims["corner"], pumps["corner"], filters["corner"])
-    gains = blocks.split_gains(corner, "lock_splits", point)
 
     # an end that is the corner's own temperature and supply reuses the corner's lock point
     ends = {}
@@ -82,64 +121,117 @@ def main():
             ends[end] = point
         else:
             ends[end] = blocks.lock(corner, f"lock_{label}", park[end], *end)
-    cold, hot = ends[COLD], ends[HOT]
 
-    # drift with the code frozen at the other end
-    drift_cold_hot, cold_hot_voltages = drift_headroom(corner, timing, cold, park[COLD], COLD, hot, park[HOT], HOT,
-                                                      "drift_cold_hot")
-    drift_hot_cold, hot_cold_voltages = drift_headroom(corner, timing, hot, park[HOT], HOT, cold, park[COLD], COLD,
-                                                      "drift_hot_cold")
+    # drift with the code and the trim frozen at the calibrating end
+    drifts = {"drift_cold_hot": (COLD, HOT), "drift_hot_cold": (HOT, COLD)}
+    locks = {name: drift_locks(corner, timing, ends[calibrating], park[calibrating], calibrating, ends[other],
+                               park[other], other, name)
+             for name, (calibrating, other) in drifts.items()}
+    drift_trims = {name: trim_search(high[calibrating])[0] for name, (calibrating, _) in drifts.items()}
+    pumps = blocks.pump_currents(corner, folder / "blocks", drift_trims | trims,
+                                 conditions={name: other for name, (_, other) in drifts.items()})
 
-    # bands the counted search can read at the corner
+    # the calibrated band across the control range
+    sweep = blocks.band_sweep(corner, "sweep", point.code)
+
+    # bands the counted search can read at the corner, and with each split's resistors
     oscillator = Oscillator(dict(point.frequencies), point.kvco, park["corner"])
     outcomes, oscillator = complete(corner, "lock_extra", oscillator, lambda oscillator: search_outcomes(oscillator, timing))
+    splits = split_locks(corner, timing, oscillator, point.code, "lock_splits")
+
+    # charge per unit phase error at the lock voltage; the splits move Icp but not the pump's timing, so they share
+    # the corner's ratio to the dc current
+    detector = pdgain.measure_cases(corner, folder / "pd_gain", [("corner", point.vctrl, trims["corner"], [])])["corner"]
+    parameters = blocks.parameters(corner, point, trims["corner"], pumps["corner"], filters["corner"], detector.ratio)
+
     cpu_measure = ngspice.cpu_seconds() - start_children + ngspice.python_seconds() - start_self
 
-    # loop at the corner and at the splits
+    # loop at the corner, at the splits and at every lock voltage of the drift cases
     model_start = ngspice.python_seconds()
     loop = parameters.loop()
-    splits = {}
-    for case in blocks.SPLITS:
-        split = blocks.parameters(corner, gains[case], trims[case], pumps[case], filters[case]).loop()
-        splits[case] = (split.bandwidth_hz(), split.phase_margin_deg())
+    split_loops = {case: {code: blocks.parameters(corner, gain, trims[case], pumps[case], filters[case],
+                                                  detector.ratio).loop()
+                          for code, gain in found.items()}
+                   for case, found in splits.items()}
+    # a lock voltage outside the pump's range leaves no loop there, and its headroom row fails
+    drift_loops = {}
+    for name, (_, other) in drifts.items():
+        for code, gain in locks[name].items():
+            try:
+                end_loop = blocks.parameters(corner, gain, drift_trims[name], pumps[name], filters[other],
+                                             detector.ratio, *other).loop()
+            except blocks.BlockError as outside:
+                print(f"{name} band {code}: {outside}", file=sys.stderr)
+                drift_loops[name, code] = None
+                continue
+            drift_loops[name, code] = (end_loop.bandwidth_hz(), end_loop.phase_margin_deg())
+    sweep_loops = {label: parameters.loop(kvco=float(kvco))
+                   for label, kvco in (("low", sweep.kvco.min()), ("high", sweep.kvco.max()))}
+    drift_headroom = {name: min(headroom(gain.vctrl, drifts[name][1][1]) for gain in locks[name].values())
+                      for name in drifts}
 
     # control voltage the search can leave: every outcome of the counted windows, the kept band's own lock voltage
     voltages = calibration.lock_voltages(oscillator, timing, TARGET, measured={point.code: point.vctrl})
     worst = min(headroom(voltage, corner.vdd) for voltage in voltages.values())
 
-    # reset to lock over the divider's phases at reset, then loss and return
-    pump = calibration.Pump(parameters.icp_up, parameters.icp_dn, parameters.r, parameters.c1, parameters.c2)
-    runs = [calibration.calibrate(timing, oscillator, pump, high["corner"], phase=phase)
-            for phase in np.linspace(0, 2 * calibration.CYCLES_PER_COUNT, PHASES, endpoint=False)]
-    failed = [run.fail for run in runs if run.cal_fail]
-    if any(run.trim != trims["corner"] for run in runs):
-        raise ModelError("the model's trim search disagrees with the bench's")
+    # reset to lock over the divider's phases at reset, then loss and return, at both ends of the wide flag's window
+    pump = calibration.Pump(parameters.icp_up * parameters.pd_gain, parameters.icp_dn * parameters.pd_gain,
+                            parameters.r, parameters.c1, parameters.c2)
+    lock_times, failed, relocks = {}, [], {}
+    for window in calibration.WINDOW_ENDS:
+        runs = [calibration.calibrate(timing, oscillator, pump, high["corner"], phase=phase, window=window)
+                for phase in np.linspace(0, 2 * calibration.CYCLES_PER_COUNT, PHASES, endpoint=False)]
+        failed += [run.fail for run in runs if run.cal_fail]
+        if any(run.trim != trims["corner"] for run in runs):
+            raise ModelError("the model's trim search disagrees with the bench's")
+        if not failed:
+            lock_times[window] = max(run.lock for run in runs)
+        times = [calibration.relock_time(timing, oscillator, pump, code, theta, parity=parity, window=window)
+                 for code in {code for code, _ in outcomes}
+                 for theta in np.linspace(0, 1, THETAS, endpoint=False) for parity in (0, 1)]
+        relocks[window] = max(times) if all(math.isfinite(time) for time in times) else math.nan
 
     # from the first missing edge the PFD holds dn, so fb is bounded by the band's frequency with vctrl at 0 V
     slowest = TARGET - point.kvco * point.vctrl
     if slowest <= 0:
         raise ModelError(f"band {point.code} would stop with vctrl at 0 V by its measured gain")
     refloss = max(calibration.reference_loss_periods(timing, calibration.DIVIDE / slowest, parity=parity) for parity in (0, 1))
-
-    relocks = [calibration.relock_time(timing, oscillator, pump, code, theta, parity=parity)
-               for code in {code for code, _ in outcomes}
-               for theta in np.linspace(0, 1, THETAS, endpoint=False) for parity in (0, 1)]
     cpu_model = ngspice.python_seconds() - model_start
 
     print(f"bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.3f}")
     print(f"phase_margin_deg = {loop.phase_margin_deg():.2f}")
     print(f"vctrl_headroom_v = {worst:.4f}")
     if not failed:
-        print(f"lock_us = {max(run.lock for run in runs) * 1e6:.3f}")
+        print(f"lock_us = {max(lock_times.values()) * 1e6:.3f}")
     print(f"refloss_periods = {refloss:.2f}")
-    if all(math.isfinite(value) for value in relocks):
-        print(f"relock_us = {max(relocks) * 1e6:.3f}")
-    for case, (bandwidth, margin) in splits.items():
+    if all(math.isfinite(value) for value in relocks.values()):
+        print(f"relock_us = {max(relocks.values()) * 1e6:.3f}")
+    for window in calibration.WINDOW_ENDS:
+        label = f"{window * 1e12:.0f}ps"
+        if window in lock_times:
+            print(f"lock_us_window_{label} = {lock_times[window] * 1e6:.3f}")
+        if math.isfinite(relocks[window]):
+            print(f"relock_us_window_{label} = {relocks[window] * 1e6:.3f}")
+    for case, loops in split_loops.items():
+        bandwidth, margin = worst_loop(loops.values())
         print(f"{case}_bandwidth_mhz = {bandwidth / 1e6:.3f}")
         print(f"{case}_phase_margin_deg = {margin:.2f}")
-    print(f"drift_cold_hot_headroom_v = {drift_cold_hot:.4f}")
-    print(f"drift_hot_cold_headroom_v = {drift_hot_cold:.4f}")
+    for name in drifts:
+        print(f"{name}_headroom_v = {drift_headroom[name]:.4f}")
+        cases_of = {code: figures for (case, code), figures in drift_loops.items() if case == name}
+        if None in cases_of.values():
+            continue
+        worst_code = min(cases_of, key=lambda code: window_margin(cases_of[code][0] / 1e6))
+        print(f"{name}_bandwidth_mhz = {cases_of[worst_code][0] / 1e6:.3f}")
+        print(f"{name}_phase_margin_deg = {min(margin for _, margin in cases_of.values()):.2f}")
 
+    for label, sweep_loop in sweep_loops.items():
+        print(f"sweep_kvco_{label}_mhz_per_v = {sweep_loop.kvco / 1e6:.1f}")
+        print(f"sweep_bandwidth_{label}_kvco_mhz = {sweep_loop.bandwidth_hz() / 1e6:.3f}")
+        print(f"sweep_phase_margin_{label}_kvco_deg = {sweep_loop.phase_margin_deg():.2f}")
+
+    print(f"pd_gain = {parameters.pd_gain:.4f}")
+    print(f"icp_effective_ua = {parameters.icp_effective * 1e6:.2f}")
     print(f"icp_ua = {parameters.icp * 1e6:.2f}")
     print(f"icp_up_ua = {parameters.icp_up * 1e6:.2f}")
     print(f"icp_dn_ua = {parameters.icp_dn * 1e6:.2f}")
@@ -155,19 +247,26 @@ def main():
     print(f"peaking_db = {loop.peaking_db():.2f}")
     for case in blocks.SPLITS:
         print(f"{case}_trim_code = {trims[case]}")
-        print(f"{case}_icp_ua = {np.mean(pumps[case].at(gains[case].vctrl)) * 1e6:.2f}")
         print(f"{case}_r_filter_kohm = {filters[case].r / 1e3:.4f}")
-        print(f"{case}_kvco_mhz_per_v = {gains[case].kvco / 1e6:.1f}")
-        print(f"{case}_offset_mhz = {(gains[case].frequency - TARGET) / 1e6:.1f}")
-    for label, end, point_end in (("cold", COLD, cold), ("hot", HOT, hot)):
+        for code, gain in splits[case].items():
+            print(f"{case}_vctrl_v_{code:02d} = {gain.vctrl:.4f}")
+            print(f"{case}_kvco_mhz_per_v_{code:02d} = {gain.kvco / 1e6:.1f}")
+            print(f"{case}_icp_ua_{code:02d} = {np.mean(pumps[case].at(gain.vctrl)) * 1e6:.2f}")
+            print(f"{case}_bandwidth_mhz_{code:02d} = {split_loops[case][code].bandwidth_hz() / 1e6:.3f}")
+    for label, end in (("cold", COLD), ("hot", HOT)):
         print(f"park_{label}_v = {park[end]:.4f}")
-        print(f"band_code_{label} = {point_end.code}")
-        print(f"vctrl_lock_{label}_v = {point_end.vctrl:.4f}")
-        print(f"kvco_{label}_mhz_per_v = {point_end.kvco / 1e6:.1f}")
-    for code, voltage in cold_hot_voltages.items():
-        print(f"drift_cold_hot_vctrl_v_{code:02d} = {voltage:.4f}")
-    for code, voltage in hot_cold_voltages.items():
-        print(f"drift_hot_cold_vctrl_v_{code:02d} = {voltage:.4f}")
+        print(f"band_code_{label} = {ends[end].code}")
+        print(f"vctrl_lock_{label}_v = {ends[end].vctrl:.4f}")
+        print(f"kvco_{label}_mhz_per_v = {ends[end].kvco / 1e6:.1f}")
+    for name in drifts:
+        print(f"{name}_trim_code = {drift_trims[name]}")
+        for code, gain in locks[name].items():
+            print(f"{name}_vctrl_v_{code:02d} = {gain.vctrl:.4f}")
+            print(f"{name}_kvco_mhz_per_v_{code:02d} = {gain.kvco / 1e6:.1f}")
+            if drift_loops[name, code] is not None:
+                bandwidth, margin = drift_loops[name, code]
+                print(f"{name}_bandwidth_mhz_{code:02d} = {bandwidth / 1e6:.3f}")
+                print(f"{name}_phase_margin_deg_{code:02d} = {margin:.2f}")
 
     import noise
     noise_start = ngspice.cpu_seconds() + ngspice.python_seconds()
@@ -177,6 +276,7 @@ def main():
         print(f"{name} = {value:.4g}")
     cpu_noise = ngspice.cpu_seconds() + ngspice.python_seconds() - noise_start
 
+    print(f"cpu_pd_gain_s = {detector.cpu_s:.1f}")
     print(f"cpu_measure_s = {cpu_measure:.1f}")
     print(f"cpu_model_s = {cpu_model:.1f}")
     print(f"cpu_noise_s = {cpu_noise:.1f}")
@@ -184,7 +284,7 @@ def main():
 
     if failed:
         raise ModelError(f"calibration fails in the model: {failed[0]}")
-    if not all(math.isfinite(value) for value in relocks):
+    if not all(math.isfinite(value) for value in relocks.values()):
         raise ModelError("the loop does not relock within the lock timeout in the model")
     return 0
 

@@ -31,11 +31,10 @@ xcw_vctrl vctrl 0 cparasitic c=15f
 xcore tankp tankn vctrl ibias_vco supply_tank 0 vco_core
 xbank tankp tankn t0 t1 t2 t3 t4 t5 t6 b0 b1 supply_tank 0 cdac_bank
 xcoil tankp tankn coil
-xcw_tankp tankp 0 cparasitic c=10f
+xwire tankp tankn 0 tank_wire
 * div2_cml is no cell of this bench, so its input stands as its 150 ff coupling capacitors in series with the clock gates
 xcw_divp tankp 0 cparasitic c=12f
 xcw_divn tankn 0 cparasitic c=12f
-xcw_tankn tankn 0 cparasitic c=10f
 
 * start-up kick, a switch that pulls tankp down for 100 ps, and its idle twin on tankn keeps the load even
 vkick kick 0 pwl(0 0 10p {vdd} 110p {vdd} 120p 0)

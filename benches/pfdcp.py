@@ -10,10 +10,11 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from model.calibration import trim_search  # noqa: E402
 from txpll import ngspice  # noqa: E402
 from txpll.ngspice import Corner, SimulationError, run  # noqa: E402
-from txpll.pump import (cycle_average, loop_gain, park_error_mv, records, spur_dbc,  # noqa: E402
+from txpll.pump import (cycle_average, loop_gain, median_pulse, park_error_mv, records, spur_dbc,  # noqa: E402
                         tone_amplitude, worst_mismatch_pct, zero_crossing)
 from txpll.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from lockpoint import lock_point  # noqa: E402
+import pdgain  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 PERIOD = 4e-9
@@ -26,7 +27,9 @@ PARK_SPAN = 0.15
 STEP = 10e-12
 SETTLE_CYCLES = 3
 LOCK_CYCLES = 5
-OVERSHOOT = 10e-12
+# the average current climbs more slowly than Icp per unit error over a step of 100 ps or more, so the second run
+# aims this far past the zero that Icp predicts, to bracket it
+OVERSHOOT = 30e-12
 
 # a first guess of refbuf's delay for placing the feedback edge; each run measures the offset at the pfd's pins
 REFBUF_DELAY = 60e-12
@@ -110,7 +113,7 @@ def locked_run(corner, offset, name, vlock):
                 ref_wave=clock_wave(vdd, ref_rises), fb_wave=clock_wave(vdd, ref_rises + offset),
                 enable=f"{ENABLE:.4e}", enable_done=f"{ENABLE + EDGE:.4e}", step=f"{STEP:.3e}", stop=f"{stop:.6e}")
     run(text, corner.folder, name)
-    wave = read_wrdata(corner.folder / f"{name}.dat", ["current", "vctrl", "ref", "fb"])
+    wave = read_wrdata(corner.folder / f"{name}.dat", ["current", "vctrl", "ref", "fb", "up", "dn"])
     time = wave["time"]
     ref = crossings(time, wave["ref"], vdd / 2, "rise")
     fb = crossings(time, wave["fb"], vdd / 2, "rise")
@@ -123,17 +126,18 @@ def locked_run(corner, offset, name, vlock):
     window = ref[0] - PERIOD / 4
     current = cycle_average(time, wave["current"], window, PERIOD, LOCK_CYCLES)
     ripple = tone_amplitude(time, wave["vctrl"], 1 / PERIOD, window, LOCK_CYCLES)
-    return offset, pin, current, ripple
+    widths = [median_pulse(time, wave[output], vdd / 2, window, LOCK_CYCLES) for output in ("up", "dn")]
+    return offset, pin, current, ripple, widths
 
 
 def locked_figures(corner, icp, vlock, kvco):
     # the feedback edge moved until the pump's average current changes sign: a first run with the pins about aligned,
     # a second just past the zero that the pump's gain predicts, a third at the zero of the first two
     runs = [locked_run(corner, REFBUF_DELAY, "locked0", vlock)]
-    source, pin, current, _ = runs[0]
+    source, pin, current, *_ = runs[0]
     target = pin - current / (icp / PERIOD) - np.sign(current) * OVERSHOOT
     runs.append(locked_run(corner, source + target - pin, "locked1", vlock))
-    (_, pin0, current0, _), (_, pin1, current1, _) = runs
+    (_, pin0, current0, *_), (_, pin1, current1, *_) = runs
     if current1 == current0:
         raise SimulationError("the first two locked runs gave the same current")
     target = pin0 - current0 * (pin1 - pin0) / (current1 - current0)
@@ -145,6 +149,8 @@ def locked_figures(corner, icp, vlock, kvco):
         "phase_error_ps": abs(pin_zero) * 1e12,
         "ripple_mv": nearest[3] * 1e3,
         "spur_dbc": spur_dbc(kvco, nearest[3], 1 / PERIOD),
+        "up_pulse_ps": nearest[4][0] * 1e12,
+        "dn_pulse_ps": nearest[4][1] * 1e12,
     }
 
 
@@ -160,6 +166,11 @@ def main():
     lock = lock_point(corner)
     cpu["lockpoint"] = ngspice.cpu_seconds() - before
     figures |= {"lock_code": lock.code, "lock_vctrl_v": lock.vctrl, "kvco_mhz_per_v": lock.kvco / 1e6}
+
+    before = ngspice.cpu_seconds()
+    gain = pdgain.measure_cases(corner, corner.folder / "pdgain", [("lock", lock.vctrl, 4, [])])["lock"]
+    cpu["pd_gain"] = ngspice.cpu_seconds() - before
+    figures |= {"pd_gain": gain.ratio, "icp_effective_ua": gain.icp_effective * 1e6}
 
     before = ngspice.cpu_seconds()
     figures |= dc_figures(corner)

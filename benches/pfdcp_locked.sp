@@ -54,6 +54,6 @@ xlf filter 0 loop_filter
 .control
 set num_threads=1
 tran {step} {stop} 0 {step}
-wrdata {name}.dat i(vprobe) v(vctrl) v(ref) v(fb)
+wrdata {name}.dat i(vprobe) v(vctrl) v(ref) v(fb) v(up) v(dn)
 .endc
 .end

@@ -204,7 +204,7 @@ def disagreement(total, supply):
 def measure(corner, folder, placed, ammeters):
     if not {"first_fb", "finish"} <= placed.keys():
         raise ngspice.SimulationError("the run did not report where it placed the reference")
-    names = ["ref", "fb", "tankp", "tankn", "vctrl", "wide", "clk_logic", "idd"] + [ammeter.source for ammeter in ammeters]
+    names = ["ref", "fb", "tankp", "tankn", "vctrl", "wide", "clk_logic", "idd", "zero"] + [ammeter.source for ammeter in ammeters]
     data = waveform.read_wrdata(folder / "transistors.txt", names)
     time = data["time"]
     if time[-1] < placed["finish"] - 1e-12:

@@ -6,7 +6,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from model.loop import Loop  # noqa: E402
+from model.fit import fit_loop_gain  # noqa: E402
+from model.loop import LoopError  # noqa: E402
 from txpll import lock, ngspice, waveform  # noqa: E402
 import blocks  # noqa: E402
 
@@ -57,8 +58,7 @@ def controls(parameters, timed, band=True):
 
 
 def model_response(parameters, times, step):
-    loop = Loop(parameters.icp, parameters.kvco, parameters.r, parameters.c1, parameters.c2, n=RATIO, fref=FREF)
-    return loop.phase_step(times, step)
+    return parameters.loop(n=RATIO, fref=FREF).phase_step(times, step)
 
 
 def settling_run(corner, folder, parameters):
@@ -87,22 +87,31 @@ def settled(corner, folder, parameters, step_time):
     ref = waveform.crossings(data["time"], data["ref"], half)
     fb = waveform.crossings(data["time"], data["fb"], half)
     edges, errors = lock.phase_errors(ref, fb, PERIOD)
+    response = step_response(parameters, edges, errors, step_time)
+    np.savetxt(folder / "step_response.csv", response.pop("table"), delimiter=",",
+               header="time_s,transistors_s,model_s,fitted_s", comments="")
+    return response | {"lock_error": lock.lock_error(ref, fb, PERIOD), "settling_start_error": errors[0]}
 
+
+def step_response(parameters, edges, errors, step_time):
     moved = edges > step_time
     if np.count_nonzero(~moved) < BASELINE_CYCLES or np.count_nonzero(moved) < 20:
         raise lock.LockError(f"{np.count_nonzero(~moved)} reference edges before the step and {np.count_nonzero(moved)} after")
     baseline = np.mean(errors[~moved][-BASELINE_CYCLES:])
-    start = edges[moved][0]
+    times = edges[moved] - edges[moved][0]
     measured = STEP + errors[moved] - baseline
-    expected = model_response(parameters, edges[moved] - start, STEP)
-    table = np.column_stack([edges[moved] - start, measured, expected])
-    np.savetxt(folder / "step_response.csv", table, delimiter=",", header="time_s,transistors_s,model_s", comments="")
+    expected = model_response(parameters, times, STEP)
+
+    # the agreement figure keeps the measured gain, and the fit shows how far off that gain is
+    fit = fit_loop_gain(parameters.loop(n=RATIO, fref=FREF), times, measured, STEP)
     return {
-        "lock_error": lock.lock_error(ref, fb, PERIOD),
-        "settling_start_error": errors[0],
+        "table": np.column_stack([times, measured, expected, fit.response]),
         "baseline_error": baseline,
         "step_error": errors[moved][0] - baseline,
         "model_error": float(np.max(np.abs(measured - expected))) / STEP,
+        "gain_fit": fit.gain,
+        "bandwidth_fit": fit.loop.bandwidth_hz(),
+        "gain_fit_residual": fit.residual,
     }
 
 
@@ -110,7 +119,7 @@ def ten_cycles(corner, folder, parameters, lead_move):
     # the run pauses once the oscillator and dividers run, places the reference 300 ps ahead of the next fb edges,
     # then moves it so that fb leads for the last cycles
     placed = transistor_run(corner, folder, parameters, lead_move, CHECKED_CYCLES, 25)
-    return checked_cycles(corner, folder, placed)
+    return checked_cycles(corner, folder, placed, parameters)
 
 
 def transistor_run(corner, folder, parameters, lead_move, cycles, minutes, top=ROOT / "circuits" / "txpll.spice", probes=""):
@@ -129,10 +138,10 @@ def transistor_run(corner, folder, parameters, lead_move, cycles, minutes, top=R
     return ngspice.values(text)
 
 
-def checked_cycles(corner, folder, placed):
+def checked_cycles(corner, folder, placed, parameters):
     if not {"first_fb", "finish", "fb_period"} <= placed.keys():
         raise ngspice.SimulationError("the run did not report where it placed the reference")
-    names = ["ref", "fb", "tankp", "tankn", "vctrl", "wide", "clk_logic", "idd"]
+    names = ["ref", "fb", "tankp", "tankn", "vctrl", "wide", "clk_logic", "idd", "zero"]
     data = waveform.read_wrdata(folder / "transistors.txt", names)
     time = data["time"]
     if time[-1] < placed["finish"] - 1e-12:
@@ -147,7 +156,7 @@ def checked_cycles(corner, folder, placed):
     ref = ref[ref > checked][:CHECKED_CYCLES]
     if fb.size != CHECKED_CYCLES + 1 or ref.size != CHECKED_CYCLES:
         raise lock.LockError(f"{fb.size} fb and {ref.size} reference edges in the checked cycles")
-    steps = lock.charge_steps(time, data["vctrl"], ref, PERIOD)
+    steps = lock.charge_steps(time, data["vctrl"], data["zero"], parameters.c1, parameters.c2, ref, PERIOD)
     faults = lock.cycle_faults(fb, tank, ref, steps, RATIO, PERIOD)
     _, errors = lock.phase_errors(ref, fb, PERIOD)
     wide = [waveform.value_at(time, data["wide"], edge + PERIOD - 0.1e-9) > half for edge in ref]
@@ -161,7 +170,7 @@ def checked_cycles(corner, folder, placed):
 def main():
     try:
         return bench()
-    except (ngspice.SimulationError, waveform.WaveformError, lock.LockError) as failure:
+    except (ngspice.SimulationError, waveform.WaveformError, lock.LockError, LoopError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
 
@@ -178,9 +187,9 @@ def bench():
     folder = corner.folder
     parameters, parameters_cpu = preset(corner)
 
-    clock = ngspice.cpu_seconds()
+    clock, python_clock = ngspice.cpu_seconds(), ngspice.python_seconds()
     settling = settling_run(corner, folder, parameters)
-    settling_cpu = ngspice.cpu_seconds() - clock
+    settling_cpu = ngspice.cpu_seconds() - clock + ngspice.python_seconds() - python_clock
 
     # the reference moves so that fb leads by about the step after five cycles of correcting a lag
     corrected = model_response(parameters, np.array([LEAD_CYCLE * PERIOD]), 1.0)[0]
@@ -199,14 +208,17 @@ def bench():
     print(f"settling_step_ps = {settling['step_error'] * 1e12:.1f}")
     print(f"lock_error_ps = {settling['lock_error'] * 1e12:.2f}")
     print(f"model_error_pct = {settling['model_error'] * 100:.2f}")
+    print(f"loop_gain_fit = {settling['gain_fit']:.3f}")
+    print(f"bandwidth_fit_mhz = {settling['bandwidth_fit'] / 1e6:.3f}")
+    print(f"loop_gain_fit_residual_pct = {settling['gain_fit_residual'] * 100:.2f}")
     print(f"transistor_lag_ps = {cycles['lag'] * 1e12:.1f}")
     print(f"transistor_lead_ps = {cycles['lead'] * 1e12:.1f}")
     print(f"transistor_oscillator_ghz = {cycles['oscillator'] / 1e9:.4f}")
     print(f"cycle_faults = {len(cycles['faults'])}")
     print(f"wide_cycles = {sum(cycles['wide'])}")
-    print("cycle  phase error (ps)  vctrl step (mV)  wide")
+    print("cycle  phase error (ps)  charge (fC)  wide")
     for index, (error, step, wide) in enumerate(zip(cycles["errors"], cycles["steps"], cycles["wide"])):
-        print(f"{index:5d}  {error * 1e12:16.1f}  {step * 1e3:15.3f}  {int(wide):4d}")
+        print(f"{index:5d}  {error * 1e12:16.1f}  {step * 1e15:11.2f}  {int(wide):4d}")
     print(f"power_mw = {cycles['power'] * 1e3:.3f}")
     print(f"parameters_cpu_s = {parameters_cpu:.0f}")
     print(f"settling_cpu_s = {settling_cpu:.0f}")

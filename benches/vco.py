@@ -212,6 +212,29 @@ def oscillate(corner, name, cases, temp=None, supply=None):
         return [session.oscillate(code, vctrl) for code, vctrl in cases]
 
 
+def kvco_sweep(session, table, ends):
+    # a band whose outer midpoints lie on one side of the target is not swept further, since its frequency rises with vctrl
+    midpoints = bands.sweep_midpoints(session.supply)
+    points = bands.sweep_points(midpoints)
+    outer = bands.sweep_points(midpoints[[0, -1]])
+    rows = []
+    for code in bands.bands_reaching(table, ends, TARGET):
+        runs = [session.oscillate(code, value) for value in outer]
+        first = bands.band_slopes(code, *zip(*[(run.setting, run.vctrl, run.frequency) for run in runs]), midpoints[[0, -1]])
+        if not bands.reaches(first, TARGET):
+            continue
+        runs += [session.oscillate(code, value) for value in points if not np.any(np.isclose(outer, value))]
+        rows += [(code, run.setting, run.vctrl, run.frequency) for run in runs]
+    return bands.kvco_sweep(rows, midpoints, TARGET)
+
+
+def write_sweep(path, sweep):
+    rows = [(code, *values) for code, slopes in sorted(sweep.bands.items())
+            for values in zip(slopes.settings, slopes.midpoints, slopes.frequencies, slopes.kvco, *slopes.low.T, *slopes.high.T)]
+    np.savetxt(path, np.array(rows), fmt=["%d"] + ["%.6e"] * 8, delimiter=",",
+               header="code,setting,vctrl,frequency,kvco,vctrl_low,frequency_low,vctrl_high,frequency_high")
+
+
 def bank_body(netlist):
     text = Path(netlist).read_text()
     start = re.search(r"^\.subckt\s+cdac_bank\s", text, re.M | re.I)
@@ -286,15 +309,20 @@ def main():
                 probes = (vectors, nodes) if code in (0, bands.BANDS - 1) else ((), ())
                 results[code, value] = session.oscillate(code, value, *probes)
         cpu["bands"] = session.cpu_seconds() - part
+        table = np.array([[results[code, value].frequency for value in vctrl] for code in CODES])
+
+        part, count = session.cpu_seconds(), session.count
+        sweep = kvco_sweep(session, table, vctrl)
+        cpu["kvco_sweep"], sweep_runs = session.cpu_seconds() - part, session.count - count
         lock = lockpoint.locate(session, TARGET)
         cpu["lock"] = lock.cpu_s
 
-    table = np.array([[results[code, value].frequency for value in vctrl] for code in CODES])
     np.savetxt(corner.folder / "bands.csv", np.column_stack([list(CODES), table]), fmt="%.6e", delimiter=",",
                header="code," + ",".join(f"{value:.3f}" for value in vctrl))
     curve = [(point.vctrl, point.frequency) for point in lock.curve]
     np.savetxt(corner.folder / "lock.csv", np.array(curve), fmt="%.6e", delimiter=",",
                header=f"vctrl,frequency,code {lock.code}")
+    write_sweep(corner.folder / "kvco_sweep.csv", sweep)
     fmin, fmax = bands.frequency_range(table, vctrl)
     overlap = bands.least_overlap(table, vctrl)
     step, span = bands.steps(table, vctrl), bands.spans(table, vctrl)
@@ -322,6 +350,17 @@ def main():
     print(f"lock_vctrl_v = {lock.vctrl:.4f}")
     print(f"kvco_mhz_per_v = {lock.kvco / 1e6:.1f}")
     print(f"lock_runs = {lock.runs}")
+    for name, (value, code, voltage) in (("min", sweep.lowest), ("max", sweep.highest)):
+        print(f"kvco_sweep_{name}_mhz_per_v = {value / 1e6:.1f}")
+        print(f"kvco_sweep_{name}_code = {code}")
+        print(f"kvco_sweep_{name}_v = {voltage:.3f}")
+    for code, slopes in sorted(sweep.bands.items()):
+        print(f"kvco_sweep_min_mhz_per_v_{code:02d} = {slopes.kvco.min() / 1e6:.1f}")
+        print(f"kvco_sweep_max_mhz_per_v_{code:02d} = {slopes.kvco.max() / 1e6:.1f}")
+    print(f"kvco_sweep_bands = {len(sweep.bands)}")
+    print(f"kvco_sweep_first_code = {min(sweep.bands)}")
+    print(f"kvco_sweep_last_code = {max(sweep.bands)}")
+    print(f"kvco_sweep_runs = {sweep_runs}")
     print(f"swing_v = {lock.swing:.3f}")
     print(f"tail_ma = {lock.tail_current * 1e3:.3f}")
     print(f"supply_ma = {lock.supply_current * 1e3:.3f}")

@@ -33,6 +33,7 @@ vb0 b0 0 0
 xcore outp outn vctrl ibias_vco supply_vco 0 vco_core
 xbank outp outn t0 t1 t2 t3 t4 t5 t6 b0 b1 supply_vco 0 cdac_bank
 xcoil outp outn coil
+xwire outp outn 0 tank_wire $ the top's tank wiring
 
 * tank loads
 xdiv outp outn divp divn ibias_cml supply_aux 0 div2_cml

@@ -18,7 +18,7 @@ SETTLED = 0.1
 def analyse(corner, folder, parameters, placed):
     if not {"first_fb", "finish"} <= placed.keys():
         raise ngspice.SimulationError("the run did not report where it placed the reference")
-    data = waveform.read_wrdata(folder / "transistors.txt", ["ref", "fb", "tankp", "tankn", "vctrl", "wide", "clk_logic", "idd"])
+    data = waveform.read_wrdata(folder / "transistors.txt", ["ref", "fb", "tankp", "tankn", "vctrl", "wide", "clk_logic", "idd", "zero"])
     time = data["time"]
     # ngspice rounds the stop time to six digits, some picoseconds at a microsecond, so half the tail must remain
     if time[-1] < placed["finish"] - loop.TAIL / 2:

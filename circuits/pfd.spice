@@ -22,11 +22,24 @@ xmdb1 db da vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 xmdb2 db fb db_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, fast edge into the output and reset loads
 xmdb3 db_s da vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, fast edge into the output and reset loads
 
-* reset when both outputs are active
-xmrspa mrs_s ub vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ in the reset loop, sized for its rising edge into four gates
-xmrspb rst db mrs_s vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ in the reset loop, sized for its rising edge into four gates
-xmrsna rst ub vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ in the reset loop, sized for its rising edge into four gates
-xmrsnb rst db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ in the reset loop, sized for its rising edge into four gates
+* reset when both outputs are active, through a delay
+* the gate reads buffered copies, because a stacked gate on ub and db loaded the later one by the other's timing
+xmrbup ur ub vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, a light fixed load on ub
+xmrbun ur ub vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, a light fixed load on ub
+xmrbdp dr db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, a light fixed load on db
+xmrbdn dr db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, a light fixed load on db
+xmrspa rsn ur vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand, minimum
+xmrspb rsn dr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand, minimum
+xmrsna rsn ur mrs_s vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand, series pair at the pmos strength
+xmrsnb mrs_s dr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand, series pair at the pmos strength
+xmrd1p rd1 rsn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay stage, minimum drive into its gate load
+xmrd1n rd1 rsn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay stage, minimum drive into its gate load
+xcrd1 vss rd1 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate load, with the next one makes the pump pulses at lock long enough to settle
+xmrd2p rd2 rd1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay stage, minimum drive into its gate load
+xmrd2n rd2 rd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay stage, minimum drive into its gate load
+xcrd2 vss rd2 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate load, a transistor so the delay follows the pump's speed over the corners
+xmrd3p rst rd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ squares the delayed edge into both reset devices
+xmrd3n rst rd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ squares the delayed edge into both reset devices
 
 * up and upb outputs
 xmutn ut vdd ub vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ always on, matches the extra stage of the complement
@@ -75,7 +88,7 @@ xmruna au ku vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmrunb au au_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ arm latch, reset by the clock
 xmwuip wu au_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the window resistor
 xmwuin wu au_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the window resistor
-xru wu ru vss rppd w=0.5u l=15.2u b=0 $ with the gate capacitor sets the window, about 400 ps at typical
+xru wu ru vss rppd w=0.5u l=13.4u b=0 $ with the gate capacitor sets the window, about 400 ps at typical
 xcu vdd ru vdd vdd sg13_lv_pmos w=2u l=1.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate held in inversion, about 45 ff; a mim plate would add its 10% corner to rppd's
 xmtupa mtu_p ru vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ schmitt trigger, threshold a steady fraction of the supply
 xmtupb tu ru mtu_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ schmitt trigger, threshold a steady fraction of the supply
@@ -123,7 +136,7 @@ xmrdna ad kd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmrdnb ad ad_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ arm latch, reset by the clock
 xmwdip wd ad_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the window resistor
 xmwdin wd ad_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the window resistor
-xrd wd rd vss rppd w=0.5u l=15.2u b=0 $ with the gate capacitor sets the window, about 400 ps at typical
+xrd wd rd vss rppd w=0.5u l=13.4u b=0 $ with the gate capacitor sets the window, about 400 ps at typical
 xcd vdd rd vdd vdd sg13_lv_pmos w=2u l=1.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate held in inversion, about 45 ff; a mim plate would add its 10% corner to rppd's
 xmtdpa mtd_p rd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ schmitt trigger, threshold a steady fraction of the supply
 xmtdpb td rd mtd_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ schmitt trigger, threshold a steady fraction of the supply
@@ -198,7 +211,12 @@ xcw_da_s2 da_s2 vss cparasitic c=0.3f
 xcw_da da vss cparasitic c=1f
 xcw_db db vss cparasitic c=1.5f
 xcw_db_s db_s vss cparasitic c=0.3f
-xcw_mrs_s mrs_s vss cparasitic c=0.5f
+xcw_ur ur vss cparasitic c=0.5f
+xcw_dr dr vss cparasitic c=0.5f
+xcw_rsn rsn vss cparasitic c=0.8f
+xcw_mrs_s mrs_s vss cparasitic c=0.3f
+xcw_rd1 rd1 vss cparasitic c=1f
+xcw_rd2 rd2 vss cparasitic c=1f
 xcw_rst rst vss cparasitic c=2f
 xcw_ux ux vss cparasitic c=0.8f
 xcw_ut ut vss cparasitic c=0.8f

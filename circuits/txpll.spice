@@ -37,8 +37,7 @@ xcw_dn dn vss cparasitic c=3f
 xcw_dnb dnb vss cparasitic c=3f
 xcw_vctrl vctrl vss cparasitic c=15f
 xcw_trim_high trim_high vss cparasitic c=5f
-xcw_tankp tankp vss cparasitic c=10f
-xcw_tankn tankn vss cparasitic c=10f
+xwire tankp tankn vss tank_wire
 xcw_halfp halfp vss cparasitic c=5f
 xcw_halfn halfn vss cparasitic c=5f
 xcw_half half vss cparasitic c=5f

@@ -365,7 +365,7 @@ Every row of the specification and of the project's own configuration is in the 
 Power by block
 ~~~~~~~~~~~~~~
 
-``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, on the tree of the results above. The blocks add up to the supply's own 16.93 mW, against the loop bench's 16.86 mW in CI and the specification's 32 mW. The transmitter load is supplied apart and is not counted.
+``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, on the tree of commit 2685785, before the PFD's reset delay and the larger pump current, and it was not run again on this tree. The blocks add up to the supply's own 16.93 mW, against the loop bench's 16.86 mW in CI and the specification's 32 mW. The transmitter load is supplied apart and is not counted.
 
 .. list-table:: Power by block at typ, in lock (make power)
    :header-rows: 1
@@ -400,14 +400,14 @@ Power by block
 Loop
 ----
 
-The loop filter is a series rppd resistor of 6.7 kOhm and cap_cmim C1 of 28 pF, with C2 of 1.6 pF across. The pump current at trim code 4 is set so that Icp x R x Kvco at lock equals 260 uA x 6.7 kOhm x 300 MHz/V at the typical corner with the measured Kvco, which gives about 232 uA. bias_cgm runs in weak inversion with a resistor of about four fifths rsil and one fifth rppd, so Icp x R_filter follows the process and temperature corners within a few percent. rsil and rppd come from different process steps, so before the band search the logic trims the pump by three comparisons of a copy of the trimmed current through a replica of the filter resistor against a fraction of vdd. The model bench runs the same rule at the two resistor splits (rsil and rppd at opposite ends of their spread).
+The loop filter is a series rppd resistor of 6.7 kOhm and cap_cmim C1 of 28 pF, with C2 of 1.6 pF across. The loop gain is the charge that pfd and cpump deliver per unit of phase error near lock, which the PFD's reset delay holds at Icp within 5% at every corner. Kvco falls from its peak in mid-range towards both ends of the control range, so the pump current is centred on the spread of Kvco over the lock voltages that the loop can be left at (the search outcome, both drift cases and both resistor splits) rather than on Kvco at one lock point. The pump's sources carry 57 base fingers against the 25 of the comparison's copy, so the trimmed current sits about 10% above the design value, about 257 uA at trim code 4 at typ. bias_cgm runs in weak inversion with a resistor of about four fifths rsil and one fifth rppd, so Icp x R_filter follows the process and temperature corners within a few percent. rsil and rppd come from different process steps, so before the band search the logic trims the pump by three comparisons of a copy of the trimmed current through a replica of the filter resistor against a fraction of vdd. The model bench runs the same rule at the two resistor splits (rsil and rppd at opposite ends of their spread).
 
 With the design values (``python -m model.loop``, model) the loop has 2.56 MHz of unity-gain frequency, 3.90 MHz of closed-loop bandwidth, 60.6 degrees of phase margin and 1.9 dB of peaking, from the full transfer function Icp Kvco Z(s) / (N s) with C2 and half a reference period of sampling delay. The measured figures at each corner are in the results above.
 
 Model bench
 -----------
 
-The model bench measures the pump's up and down currents by DC runs over the control range at the trim code that the on-die comparison and the logic's search choose, the filter by AC runs, the park voltage, the bands that the search visits at the park voltage and Kvco as the slope at the lock voltage +-25 mV. The time-domain model then runs from reset through the start-up wait, the trim search, the six counting windows and the lock detector with the logic's own timing, read from rtl/txpll_pkg.sv, and gives the lock time, the reference-loss flag time and the relock time. The control-voltage headroom is the worst distance from either end of 0.25 V to vdd - 0.25 V that the counted search can leave, with the count's quantisation and the tie rule. The drift rows calibrate at one temperature end at 1.14 V and measure the lock voltage at the other with the same code.
+The model bench measures the pump's up and down currents by DC runs over the control range at the trim code that the on-die comparison and the logic's search choose, the filter by AC runs, the park voltage, the bands that the search visits at the park voltage and Kvco as the slope at the lock voltage +-25 mV. It measures the charge per unit phase error in its own detector run at the lock voltage, as the pfdcp bench does, and the loop takes that charge in place of the DC current, in the frequency domain and in the time-domain model alike. The resistor splits share the corner's ratio of that charge to the DC current, since they move Icp but not the pump's timing. The time-domain model then runs from reset through the start-up wait, the trim search, the six counting windows and the lock detector with the logic's own timing, read from rtl/txpll_pkg.sv, and gives the lock time, the reference-loss flag time and the relock time. The control-voltage headroom is the worst distance from either end of 0.25 V to vdd - 0.25 V that the counted search can leave, with the count's quantisation and the tie rule. The drift rows calibrate at one temperature end at 1.14 V and measure the lock voltage at the other with the same code, for every code that the counted search at the calibrating end can leave. Their bandwidth and phase margin take Kvco measured at that lock voltage, the trim code of the calibrating end, and the pump current and filter of the end where the loop runs. Each split runs the counted search on its own bands, each moved by the offset measured on the corner's band at the park voltage, and its rows take the code whose bandwidth lies nearest an edge of 3 to 5 MHz, with Kvco measured at that code's lock voltage. The bench also sweeps the calibrated band over 0.35 V to vdd - 0.35 V and gives the bandwidth at the lowest and highest Kvco of that sweep, which are figures only, since the search and the drift cases leave the loop well inside that range. The lock time and the relock time are each the worse of two runs with the wide flag's window at 300 ps and at 500 ps, the ends of its rows' range.
 
 The jitter is an estimate from simulated device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The pump, filter, reference buffer and dividers are taken from ``.noise`` at their bias points (each divider and buffer stage held at its switching point, its noise over its slew), and the oscillator from its impulse sensitivity, found from 20 small charge kicks in one transient, with its device noise from ``.noise`` at eight points along the cycle. Each source is shaped by the closed loop with the measured parameters and integrated from 10 kHz to 100 MHz. The reference's own noise is taken as a floor of -150 dBc/Hz and stated apart.
 
@@ -418,16 +418,16 @@ Loop on transistors
 
 The loop bench runs in the two-run form at every corner, because the whole transistor deck for 1 us is estimated at well over an hour of CPU a corner from the ten-cycle run's time, over the 30 minutes that allow it. The choice is made from that estimate and printed as loop_form.
 
-The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner from the model bench's measurements. It runs closed for 160 ns, so that refbuf's self-bias has settled, and the reference's edges are then delayed by 300 ps. The largest phase error over the last 20 reference cycles of 1 us is the lock error, and the largest difference between the run's phase response and the model's with the same parameters, as a share of the step, is the model's agreement. The ten-cycle run has every analog block on transistors, with the transmitter load and clear toggled once each clk_logic cycle as the logic does. It starts in lock, with fb lagging for five cycles and then leading for five, and each cycle is judged by its count of 32 tank cycles and by the step of vctrl across it against the sign of the phase error.
+The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner from the model bench's measurements. It runs closed for 160 ns, so that refbuf's self-bias has settled, and the reference's edges are then delayed by 300 ps. The largest phase error over the last 20 reference cycles of 1 us is the lock error, and the largest difference between the run's phase response and the model's with the same parameters, as a share of the step, is the model's agreement. The bench then fits one factor on the model's charge per unit phase error to the same step response, by least squares over the run after the step. loop_gain_fit is that factor over the gain that the bench measured in its own detector run, bandwidth_fit is the model's bandwidth with the fitted gain, and the fit's residual is printed beside them. The ten-cycle run has every analog block on transistors, with the transmitter load and clear toggled once each clk_logic cycle as the logic does. It starts in lock, with fb lagging for five cycles and then leading for five, and each cycle is judged by its count of 32 tank cycles and by the charge that the pump gave the filter across it, on C2 at vctrl and on C1 behind the resistor, against the sign of the phase error.
 
-``make whole-loop`` runs the whole transistor deck once at the typical corner, outside CI (benches/whole_loop.py, the loop bench's transistor deck with every analog block on transistors and the extracted bank). It starts in lock from the preset band code 17, trim code 4 and a control voltage of 0.644 V, places the reference so that fb lags by 291 ps once the oscillator and dividers run, and then runs 251 reference cycles (1 us) without moving it again. Every fb period held 32 tank cycles. The phase error settled to within a tenth of the step in 236 ns, the largest error over the last 20 reference cycles (the lock error) was 15.7 ps against 100 ps, and the run's phase response agreed with the model's to 11.4% of the step, against 10.5 ps and 15.2% for the two-run form at typ in CI. The settled error was -15.4 ps, and the supply power over the last 20 cycles 16.67 mW. The transistor run took about 82 CPU-minutes, read from the process table while it ran on a machine shared with other runs, against the 30 minutes a corner that would let CI run it, so the two-run form stays in CI. The bench's own end check stopped it after the run, because ngspice rounds the stop time to six digits, 3.4 ps short of the requested end at 1 us. The check was mended, and the figures above come from the same run's waveform analysed again with ``benches/whole_loop.py --analyse``, which gave no CPU time of its own for the transistor run.
+``make whole-loop`` runs the whole transistor deck once at the typical corner, outside CI (benches/whole_loop.py, the loop bench's transistor deck with every analog block on transistors and the extracted bank). The run below was made on the tree of commit 2685785, before the PFD's reset delay and the larger pump current, and it was not run again on this tree. It starts in lock from the preset band code 17, trim code 4 and a control voltage of 0.644 V, places the reference so that fb lags by 291 ps once the oscillator and dividers run, and then runs 251 reference cycles (1 us) without moving it again. Every fb period held 32 tank cycles. The phase error settled to within a tenth of the step in 236 ns, the largest error over the last 20 reference cycles (the lock error) was 15.7 ps against 100 ps, and the run's phase response agreed with the model's to 11.4% of the step, against 10.5 ps and 15.2% for the two-run form at typ in CI. The settled error was -15.4 ps, and the supply power over the last 20 cycles 16.67 mW. The transistor run took about 82 CPU-minutes, read from the process table while it ran on a machine shared with other runs, against the 30 minutes a corner that would let CI run it, so the two-run form stays in CI. The bench's own end check stopped it after the run, because ngspice rounds the stop time to six digits, 3.4 ps short of the requested end at 1 us. The check was mended, and the figures above come from the same run's waveform analysed again with ``benches/whole_loop.py --analyse``, which gave no CPU time of its own for the transistor run.
 
 .. image:: plots/lock_transient.png
 
 Oscillator and bank
 -------------------
 
-The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml and outbuf into the transmitter load, and searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH.
+The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml and outbuf into the transmitter load and by tank_wire, the analog top's own 10 fF of wiring on each tank node, and searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The plot below is drawn from that sweep at the three corners.
 
 .. image:: plots/tuning_curves.png
 
@@ -442,7 +442,7 @@ The other configuration's benches simulate the extracted bank. ``make extract`` 
 Phase detector and pump
 -----------------------
 
-The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The window bench runs the wide flag with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it with fb leading and with fb lagging. The project's rows wide_window_lead and wide_window_lag hold each to 300 to 500 ps, the 400 ps of the design within a quarter either way. The same bench gives the settling of bias_cgm and of the pump current after enable. It runs at the three corners only, because no mismatch row uses it.
+The PFD resets through a NAND of buffered copies of its flip-flop outputs and three inverters, the first two loaded by nmos gates, so that the reset outlasts the pump's settling at every corner and follows the pump's speed. Both pump pulses then last 540 to 1080 ps at lock over the corners, and the charge per unit phase error is Icp within 5%. The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. For pd_gain it holds vctrl at the corner's lock voltage with a source, steps fb from -50 to +50 ps at the pfd's pins in 25 ps steps, and divides the least-squares slope of the cycle-average current, times the 4 ns period, by the mean of the up and down currents with each switch held on. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The window bench runs the wide flag with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it with fb leading and with fb lagging. The project's rows wide_window_lead and wide_window_lag hold each to 300 to 500 ps, the 400 ps of the design within a quarter either way. The same bench gives the settling of bias_cgm and of the pump current after enable. It runs at the three corners only, because no mismatch row uses it.
 
 Output buffer
 -------------
@@ -452,7 +452,7 @@ The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and togg
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges that the three corners leave out: slow devices cold, fast devices hot at the low supply, and the passives' corners against the transistors' in both directions. It runs the vco, pfdcp, outbuf and model benches of sweeps/crossings.toml, which adds the four corners to signoff/txpll.toml, and the bank bench of sweeps/bank_crossings.toml, all on the extracted bank and without mismatch samples. The tables below are generated from that run, misses and failed runs included.
+The crossings below come from the tree before the PFD's reset delay, the larger pump current, the tank wiring in the vco bench and the model bench's drift and split loops, and they were not run again on this tree. ``make crossings`` runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges that the three corners leave out: slow devices cold, fast devices hot at the low supply, and the passives' corners against the transistors' in both directions. It runs the vco, pfdcp, outbuf and model benches of sweeps/crossings.toml, which adds the four corners to signoff/txpll.toml, and the bank bench of sweeps/bank_crossings.toml, all on the extracted bank and without mismatch samples. The tables below are generated from that run, misses and failed runs included.
 
 Every row is met at the four crossings except two. output_pulse misses at all four, from 0.070 UI at slow_fast_passives to 0.308 UI at slow_cold, as it misses at typ and slow (see Open items). The project's own band_step_largest is 50.0 MHz at slow_cold against 49 MHz, between codes 30 and 31 scaled to 8 GHz, while the steps of the bands around 8 GHz there are 45 to 49 MHz before scaling. At that crossing the model's control-voltage headroom after the band search is still 0.24 V against 0.10 V, so the search leaves the varactor near mid-range. A unit plate about 2% smaller would bring the step under 49 MHz, and it is not drawn yet, so the miss stands in signoff/pending with its figure. The bank's ratio is least at slow_fast_passives, 2.55 against 2.5, and the bandwidth, 3.59 MHz, is least there too.
 

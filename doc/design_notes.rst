@@ -29,6 +29,10 @@ vco_core, cdac_bank and the coil
 - Inverter and resistor parasitics kept the unit and double cells short of 1:2:4, so every fourth band step was up to 15% larger. The unit plate was enlarged by 5% and the double by 2%.
 - Scaled plates still left each cell's ratio to its own parasitics. Every cell is now built from equal unit cells, four for each thermometer line, two for b1 and one for b0, which brings every step at 8 GHz to within 5% of the others on the schematic.
 - With 4 um plates the largest step at 8 GHz was 52.8 MHz at slow on the schematic, where the capacitors are 10% larger. The plate was cut to 4 um by 3.45 um and the switch narrowed as below, which gave 48.1 MHz at slow on the extracted bank (vco bench, signoff sim at slow). Joining the switch's fingers in the reduced netlist, below, lowers the off capacitance and raises the step by about 2%, so the plate is now 4 um by 3.35 um.
+- The vco bench ran its tank without the 10 fF a side of wiring that the analog top puts on it, so the bench's lock sat one band above the top's at every corner, and with the wiring the lock codes at typ, slow and fast moved from 17, 15 and 18 to 16, 14 and 17. The wiring is now one subcircuit, tank_wire, instanced by the top and by every bench that runs the tank.
+- The Kvco sweep first paired its runs by their measured vctrl and stopped at slow, because each run's vctrl sits 4 to 7 mV above its setting while the grid's last pair at 1.14 V puts two settings 10 mV apart. Runs are paired by their settings, and the slope and its midpoint use the measured vctrl.
+- The sweep shows one hump for each band, peaking near 0.61 V at slow and typ and 0.71 V at fast and falling to about 240 MHz/V at the top of the range at every corner, and to 160 to 200 MHz/V at the bottom at typ and fast. A top varactor segment would therefore leave the bottom of the range, so the loop gain is centred on the spread over the lock voltages instead (pfd and cpump).
+
 
 cdac_bank layout
 ----------------
@@ -82,6 +86,12 @@ pfd and cpump
 - Switching the Icp x R comparison's cascode gate onto vcn shared 0.7 pF with the cascode bias line, so the replica took over 100 ns to recover at slow and the first comparison read high. The comparison's copy is switched above its resistors instead.
 - The first park sizing gave +7.7 mV at 42 C and 0.745 mV/K. After bias_cgm took rppd into its resistor the slope fell about 4%, and the park resistors were scaled up 3%.
 - The comparison's threshold is a fraction of vdd, so at 1.14 V the trim search aims Icp x R about 5% low and picks one code lower at slow.
+- A reset delay of 0.6 to 1.5 ns alone left the charge per unit phase error at 1.07 to 1.09 times Icp at typ. The reset NOR's series pmos put db lower in the stack, so when ub fell at nearly the same time db's edge slowed, dn came out up to 9 ps late within 100 ps of zero, and the widths moved by up to 1.14 times the error. The reset gate now reads buffered copies of ub and db through a NAND, and the widths move by 0.99 to 1.00 times the error. The delay is three inverters, the first two loaded by nmos gates so that it follows the pump's speed over the corners.
+- The pump still gave 2 to 4% more than Icp, because while one source ran alone near lock the other, steered into the 1 pF dummy capacitor, moved that node, and the charge moved when it steered back depended on it. The dummy capacitor is now 4 pF.
+- The longer reset moved the wide flag's window up by 40 to 60 ps, because with the short reset the lagging pulse was about 125 ps long and its exclusive pulse ended about 30 ps later than behind a full pulse. The window resistors were cut from 15.2 um to 13.4 um.
+- With the reset delay both sources run for 540 to 1080 ps a cycle at lock, against about 150 ps before, so the static phase error rose from about 14 ps to 35 to 49 ps and the spur from -59 to -64 dBc to -48 to -53 dBc, and the pump's share of the jitter rose from 0.16 to 0.40 ps at typ.
+- With the charge per unit phase error at Icp, the bandwidth over the corners, splits and drift cases ran from 2.9 to 4.3 MHz, low in the 3 to 5 MHz window, with its lowest case at slow, split a, on a band the search can leave at 0.73 V where Kvco is 262 MHz/V. The pump's sources now carry 57 base fingers against the comparison copy's 25, which lifts the trimmed Icp about 10% and puts those cases at 3.3 to 4.8 MHz.
+
 
 bias_cgm
 --------
@@ -99,6 +109,11 @@ Loop bench
 - The fb period taken from the first edges, while the tank's swing was still growing, read 4.056 ns and placed only 203 ps of lag. The last fb interval is measured instead, in a window set from the last edge.
 - Near lock the PFD and pump deliver more charge than Icp times the phase error, because the up and dn widths move by 1.3 to 1.7 times the phase error and the pump answers dn about 100 ps and up about 200 ps after the PFD. The transistor loop therefore settles a little faster than the model, which uses the DC pump current, and the agreement is 13 to 17% against 20%.
 - At the lock voltage from the oscillator bench the whole transistor deck runs 0.3% below 8 GHz, because its loading differs from the bench's, so the ten-cycle run starts in phase but drifts about 10 ps a cycle.
+- With the reset delay the ten-cycle run at typ failed one cycle: fb lagged 244 ps and vctrl fell 0.5 mV across it. After four cycles of large lag C2 had charged well above C1, and its discharge into C1 through the filter resistor outweighed the cycle's own charge on vctrl. Each cycle is now judged by the charge on both filter capacitors, C2 at vctrl and C1 behind the resistor.
+- The first loop bench run after the detector work read a fitted gain of 0.448, because the detector bench's DC run of that moment read 0.07 uA with the up switch held on and so doubled the measured gain. ngspice keeps a ``let`` vector in its own analysis plot, so after the next ``op`` the name read the pfd node up. Each current is now echoed right after its operating point, and a held pair further apart than 20% fails the run.
+- The gain fit first stepped downhill from the measured gain, but a loop far off in gain rings, so the misfit need not fall steadily towards the best gain. A grid from 1/8 to 8 finds the region first, and a best gain at the grid's edge is a failure.
+- The transistor loop's fitted gain is 0.85 to 0.92 of the gain that the detector bench measures with vctrl held. In one run outside the benches at typ, with fb leading by 300 ps for 20 cycles, the pump delivered 63 fC a cycle into the loop filter against 70 fC into a held vctrl. The likely cause is charge sharing: when the second source steers from the dummy onto vctrl, its source node, held at the dummy's level, meets a vctrl that the exclusive pulse has moved.
+
 
 Model bench and noise
 ---------------------
@@ -111,6 +126,10 @@ Model bench and noise
 - Output noise over output slew at a static trip point counted flicker noise with the stage's whole DC gain, which gave 1.17 ps a feedback edge. The smaller of the output-referred and input-referred estimates is taken, which gives 0.29 ps.
 - Kicks of one sign stepped through the period in order made a mean sensitivity look like frequency drift. The kicks alternate in sign, are taken out of order and are fitted together under a polynomial drift.
 - ``.noise`` needs ``ac`` on its input source, and after a DC sweep the noise plot is reached with ``setplot previous``.
+- The splits were first taken on the corner's band at their own lock voltage. At fast, split b then locked at 0.447 V with Kvco at 216 MHz/V and 2.74 MHz, a band step from the park voltage, where the search at the split would pick the neighbour. The bench now runs the counted search on the split's bands, each moved by the offset measured on the corner's band at the park voltage, and measures Kvco at the lock voltage of each code that it can leave.
+- The drift cases first used the corner's trim. The sequencer trims at the temperature where it calibrates, and at slow the cold end trims to code 6 against code 3 hot, which moves the bandwidth at the other end by about 15%. Each drift case now takes the trim of its calibrating end and the pump current and filter of the end where it runs.
+- The missing bands that the counted search can read each started an ngspice process of their own, four of them at typ. They now share one.
+
 
 Control logic
 -------------

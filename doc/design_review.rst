@@ -248,3 +248,98 @@ Review of the changed plan
      - minor, serious with the kit's spreads
      - A copy of the trimmed pump current through an rppd replica of the filter resistor is compared with a fraction of vdd, and the sequencer sets the trim by successive approximation before the band search.
      - own split rows; logic bench case trim_search
+
+Review of the first complete tree
+---------------------------------
+
+The tree with every block on transistors, the logic routed, the model bench and the drawn bank was run from a clean clone, and its figures were checked against the block runs they come from. Small-signal figures were fitted from the benches' own outputs, and cases were run that no bench of the project held. No limit was eased. Findings G1, G3, G4 and G7 are serious. A finding marked open is built by later work, and the row or case named is the one that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The model's loop gain was the DC pump current, while pfd and cpump delivered 1.73, 1.56 and 2.02 times Icp per unit of phase error near lock at typical, slow and fast. The model fitted to the loop bench's step response wanted 1.45 to 1.52 times its gain, so the transistor loop ran at 5.1 to 5.8 MHz against the model's 3.3 to 3.9 MHz. The PFD reset through its reset gate alone, so the pump pulses near lock ended before the pump current had settled.
+     - serious
+     - The PFD's reset runs through a delay that outlasts the pump's settling at every corner. The model bench measures the charge per unit phase error at the lock voltage in its own command and uses it in place of the DC current, and the loop bench fits the model's gain to the transistor step response.
+     - own rows pd_gain (pfdcp bench), loop_gain_fit and bandwidth_fit (loop bench) at every corner
+   * - G2
+     - The analog top put 10 fF of wiring on each tank node and the vco bench did not, so at slow the top's tank ran 33 MHz lower and the model's lock voltages, Kvco and headroom were not the top's.
+     - moderate
+     - One subcircuit, tank_wire in circuits/tank_wire.spice, is instanced by the top and by every bench that runs the tank.
+     - vco, pfdcp, outbuf, model and loop benches
+   * - G3
+     - Bandwidth was judged at the calibration's lock voltage only, while Kvco fell from 316 to 191 MHz/V between 0.70 and 0.85 V at slow in band 16, so a lock the headroom row accepted gave 2.85 MHz.
+     - serious
+     - Bandwidth and phase margin are computed at the lock voltage of each drift case and of each code that the search can leave at each resistor split, with Kvco measured there. The cure for Kvco's fall is in S2.
+     - own rows bandwidth_drift_cold_hot, bandwidth_drift_hot_cold, phase_margin_drift_cold_hot, phase_margin_drift_hot_cold and the split rows; the vco bench's Kvco sweep
+   * - G4
+     - The out-of-reach evidence for output_pulse held for the stacked retiming latch only, while div2_cml, with its clock devices as the latches' tails, divides to 9.98 GHz at slow.
+     - serious
+     - open: the enable is resolved at a lower rate first, and one latch alone runs at 8 GHz, built as div2_cml's latches are.
+     - row output_pulse at the three corners and the crossings; fault outbuf_last_latch_phase
+   * - G5
+     - The outbuf bench sampled the enable at 12 phases placed from an interpolated band estimate, while the fast corner's margin was 0.023 UI.
+     - moderate
+     - open: the worst phase is refined by bisection to about 1 ps, with the events placed from the measured tank period.
+     - row output_pulse
+   * - G6
+     - The calibration model fixed the wide flag's window at 400 ps, while the window bench measures 350 to 450 ps over the corners.
+     - minor
+     - Lock, reference loss and relock are run with the window at 300 ps and at 500 ps, the ends of the window rows' range, and each row takes the worse.
+     - rows lock_time, ref_loss_flag and relock; model bench figures lock_us_window_300ps and lock_us_window_500ps
+   * - G7
+     - A reference gap of 2 to 4 edges inside a search window, below the loss detector's 6 fb cycles, biased the count by about one count an edge, and the search ended on code 16 with a count of 509 where code 15 counts 512.
+     - serious
+     - open: a window in which refbuf flagged a missing edge is measured again, once (S4).
+     - logic bench cases with gaps of 1, 2 and 4 edges in a window
+   * - G8
+     - With cnt_clk starting 16.5 us after reset, the partly counted window passed the final count check on code 0, and only the lock timeout raised cal_fail.
+     - moderate
+     - open: a window in which the counting clock did not run from its start is measured again, once (S4).
+     - logic bench case with cnt_clk starting in the last window
+
+Review of the plan as changed after the first complete tree
+-----------------------------------------------------------
+
+The plan as changed by G1 to G8 was read against the specification, the locked limits and the tree's results, with two small estimates, the loop's transfer function and a one-pole model of the output's first pulse. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The phase detector's share was not in the loop-gain budget. At slow, split a read 3.064 MHz with the DC current, so a detector at 0.90 Icp gave about 2.8 MHz.
+     - serious
+     - The detector is held to Icp within 5%, and the window of 0.75 to 1.28 on the loop gain is shared by Kvco over the lock range, Icp x R after the trim (3%) and the detector (5%). Icp at code 4 is set from the measured gain so that the bandwidth sits at 3.5 to 4.5 MHz at the corners.
+     - own rows pd_gain and the split rows
+   * - S2
+     - A varactor segment tapped near 0.85 vdd cannot hold Kvco at the top of the lock range, because a segment's slope peaks near its tap less about 0.5 V.
+     - serious
+     - The tap is withdrawn. The Kvco sweep at slow peaks at 347 MHz/V near 0.61 V and falls to about 240 MHz/V at both ends of 0.35 V to vdd - 0.35 V, and at typical and fast it falls further at the bottom of the range, so a top segment would not cure it. The loop gain is instead centred on the measured spread: the pump's sources carry 57 base fingers against the comparison copy's 25, which lifts the trimmed Icp about 10%.
+     - own rows bandwidth_drift_cold_hot, bandwidth_drift_hot_cold and their phase margins; vco bench figures kvco_sweep_min_mhz_per_v and kvco_sweep_max_mhz_per_v
+   * - S3
+     - The first pulse after enable stays short whatever the latch does, because the disabled driver rests at its full DC level while it swings 398 mV at typical and 337 mV at slow at 8 GHz.
+     - serious
+     - open: every stage after the gate reaches at least 0.8 of its DC swing at 8 GHz at slow, or the disabled output rests no further from zero than its 8 GHz swing.
+     - row output_pulse
+   * - S4
+     - Repeating a window without bound breaks the failure path and the lock time, and the loss detector on fb cannot see a gap of one edge.
+     - serious
+     - open: refbuf flags a missing edge with a timer of its own, its threshold between 1.2 and 1.8 reference periods, a window is repeated at most once, and the start-up wait is cut from 448 to 256 logic cycles.
+     - logic bench cases with gaps of 1, 2 and 4 edges, a gap in two windows running and a stopped cnt_clk; own row gap_threshold at every corner
+   * - S5
+     - The divided clock for outbuf's first resolution has no safe source.
+     - moderate
+     - open: div2_cml's output is buffered beside it (about 1 mA), the divider bench is loaded with that buffer, and the outbuf bench prints the hand-off margin.
+     - row divider_margin; outbuf bench figure

@@ -9,6 +9,8 @@ DIVIDE = 32
 # the counting clock is the oscillator over 64 and both of its edges count, so one count is 32 oscillator cycles
 CYCLES_PER_COUNT = 32
 WINDOW = 400e-12
+# ends of the wide flag's window over the corners, as its rows allow
+WINDOW_ENDS = (300e-12, 500e-12)
 BANDS = 32
 
 
@@ -221,7 +223,8 @@ class LoopState:
 
 
 class Pfd:
-    def __init__(self):
+    def __init__(self, window=WINDOW):
+        self.window = positive("window", window)
         self.up = self.dn = False
         self.start = None
         self.flagged = False
@@ -249,20 +252,20 @@ class Pfd:
         return wide
 
     def _end(self, time):
-        wide = time - self.start > WINDOW and not self.flagged
+        wide = time - self.start > self.window and not self.flagged
         self.up = self.dn = False
         self.start = None
         return wide
 
     def wide_by(self, time):
         # an exclusive pulse still running at a logic edge has set the flag once it outlasted the window
-        if self.start is not None and not self.flagged and time - self.start > WINDOW:
+        if self.start is not None and not self.flagged and time - self.start > self.window:
             self.flagged = True
             return True
         return False
 
 
-def acquire(state, release, enable, timing, pump, fref=REFERENCE, logic_origin=0.0):
+def acquire(state, release, enable, timing, pump, fref=REFERENCE, logic_origin=0.0, window=WINDOW):
     """Closed loop from the PFD's release until the lock detector declares lock.
 
     The PFD and pump start at release; the lock detector is enabled from the logic edge at enable. Logic edges fall
@@ -277,7 +280,7 @@ def acquire(state, release, enable, timing, pump, fref=REFERENCE, logic_origin=0
     m_enable = round((enable - logic_origin) / logic)
     if abs(logic_origin + m_enable * logic - enable) > 1e-12 or enable < release - 1e-12:
         raise CalibrationError(f"lock detector enabled at {enable:g} s, not on a logic edge after the release")
-    pfd = Pfd()
+    pfd = Pfd(window)
     samples = {}
     clean, wide = 0, False
     time = release
@@ -354,7 +357,7 @@ RESET_SYNC_EDGES = 2
 SYNC_EDGES = 2
 
 
-def calibrate(timing, oscillator, pump, trim_high, fref=REFERENCE, phase=0.0):
+def calibrate(timing, oscillator, pump, trim_high, fref=REFERENCE, phase=0.0, window=WINDOW):
     """Reset to the lock pin, edge by edge as the sequencer runs: start-up wait, trim, the six counted windows with
     their request and acknowledge, loop closure and lock detection.
 
@@ -403,7 +406,7 @@ def calibrate(timing, oscillator, pump, trim_high, fref=REFERENCE, phase=0.0):
                            f"final count {search.count} lies more than {timing.CountTolerance} from {timing.TargetCount}")
     state = LoopState(pump, oscillator.kvco, oscillator.at_park(search.code), oscillator.park, oscillator.park,
                       clock.phase % DIVIDE)
-    lock = acquire(state, edge_time(close), edge_time(close), timing, pump, fref)
+    lock = acquire(state, edge_time(close), edge_time(close), timing, pump, fref, window=window)
     if lock is None:
         return Calibration(trim, search.code, search.count, search.trials, edge_time(close), math.nan,
                            f"no lock within {timing.LockTimeoutCycles} logic cycles of closing the loop")
@@ -480,7 +483,7 @@ def reference_loss_periods(timing, fb_period, fref=REFERENCE, parity=0):
     raise CalibrationError("the detector never flagged the loss")
 
 
-def relock_time(timing, oscillator, pump, code, theta, fref=REFERENCE, parity=0):
+def relock_time(timing, oscillator, pump, code, theta, fref=REFERENCE, parity=0, window=WINDOW):
     """Time from the reference's first returning edge (t = 0) to the lock pin.
 
     The loop sits parked at the park voltage with the code frozen and fb running at f(code, park) / 32, its first
@@ -516,5 +519,5 @@ def relock_time(timing, oscillator, pump, code, theta, fref=REFERENCE, parity=0)
     after = math.floor((cleared - origin) / logic + 1e-9) + 1
     enable = origin + (after + SYNC_EDGES - 1) * logic
     state = LoopState(pump, oscillator.kvco, oscillator.at_park(code), oscillator.park, oscillator.park, 0.0)
-    lock = acquire(state, release, enable, timing, pump, fref, origin)
+    lock = acquire(state, release, enable, timing, pump, fref, origin, window)
     return math.nan if lock is None else lock

@@ -25,9 +25,11 @@ class LoopParameters:
     trim: int
     vdd: float
     temp: float
+    # charge per unit phase error that pfd and cpump deliver near lock, over the dc pump current
+    pd_gain: float = 1.0
 
     def __post_init__(self):
-        for name in ("icp", "icp_up", "icp_dn", "kvco", "r", "c1", "c2", "vdd"):
+        for name in ("icp", "icp_up", "icp_dn", "kvco", "r", "c1", "c2", "vdd", "pd_gain"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise LoopError(f"{name} must be a positive number, got {value!r}")
@@ -37,8 +39,12 @@ class LoopParameters:
         if not 0 <= self.code <= 31 or not 0 <= self.trim <= 7:
             raise LoopError(f"band {self.code} or trim {self.trim} out of range")
 
-    def loop(self, n=32, fref=250e6):
-        return Loop(self.icp, self.kvco, self.r, self.c1, self.c2, n, fref)
+    @property
+    def icp_effective(self):
+        return self.icp * self.pd_gain
+
+    def loop(self, n=32, fref=250e6, kvco=None):
+        return Loop(self.icp_effective, self.kvco if kvco is None else kvco, self.r, self.c1, self.c2, n, fref)
 
 
 class Loop:

@@ -24,6 +24,11 @@ TABLES = {
         ("band nearest 8 GHz", "lock_code"),
         ("lock voltage (V)", "lock_vctrl_v"),
         ("Kvco at lock, slope over +-25 mV (MHz/V)", "kvco_mhz_per_v"),
+        ("bands reaching 8 GHz between 0.35 V and vdd-0.35 V", ("kvco_sweep_first_code", "kvco_sweep_last_code")),
+        ("lowest Kvco over that sweep (MHz/V)", "kvco_sweep_min_mhz_per_v"),
+        ("control voltage of the lowest Kvco (V)", "kvco_sweep_min_v"),
+        ("highest Kvco over that sweep (MHz/V)", "kvco_sweep_max_mhz_per_v"),
+        ("control voltage of the highest Kvco (V)", "kvco_sweep_max_v"),
         ("differential swing, peak (V)", "swing_v"),
         ("oscillator supply (mA)", "supply_ma"),
         ("largest oxide voltage, bank off (V)", "oxide_bank_off_v"),
@@ -38,6 +43,7 @@ TABLES = {
         ("loop gain at code 4, over design", "loop_gain"),
         ("trim code chosen by the comparison", "trim_code"),
         ("loop gain at the chosen code", "trim_loop_gain"),
+        ("charge per unit phase error over Icp, -50 to +50 ps", "pd_gain"),
         ("park voltage (V)", "park_v"),
         ("park error (mV)", "park_error_mv"),
         ("static phase error (ps)", "phase_error_ps"),
@@ -62,6 +68,8 @@ TABLES = {
     ]),
     "model": ("Loop model", [
         ("charge-pump current Icp (uA)", "icp_ua"),
+        ("charge per unit phase error over Icp, at lock", "pd_gain"),
+        ("loop current, charge per unit phase error (uA)", "icp_effective_ua"),
         ("trim code", "trim_code"),
         ("R_filter (kOhm)", "r_filter_kohm"),
         ("C1 (pF)", "c1_pf"),
@@ -83,9 +91,15 @@ TABLES = {
         ("control-voltage headroom after search (V)", "vctrl_headroom_v"),
         ("headroom, calibrated at -40 C, run at 125 C, 1.14 V (V)", "drift_cold_hot_headroom_v"),
         ("headroom, calibrated at 125 C, run at -40 C, 1.14 V (V)", "drift_hot_cold_headroom_v"),
-        ("lock time from reset (us)", "lock_us"),
+        ("bandwidth, calibrated at -40 C, run at 125 C, 1.14 V (MHz)", "drift_cold_hot_bandwidth_mhz"),
+        ("phase margin, calibrated at -40 C, run at 125 C, 1.14 V (deg)", "drift_cold_hot_phase_margin_deg"),
+        ("bandwidth, calibrated at 125 C, run at -40 C, 1.14 V (MHz)", "drift_hot_cold_bandwidth_mhz"),
+        ("phase margin, calibrated at 125 C, run at -40 C, 1.14 V (deg)", "drift_hot_cold_phase_margin_deg"),
+        ("bandwidth at the lowest Kvco of the band's sweep (MHz)", "sweep_bandwidth_low_kvco_mhz"),
+        ("bandwidth at the highest Kvco of the band's sweep (MHz)", "sweep_bandwidth_high_kvco_mhz"),
+        ("lock time from reset, window 300 and 500 ps (us)", ("lock_us_window_300ps", "lock_us_window_500ps")),
         ("reference-loss flag (reference periods)", "refloss_periods"),
-        ("relock after the reference returns (us)", "relock_us"),
+        ("relock after the reference returns, window 300 and 500 ps (us)", ("relock_us_window_300ps", "relock_us_window_500ps")),
     ]),
     "noise": ("Jitter estimate from simulated device noise, 10 kHz to 100 MHz", [
         ("charge pump (ps rms)", "jitter_pump_ps"),
@@ -101,6 +115,9 @@ TABLES = {
         ("trim code", "trim_code"),
         ("largest phase error over the last 20 reference cycles (ps)", "lock_error_ps"),
         ("largest difference from the model's step response (% of the step)", "model_error_pct"),
+        ("loop gain fitted to the step response, over the measured gain", "loop_gain_fit"),
+        ("bandwidth with the fitted gain (MHz)", "bandwidth_fit_mhz"),
+        ("residual of the fit (% of the step)", "loop_gain_fit_residual_pct"),
         ("phase step of the ten-cycle run, fb lagging (ps)", "transistor_lag_ps"),
         ("phase step of the ten-cycle run, fb leading (ps)", "transistor_lead_ps"),
         ("cycles with a wrong count or a correction of the wrong sign", "cycle_faults"),
@@ -252,6 +269,8 @@ def row_figures(spec):
 LOOP_SOURCES = {
     "lock_error_ps": "schematic, settling run with a behavioural oscillator and dividers",
     "model_error_pct": "schematic, settling run against the model",
+    "loop_gain_fit": "schematic, settling run with the model's gain fitted",
+    "bandwidth_fit_mhz": "schematic, settling run with the model's gain fitted",
     "cycle_faults": "schematic, ten-cycle run of every block with the bank extracted",
     "power_mw": "schematic, ten-cycle run of every block with the bank extracted",
 }
@@ -362,6 +381,14 @@ def bank_section(spec, bank):
     return out
 
 
+def bandwidth_table(figures):
+    # the model with the pump's measured gain beside the model refitted to the transistors' step response
+    rows = [("model, measured gain", "model", "bandwidth_mhz"), ("measured gain over Icp", "model", "pd_gain"),
+            ("transistors, fitted gain", "loop", "bandwidth_fit_mhz"), ("fitted gain over measured gain", "loop", "loop_gain_fit")]
+    body = [[text] + [value(figures, bench, corner, name) for corner in CORNERS] for text, bench, name in rows]
+    return table("Closed-loop bandwidth (MHz) of the model and of the transistor loop", ["Figure", *CORNERS], body)
+
+
 def render(spec, label, bank=None):
     figures = runs(spec)
     out = [f".. generated by scripts/datasheet_figures.py from {label}; edit the script, not this file", ""]
@@ -369,6 +396,7 @@ def render(spec, label, bank=None):
     for bench, (title, rows) in TABLES.items():
         body = [[text] + [value(figures, bench, corner, name) for corner in CORNERS] for text, name in rows]
         out.append(table(title, ["Figure", *CORNERS], body))
+    out.append(bandwidth_table(figures))
     title, rows = FLOW
     out.append(table(title, ["Figure", "Value"], [[text, value(figures, "flow", "typ", name)] for text, name in rows]))
     cpu = [[bench] + [value(figures, source, corner, "cpu_s") for corner in CORNERS] for bench, source in CPU]

@@ -21,13 +21,16 @@ def main(run, output):
         response = np.loadtxt(run / "step_response.csv", delimiter=",", skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise SystemExit(f"cannot read {run / 'step_response.csv'}: {error}")
+    if response.shape[1] != 4:
+        raise SystemExit(f"{run / 'step_response.csv'} has {response.shape[1]} columns, not time, transistors, model and fitted")
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6))
     top.plot(times * 1e6, errors * 1e12, ".", markersize=2)
     top.set_ylabel("fb - ref (ps)")
     top.set_xlabel("time (us)")
     middle.plot(response[:, 0] * 1e9, response[:, 1] * 1e12, ".", markersize=2, label="transistors")
-    middle.plot(response[:, 0] * 1e9, response[:, 2] * 1e12, linewidth=0.8, label="model")
+    middle.plot(response[:, 0] * 1e9, response[:, 2] * 1e12, linewidth=0.8, label="model, measured gain")
+    middle.plot(response[:, 0] * 1e9, response[:, 3] * 1e12, linewidth=0.8, linestyle="--", label="model, fitted gain")
     middle.set_xlim(0, 400)
     middle.set_ylabel("fb phase (ps)")
     middle.set_xlabel("time after the step (ns)")

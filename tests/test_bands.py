@@ -150,3 +150,134 @@ def test_step_at_target_refuses_bands_out_of_order():
     table[[4, 5]] = table[[5, 4]]
     with pytest.raises(bands.BandTableError):
         bands.steps_at(table, VCTRL, 8e9)
+
+
+def swept_band(code, at_middle, kvco, curvature=0.0, vdd=1.2, shift=0.0):
+    # rows of code, setting, vctrl and frequency on the sweep's grid, the tank lifting vctrl by shift; a parabola whose
+    # slope at v is kvco + 2 curvature (v - vdd/2)
+    settings = bands.sweep_points(bands.sweep_midpoints(vdd))
+    vctrl = settings + shift
+    frequency = at_middle + kvco * (vctrl - vdd / 2) + curvature * (vctrl - vdd / 2) ** 2
+    return [(code, *row) for row in zip(settings, vctrl, frequency)]
+
+
+def test_sweep_grid_at_each_supply():
+    for vdd, last, count in ((1.2, 0.85, 11), (1.14, 0.79, 10), (1.26, 0.91, 13)):
+        midpoints = bands.sweep_midpoints(vdd)
+        assert midpoints[0] == pytest.approx(0.35)
+        assert midpoints[-1] == pytest.approx(last)
+        assert midpoints.size == count
+        points = bands.sweep_points(midpoints)
+        assert np.all(np.min(np.abs(points[:, None] - (midpoints - 0.025)[None, :]), axis=0) < 1e-9)
+        assert np.all(np.min(np.abs(points[:, None] - (midpoints + 0.025)[None, :]), axis=0) < 1e-9)
+    assert bands.sweep_points(bands.sweep_midpoints(1.2)).size == 12
+
+
+def test_sweep_grid_refuses_a_supply_too_low():
+    with pytest.raises(bands.BandTableError):
+        bands.sweep_midpoints(0.7)
+
+
+def test_sweep_gives_known_slopes():
+    # a parabola's slope over +-25 mV is exact: 300 MHz/V at 0.6 V, 125 more at 0.35 V and 125 less at 0.85 V
+    rows = swept_band(17, 8.0e9, 300e6, curvature=-250e6)
+    midpoints = bands.sweep_midpoints(1.2)
+    sweep = bands.kvco_sweep(rows, midpoints, 8e9)
+    slopes = sweep.bands[17]
+    assert slopes.kvco == pytest.approx(300e6 - 500e6 * (midpoints - 0.6))
+    assert slopes.frequencies[5] == pytest.approx(8.0e9 - 250e6 * 0.025 ** 2)
+    assert sweep.lowest == pytest.approx((175e6, 17, 0.85))
+    assert sweep.highest == pytest.approx((425e6, 17, 0.35))
+
+
+def test_sweep_pairs_by_setting_and_measures_at_the_lifted_vctrl():
+    # at 1.14 V the settings 0.765 and 0.775 V lie 10 mV apart, and a lift of 6 mV must not swap them
+    rows = swept_band(17, 8.0e9, 300e6, curvature=-250e6, vdd=1.14, shift=0.006)
+    midpoints = bands.sweep_midpoints(1.14)
+    sweep = bands.kvco_sweep(rows, midpoints, 8e9)
+    slopes = sweep.bands[17]
+    assert slopes.settings == pytest.approx(midpoints)
+    assert slopes.midpoints == pytest.approx(midpoints + 0.006)
+    assert slopes.kvco == pytest.approx(300e6 - 500e6 * (midpoints + 0.006 - 0.57))
+    assert sweep.lowest == pytest.approx((300e6 - 500e6 * 0.226, 17, 0.796))
+
+
+def test_sweep_with_two_runs_at_one_setting_raises():
+    rows = swept_band(17, 8.0e9, 300e6)
+    rows[6] = (17, rows[5][1], rows[6][2], rows[6][3])
+    with pytest.raises(bands.BandTableError):
+        bands.kvco_sweep(rows, bands.sweep_midpoints(1.2), 8e9)
+
+
+def test_sweep_with_a_pair_whose_vctrl_falls_raises():
+    rows = swept_band(17, 8.0e9, 300e6)
+    rows[6] = (17, rows[6][1], rows[5][2] - 0.001, rows[6][3])
+    with pytest.raises(bands.BandTableError):
+        bands.kvco_sweep(rows, bands.sweep_midpoints(1.2), 8e9)
+
+
+@pytest.mark.parametrize("order", [(16, 17), (17, 16)])
+def test_sweep_picks_extremes_across_bands_in_either_order(order):
+    weak, strong = order
+    rows = swept_band(weak, 8.02e9, 250e6) + swept_band(strong, 7.98e9, 360e6)
+    sweep = bands.kvco_sweep(rows, bands.sweep_midpoints(1.2), 8e9)
+    assert sorted(sweep.bands) == [16, 17]
+    assert sweep.lowest[:2] == pytest.approx((250e6, weak))
+    assert sweep.highest[:2] == pytest.approx((360e6, strong))
+
+
+def test_sweep_leaves_out_a_band_that_never_reaches_the_target():
+    # band 14 runs above 8 GHz over the whole range, so its low slope must not count
+    rows = swept_band(14, 8.2e9, 100e6) + swept_band(17, 8.0e9, 300e6) + swept_band(20, 7.8e9, 500e6)
+    sweep = bands.kvco_sweep(rows, bands.sweep_midpoints(1.2), 8e9)
+    assert list(sweep.bands) == [17]
+    assert sweep.lowest[:2] == pytest.approx((300e6, 17))
+    assert sweep.highest[:2] == pytest.approx((300e6, 17))
+
+
+def test_sweep_leaves_out_a_band_that_reaches_the_target_only_outside_the_range():
+    # 8 GHz at 0.33 V: the grid's first run is below it but the first midpoint is above
+    rows = swept_band(17, 8.0e9, 300e6) + swept_band(16, 8.0e9 + 300e6 * 0.27, 100e6)
+    assert list(bands.kvco_sweep(rows, bands.sweep_midpoints(1.2), 8e9).bands) == [17]
+
+
+def test_sweep_with_no_band_at_the_target_raises():
+    with pytest.raises(bands.BandTableError):
+        bands.kvco_sweep(swept_band(14, 8.3e9, 300e6), bands.sweep_midpoints(1.2), 8e9)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, 0.0, -8e9])
+def test_sweep_with_a_bad_frequency_raises(bad):
+    rows = swept_band(17, 8.0e9, 300e6)
+    rows[4] = (17, rows[4][1], rows[4][2], bad)
+    with pytest.raises(bands.BandTableError):
+        bands.kvco_sweep(rows, bands.sweep_midpoints(1.2), 8e9)
+
+
+def test_sweep_with_a_garbled_row_raises():
+    rows = swept_band(17, 8.0e9, 300e6)
+    rows[3] = (17, rows[3][1], "0.475 V", rows[3][3])
+    with pytest.raises(bands.BandTableError):
+        bands.kvco_sweep(rows, bands.sweep_midpoints(1.2), 8e9)
+
+
+def test_sweep_with_a_missing_run_raises():
+    rows = swept_band(17, 8.0e9, 300e6)
+    del rows[6]
+    with pytest.raises(bands.BandTableError):
+        bands.kvco_sweep(rows, bands.sweep_midpoints(1.2), 8e9)
+
+
+@pytest.mark.parametrize("rows", [[], [(17, 0.5, 0.5)], [(32, 0.5, 0.5, 8e9)], [(16.5, 0.5, 0.5, 8e9)]])
+def test_sweep_with_a_malformed_table_raises(rows):
+    with pytest.raises(bands.BandTableError):
+        bands.kvco_sweep(rows, bands.sweep_midpoints(1.2), 8e9)
+
+
+def test_bands_reaching_the_target_at_the_ends():
+    table = linear_table()
+    # at 0.25 and 0.95 V each band spans 210 MHz around 8.8 GHz less 45 MHz a code
+    assert bands.bands_reaching(table, VCTRL, 8e9) == [16, 17, 18, 19, 20]
+    table[18] = np.nan
+    with pytest.raises(bands.BandTableError):
+        bands.bands_reaching(table, VCTRL, 8e9)

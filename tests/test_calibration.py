@@ -139,6 +139,32 @@ def test_a_frequency_offset_takes_longer_to_lock():
     assert times[0] < times[1] < times[2] < TIMING.LockTimeoutCycles * LOGIC
 
 
+
+def test_the_window_decides_which_exclusive_pulse_is_wide():
+    for window, wide in ((300e-12, True), (500e-12, False)):
+        pfd = cal.Pfd(window)
+        pfd.edge("ref", 0.0)
+        assert pfd.edge("fb", 400e-12) is wide
+    for window, wide in ((300e-12, True), (500e-12, False)):
+        pfd = cal.Pfd(window)
+        pfd.edge("fb", 1e-9)
+        assert pfd.wide_by(1.4e-9) is wide
+
+
+def test_a_narrow_window_never_locks_sooner():
+    for offset in (80e6, 200e6):
+        times = []
+        for window in cal.WINDOW_ENDS:
+            state = cal.LoopState(PUMP, 340e6, 8e9 + offset, 0.6, 0.6, 0.0)
+            times.append(cal.acquire(state, 0.0, 0.0, TIMING, PUMP, window=window))
+        assert times[0] >= times[1]
+
+
+def test_a_window_that_is_not_a_positive_time_fails():
+    for window in (0.0, -400e-12, float("nan")):
+        with pytest.raises(cal.CalibrationError):
+            cal.Pfd(window)
+
 # whole calibration
 
 def test_calibration_from_reset_to_lock():

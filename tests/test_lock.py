@@ -4,7 +4,6 @@ import pytest
 from txpll import lock
 
 PERIOD = 4e-9
-C_FILTER = 29.6e-12
 ICP = 230e-6
 
 
@@ -48,41 +47,66 @@ def test_nan_edges_fail():
         lock.phase_errors(np.where(ref == ref[3], np.inf, ref), ref, PERIOD)
 
 
+C1, C2, R = 28e-12, 1.6e-12, 6.7e3
+
+
 def pump_run(errors, swapped=False, points_per_cycle=400):
-    # vctrl of an ideal pump into the total filter capacitance, a step of icp * error / c at each reference edge
+    # an ideal pump into r and c1 with c2 across, a pulse of icp as long as each error just after its reference edge
     errors = np.asarray(errors, float)
     ref = (np.arange(errors.size) + 1) * PERIOD
     time = np.linspace(0, (errors.size + 1) * PERIOD, (errors.size + 1) * points_per_cycle + 1)
     sign = -1 if swapped else 1
-    vctrl = 0.6 + sign * sum(ICP * error / C_FILTER * (time > edge) for edge, error in zip(ref, errors))
-    return time, vctrl, ref
+    current = np.zeros_like(time)
+    for edge, error in zip(ref, errors):
+        current[(time >= edge) & (time < edge + abs(error))] = sign * np.sign(error) * ICP
+    vctrl, zero = np.full_like(time, 0.6), np.full_like(time, 0.6)
+    for index in range(1, time.size):
+        step = time[index] - time[index - 1]
+        flow = (vctrl[index - 1] - zero[index - 1]) / R
+        vctrl[index] = vctrl[index - 1] + (current[index - 1] - flow) / C2 * step
+        zero[index] = zero[index - 1] + flow / C1 * step
+    return time, vctrl, zero, ref
 
 
 def locked_cycles(errors, ratio=32, swapped=False):
-    time, vctrl, ref = pump_run(errors, swapped)
+    time, vctrl, zero, ref = pump_run(errors, swapped)
     fb = np.append(ref + errors, ref[-1] + PERIOD + errors[-1])
     vco = np.concatenate([fb[index] + np.arange(ratio) * (fb[index + 1] - fb[index]) / ratio for index in range(len(errors))])
-    steps = lock.charge_steps(time, vctrl, ref, PERIOD)
+    steps = lock.charge_steps(time, vctrl, zero, C1, C2, ref, PERIOD)
     return fb, vco, ref, steps
 
 
 def test_charge_steps_known_answer():
-    time, vctrl, ref = pump_run([300e-12, -150e-12, 0.0])
-    steps = lock.charge_steps(time, vctrl, ref, PERIOD)
-    expected = ICP * np.array([300e-12, -150e-12, 0.0]) / C_FILTER
-    assert steps == pytest.approx(expected, abs=1e-9)
-    assert steps[0] == pytest.approx(2.331e-3, rel=1e-3)
+    errors = np.array([300e-12, -150e-12, 0.0])
+    time, vctrl, zero, ref = pump_run(errors, points_per_cycle=4000)
+    steps = lock.charge_steps(time, vctrl, zero, C1, C2, ref, PERIOD)
+    assert steps == pytest.approx(ICP * errors, rel=0.01, abs=1e-18)
+    assert steps[0] == pytest.approx(69e-15, rel=0.01)
+
+
+def test_charge_steps_keep_their_sign_where_vctrl_alone_turns():
+    # a run of lags that shrinks: c2 gives its charge to c1 faster than the small pulses refill it
+    errors = np.array([300e-12] * 4 + [20e-12])
+    time, vctrl, zero, ref = pump_run(errors, points_per_cycle=4000)
+    steps = lock.charge_steps(time, vctrl, zero, C1, C2, ref, PERIOD)
+    vctrl_step = np.interp(ref[-1] + PERIOD / 2, time, vctrl) - np.interp(ref[-1] - PERIOD / 2, time, vctrl)
+    assert vctrl_step < 0 < steps[-1]
+    assert steps[-1] == pytest.approx(ICP * 20e-12, rel=0.01)
 
 
 def test_charge_steps_need_the_whole_window():
-    time, vctrl, ref = pump_run([300e-12, 300e-12])
+    time, vctrl, zero, ref = pump_run([300e-12, 300e-12])
     with pytest.raises(lock.LockError):
-        lock.charge_steps(time, vctrl, ref + PERIOD, PERIOD)
-    vctrl[100] = np.nan
+        lock.charge_steps(time, vctrl, zero, C1, C2, ref + PERIOD, PERIOD)
     with pytest.raises(lock.LockError):
-        lock.charge_steps(time, vctrl, ref, PERIOD)
+        lock.charge_steps(time, vctrl, zero, C1, float("nan"), ref, PERIOD)
     with pytest.raises(lock.LockError):
-        lock.charge_steps(time[::-1], vctrl, ref, PERIOD)
+        lock.charge_steps(time, vctrl, zero[:-1], C1, C2, ref, PERIOD)
+    zero[100] = np.nan
+    with pytest.raises(lock.LockError):
+        lock.charge_steps(time, vctrl, zero, C1, C2, ref, PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.charge_steps(time[::-1], vctrl, vctrl, C1, C2, ref, PERIOD)
 
 
 def test_lag_then_lead_is_clean():

@@ -1,10 +1,15 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from txpll import pump
-from txpll.waveform import WaveformError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import pdgain  # noqa: E402
+from txpll import pump  # noqa: E402
+from txpll.waveform import WaveformError  # noqa: E402
 
 
 def pulse_train(high, low, width, period=4e-9, cycles=10, points_per_cycle=4000):
@@ -153,3 +158,139 @@ def test_records_refuses_missing_or_garbled_lines():
         pump.records("pump 0.25 x 2.2e-04\n", "pump", 3, 1)
     with pytest.raises(ValueError):
         pump.records("pump 0.25 2.3e-04 2.2e-04\n", "pump", 3, 3)
+
+
+def pump_run(slope, offset=1e-6, errors=(-50e-12, -25e-12, 0.0, 25e-12, 50e-12), width=0.8e-9, period=4e-9):
+    # one reference cycle a point; each cycle's current is a pulse whose charge is the point's average over the cycle
+    time = np.linspace(0, (len(errors) + 1) * period, (len(errors) + 1) * 4000 + 1)
+    current = np.zeros_like(time)
+    ref = period / 2 + np.arange(len(errors)) * period
+    for t, error in zip(ref, errors):
+        inside = (time >= t) & (time < t + width)
+        current[inside] = (offset + slope * error) * period / width
+    return time, current, ref, ref + np.array(errors)
+
+
+def test_phase_points_known_errors_and_averages():
+    time, current, ref, fb = pump_run(232e-6 / 4e-9)
+    errors, currents = pump.phase_points(time, current, ref, fb, ref - 100e-12, 4e-9)
+    assert errors == pytest.approx([-50e-12, -25e-12, 0.0, 25e-12, 50e-12], abs=1e-15)
+    assert currents == pytest.approx(1e-6 + 232e-6 / 4e-9 * errors, rel=2e-3, abs=2e-9)
+
+
+def test_phase_points_sign_follows_feedback_less_reference():
+    time, current, ref, fb = pump_run(232e-6 / 4e-9)
+    # ref and fb given the other way round read every error with its sign turned
+    errors, _ = pump.phase_points(time, current, fb, ref, fb - 100e-12, 4e-9)
+    assert errors[0] == pytest.approx(50e-12) and errors[-1] == pytest.approx(-50e-12)
+
+
+def test_phase_points_refuse_missing_edges():
+    time, current, ref, fb = pump_run(232e-6 / 4e-9)
+    with pytest.raises(WaveformError):
+        pump.phase_points(time, current, ref, fb[1:], ref - 100e-12, 4e-9)
+    with pytest.raises(WaveformError):
+        pump.phase_points(time, current, ref[:-1], fb, ref - 100e-12, 4e-9)
+    current[100] = np.nan
+    with pytest.raises(WaveformError):
+        pump.phase_points(time, current, ref, fb, ref - 100e-12, 4e-9)
+
+
+def test_detector_slope_known_answer():
+    errors = np.array([-50e-12, -25e-12, 0.0, 25e-12, 50e-12])
+    assert pump.detector_slope(errors, 1.1e-6 + 58e3 * errors) == pytest.approx(58e3, rel=1e-9)
+    # twice the current per unit error reads twice the slope
+    assert pump.detector_slope(errors, 2 * 58e3 * errors) == pytest.approx(116e3, rel=1e-9)
+
+
+def test_detector_slope_keeps_sign_and_order():
+    errors = np.array([-50e-12, -25e-12, 0.0, 25e-12, 50e-12])
+    currents = 58e3 * errors
+    assert pump.detector_slope(errors, -currents) == pytest.approx(-58e3, rel=1e-9)
+    order = [3, 0, 4, 1, 2]
+    assert pump.detector_slope(errors[order], currents[order]) == pytest.approx(58e3, rel=1e-9)
+
+
+def test_detector_slope_is_a_least_squares_line():
+    errors = np.array([-50e-12, -25e-12, 0.0, 25e-12, 50e-12])
+    bump = np.array([0.0, 0.0, 0.1e-6, 0.0, 0.0])
+    # a raised middle point moves the offset and not the slope
+    assert pump.detector_slope(errors, 58e3 * errors + bump) == pytest.approx(58e3, rel=1e-9)
+    # 0.25 uA more at +50 ps adds 50 ps x 0.25 uA over the sum of squared errors, 6.25e-21 s^2
+    end = np.array([0.0, 0.0, 0.0, 0.0, 0.25e-6])
+    assert pump.detector_slope(errors, 58e3 * errors + end) == pytest.approx(60e3, rel=1e-9)
+
+
+def test_detector_slope_refuses_short_or_garbled_input():
+    errors = np.array([-50e-12, -25e-12, 0.0, 25e-12, 50e-12])
+    currents = 58e3 * errors
+    with pytest.raises(ValueError):
+        pump.detector_slope(errors[:4], currents[:4])
+    with pytest.raises(ValueError):
+        pump.detector_slope(errors, currents[:4])
+    with pytest.raises(ValueError):
+        pump.detector_slope(np.where(errors == 0, np.nan, errors), currents)
+    with pytest.raises(ValueError):
+        pump.detector_slope(errors, np.where(errors == 0, np.inf, currents))
+    with pytest.raises(ValueError):
+        pump.detector_slope(np.zeros(5), currents)
+    with pytest.raises(ValueError):
+        pump.detector_slope(["a"] * 5, currents)
+
+
+def test_median_pulse_known_widths():
+    time = np.linspace(0, 20e-9, 20001)
+    value = np.zeros_like(time)
+    for start, width in ((1e-9, 0.5e-9), (5e-9, 0.7e-9), (9e-9, 0.7e-9), (13e-9, 0.9e-9), (19.5e-9, 2e-9)):
+        value[(time >= start) & (time < start + width)] = 1.2
+    # the last pulse has not fallen by the end of the run and the first rises before start
+    assert pump.median_pulse(time, value, 0.6, 2e-9, 3) == pytest.approx(0.7e-9, abs=2e-12)
+    assert pump.median_pulse(time, value, 0.6, 0.0, 4) == pytest.approx(0.7e-9, abs=2e-12)
+
+
+def test_median_pulse_refuses_too_few_or_garbled():
+    time = np.linspace(0, 20e-9, 20001)
+    value = np.where((time > 1e-9) & (time < 1.5e-9), 1.2, 0.0)
+    with pytest.raises(WaveformError):
+        pump.median_pulse(time, value, 0.6, 0.0, 2)
+    value[5] = np.nan
+    with pytest.raises(WaveformError):
+        pump.median_pulse(time, value, 0.6, 0.0, 1)
+    with pytest.raises(WaveformError):
+        pump.median_pulse(time, value[:-1], 0.6, 0.0, 1)
+
+
+def test_pdgain_schedule_steps_evenly_and_places_feedback():
+    ref, fb, measured = pdgain.schedule(150e-12)
+    offsets = fb - ref - 150e-12
+    step = pdgain.ERRORS[1] - pdgain.ERRORS[0]
+    # every averaged cycle sits at its point after one cycle there, and each point follows one equal step
+    at = np.searchsorted(ref, measured)
+    assert offsets[at] == pytest.approx(pdgain.ERRORS, abs=1e-15)
+    assert offsets[at - 1] == pytest.approx(pdgain.ERRORS, abs=1e-15)
+    assert offsets[at - 2] == pytest.approx(pdgain.ERRORS - step, abs=1e-15)
+    assert len(pdgain.ERRORS) >= 5 and min(pdgain.ERRORS) <= -50e-12 and max(pdgain.ERRORS) >= 50e-12
+
+
+def test_pdgain_cases_run_without_extra_lines_first():
+    cases = [("split", 0.6, 4, ["alterparam rsh_rsil = 6.02", "reset"]), ("corner", 0.58, 3, [])]
+    assert [case[0] for case in pdgain.check_cases(cases, 1.2)] == ["corner", "split"]
+    assert [case[0] for case in pdgain.check_cases(cases[::-1], 1.2)] == ["corner", "split"]
+
+
+def test_pdgain_cases_refuse_garbled_input():
+    for cases in ([], [("a", 0.6, 4, []), ("a", 0.5, 4, [])], [("a", 1.3, 4, [])], [("a", float("nan"), 4, [])],
+                  [("a", 0.6, 8, [])], [("a", 0.6, 4.5, [])], [("a", 0.6, 4, "reset")]):
+        with pytest.raises(ValueError):
+            pdgain.check_cases(cases, 1.2)
+
+
+def test_held_current_is_the_mean_of_a_matched_pair():
+    assert pdgain.held_current("corner", 232e-6, 228e-6) == pytest.approx(230e-6)
+    assert pdgain.held_current("corner", 228e-6, 232e-6) == pytest.approx(230e-6)
+
+
+@pytest.mark.parametrize("up, down", [(7e-8, 232e-6), (232e-6, 7e-8), (0.0, 232e-6), (float("nan"), 232e-6), (-232e-6, 232e-6)])
+def test_held_current_refuses_a_pair_that_no_pump_gives(up, down):
+    with pytest.raises(pdgain.SimulationError):
+        pdgain.held_current("corner", up, down)

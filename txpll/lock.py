@@ -41,19 +41,25 @@ def lock_error(ref_edges, fb_edges, period, last=20):
     return float(np.max(np.abs(errors)))
 
 
-def charge_steps(time, vctrl, ref_edges, period):
-    # vctrl from half a period before each reference edge to half a period after it holds the charge
-    # that the pump gave in that cycle, since the pulses sit within a few hundred ps of the edge
-    time, vctrl = finite_edges(time, "time"), np.asarray(vctrl, float)
+def charge_steps(time, vctrl, zero, c1, c2, ref_edges, period):
+    # charge on c2 at vctrl and on c1 behind the filter resistor, from half a period before each reference edge to
+    # half a period after it, since the pulses sit well within the edge's half periods; vctrl alone also carries
+    # the charge moving from c2 into c1, which after a run of pulses of one sign can outweigh a small new pulse
+    time = finite_edges(time, "time")
     ref_edges = finite_edges(ref_edges, "reference")
-    if vctrl.shape != time.shape or not np.all(np.isfinite(vctrl)):
-        raise LockError("vctrl must be finite and as long as its time axis")
+    vctrl, zero = np.asarray(vctrl, float), np.asarray(zero, float)
+    for name, values in (("vctrl", vctrl), ("the filter's inner node", zero)):
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise LockError(f"{name} must be finite and as long as its time axis")
+    if not all(np.isfinite(value) and value > 0 for value in (c1, c2)):
+        raise LockError(f"filter capacitors {c1!r} and {c2!r} must be positive")
     if time.size < 2 or np.any(np.diff(time) <= 0):
         raise LockError("time must rise")
     before, after = ref_edges - period / 2, ref_edges + period / 2
     if ref_edges.size == 0 or before[0] < time[0] or after[-1] > time[-1]:
         raise LockError("a cycle's window lies outside the run")
-    return np.interp(after, time, vctrl) - np.interp(before, time, vctrl)
+    stored = c2 * vctrl + c1 * zero
+    return np.interp(after, time, stored) - np.interp(before, time, stored)
 
 
 def cycle_faults(fb_edges, vco_edges, ref_edges, steps, ratio, period):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from model.loop import DESIGN
-from txpll.waveform import WaveformError, average
+from txpll.waveform import WaveformError, average, crossings
 
 
 def whole_cycles(time, start, period, cycles=None):
@@ -25,6 +25,55 @@ def cycle_average(time, current, start, period, cycles=None):
         raise WaveformError("current must be a finite vector as long as time")
     begin, stop = whole_cycles(time, start, period, cycles)
     return average(time, current, begin, stop)
+
+
+def phase_points(time, current, ref_edges, fb_edges, expected, period):
+    """Phase error at the pins (fb less ref) and the average current over the reference cycle that holds it,
+    for each expected reference edge. The cycle runs from a quarter period before the reference edge."""
+    ref_edges, fb_edges = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    errors, currents = [], []
+    for t in np.asarray(expected, float):
+        ref = ref_edges[(ref_edges >= t - period / 4) & (ref_edges < t + period / 4)]
+        if ref.size != 1:
+            raise WaveformError(f"{ref.size} reference edges near {t:g} s, expected one")
+        fb = fb_edges[np.abs(fb_edges - ref[0]) < period / 4]
+        if fb.size != 1:
+            raise WaveformError(f"{fb.size} feedback edges near the reference edge at {ref[0]:g} s, expected one")
+        errors.append(fb[0] - ref[0])
+        currents.append(cycle_average(time, current, ref[0] - period / 4, period, 1))
+    return np.array(errors), np.array(currents)
+
+
+def detector_slope(errors, currents, least_points=5):
+    # least-squares slope of the cycle-average pump current against the phase error, in A/s
+    errors, currents = np.asarray(errors, float), np.asarray(currents, float)
+    if errors.ndim != 1 or errors.shape != currents.shape:
+        raise ValueError("errors and currents must be vectors of one length")
+    if errors.size < least_points:
+        raise ValueError(f"{errors.size} points, at least {least_points} are needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(currents))):
+        raise ValueError("errors and currents must be finite")
+    if np.unique(errors).size < least_points:
+        raise ValueError("the phase errors must differ")
+    slope, _ = np.polyfit(errors, currents, 1)
+    return float(slope)
+
+
+def median_pulse(time, value, level, start, least):
+    # median width of the high pulses that rise after start and fall within the run
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise WaveformError("pulse waveform is missing or garbled")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises[rises > start]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if len(widths) < least:
+        raise WaveformError(f"{len(widths)} whole pulses after {start:g} s, at least {least} expected")
+    return float(np.median(widths))
 
 
 def mismatch_pct(up, down):

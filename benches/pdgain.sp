@@ -1,0 +1,56 @@
+pdgain phase detector and pump, charge per unit phase error
+{preamble}
+.option method=trap trtol=1
+
+* supplies
+vref_supply supply_ref 0 {vdd}
+vpfd supply_pfd 0 {vdd}
+vcp supply_cp 0 {vdd}
+vbias supply_bias 0 {vdd}
+
+* reference through the reference buffer, feedback as from the divider
+vref ref_src 0 {ref_wave}
+rref ref_src ref_in 50
+xrefbuf ref_in ref supply_ref 0 refbuf
+vfb fb_src 0 {fb_wave}
+rfb fb_src fb 50
+xcw_ref ref 0 cparasitic c=8f
+
+* the logic clock divider is the reference's other load
+xclkdiv ref supply_ref clk_logic supply_ref 0 div2_tspc
+xcw_clk_logic clk_logic 0 cparasitic c=30f
+xcw_fb fb 0 cparasitic c=10f
+
+* phase detector, held reset until the first reference edge has passed, clear held
+ven en 0 pwl(0 0 {enable} 0 {enable_done} {vdd})
+vclear clear 0 0
+xpfd ref fb en clear up upb dn dnb wide supply_pfd 0 pfd
+xcw_up up 0 cparasitic c=3f
+xcw_upb upb 0 cparasitic c=3f
+xcw_dn dn 0 cparasitic c=3f
+xcw_dnb dnb 0 cparasitic c=3f
+xcw_wide wide 0 cparasitic c=5f
+
+* bias, outputs into their consumers' reference diodes
+xbias supply_bias ibias_cp ibias_vco ibias_cml ibias_buf supply_bias 0 bias_cgm
+xvcod ibias_vco ibias_vco 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xvcot supply_bias ibias_vco 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=160 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcmld ibias_cml ibias_cml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbufd ibias_buf ibias_buf 0 0 sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* pump, not parked, into a held control voltage whose source takes the pump's current
+vpark park 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 {vdd}
+vcheck trim_check 0 0
+xcp up upb dn dnb park trim0 trim1 trim2 trim_check trim_high ibias_cp vctrl supply_cp 0 cpump
+xcw_trim_high trim_high 0 cparasitic c=5f
+xcw_vctrl vctrl 0 cparasitic c=15f
+vhold vctrl 0 {mid}
+
+.control
+set num_threads=1
+{control}
+.endc
+.end

@@ -72,14 +72,14 @@ The rows below come from one `signoff run` of each configuration in `.ci/run` on
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog, Tcl, Yosys, OpenROAD and its flow scripts, Magic and Netgen (which signoff runs for the bank's LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT` and Python 3. The bank's drawing script needs the klayout module, taken from the Python in `$PYTHON_EXE`; `.ci/run` installs it into build/venv where that Python lacks it. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Every other verdict, and every figure that a bench prints along the way, is a design figure.
 
-Two commands do all the set-up on a fresh machine, installing NumPy, SciPy, matplotlib and pytest into build/venv:
+Two commands do all the set-up on a fresh machine, installing NumPy, SciPy, matplotlib, Pillow and pytest into build/venv:
 
 ```
 make loop     # the loop bench at the typical corner, its figures and verdict, and doc/plots/lock_transient.png
 make test     # the unit tests, then signoff run on every configuration in signoff/ (what .ci/run calls)
 ```
 
-`make layout` draws the bank into build/gds, and `make extract` extracts it and reduces the netlist that the other benches simulate. `make model`, `make vco`, `make pfdcp`, `make outbuf` and `make logic` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). `make model` also draws doc/plots/phase_noise.png, and `make plots` the tuning curves and the bank's layout. `make flow` takes the logic through the kit's stock OpenROAD flow (it needs OpenROAD's flow scripts in `$FLOW_HOME`, and Yosys with its slang front end). `make bringup` runs the behavioural bring-up loop.
+`make layout` draws the bank into build/gds, and `make extract` extracts it and reduces the netlist that the other benches simulate. `make model`, `make vco`, `make pfdcp`, `make outbuf` and `make logic` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). `make model` also draws doc/plots/phase_noise.png, and `make plots` runs the vco bench at the three corners for the tuning curves and draws the bank's layout. `make flow` takes the logic through the kit's stock OpenROAD flow (it needs OpenROAD's flow scripts in `$FLOW_HOME`, and Yosys with its slang front end). `make bringup` runs the behavioural bring-up loop.
 
 Three longer runs are kept outside CI, and the datasheet records their results. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (sweeps/crossings.toml) and writes doc/crossings.rst. `make whole-loop` runs the whole transistor loop for 1 us at the typical corner, and `make power` the power of each block in lock. `scripts/datasheet_figures.py` writes doc/figures.rst, and with `--readme README.md` the table above, from a run's spec folder.
 
@@ -87,7 +87,7 @@ Three longer runs are kept outside CI, and the datasheet records their results. 
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a block, the analog top and the coil model |
+| circuits/ | one subcircuit a block, the tank's wiring load, the analog top and the coil model |
 | layout/ | the bank's drawing script |
 | flow/ | the logic's OpenROAD flow script, its design settings and constraints |
 | rtl/ | the control logic, one module a file, with its timing in txpll_pkg.sv |
