@@ -11,7 +11,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from model.calibration import trim_search  # noqa: E402
 from model.loop import LoopParameters  # noqa: E402
-from txpll import bands, ngspice, waveform  # noqa: E402
+from txpll import ngspice, waveform  # noqa: E402
 import lockpoint  # noqa: E402
 import pdgain  # noqa: E402
 import vco  # noqa: E402
@@ -225,15 +225,6 @@ def gain_at_lock(session, code, estimate, target=TARGET):
                      f"in {lockpoint.TRIES} tries")
 
 
-def band_sweep(corner, name, code):
-    """Kvco over +-25 mV at midpoints from 0.35 V to vdd - 0.35 V on one band."""
-    midpoints = bands.sweep_midpoints(corner.vdd)
-    with vco.Session(corner, corner.folder / name, name) as session:
-        runs = [session.oscillate(code, voltage) for voltage in bands.sweep_points(midpoints)]
-    return bands.band_slopes(code, [run.setting for run in runs], [run.vctrl for run in runs],
-                             [run.frequency for run in runs], midpoints)
-
-
 def parameters(corner, point, trim, pump, filter_, pd_gain=1.0, temp=None, vdd=None):
     up, dn = pump.at(point.vctrl)
     return LoopParameters(icp=(up + dn) / 2, icp_up=up, icp_dn=dn, kvco=point.kvco, r=filter_.r, c1=filter_.c1,
@@ -242,11 +233,12 @@ def parameters(corner, point, trim, pump, filter_, pd_gain=1.0, temp=None, vdd=N
                           pd_gain=pd_gain)
 
 
-def loop_parameters(corner, folder):
+def loop_parameters(corner, folder, point=None):
+    """Loop parameters at the corner's lock point, found here unless given."""
     folder = Path(folder)
     park, high, filters = park_trim_filter(corner, folder, cases=("corner",))
     trim, _ = trim_search(high["corner"])
-    point = lock(corner, "lock", park["corner"])
+    point = lock(corner, "lock", park["corner"]) if point is None else point
     pumps = pump_currents(corner, folder, {"corner": trim})
     gain = pdgain.measure_cases(corner, folder / "pd_gain", [("corner", point.vctrl, trim, [])])["corner"]
     return parameters(corner, point, trim, pumps["corner"], filters["corner"], gain.ratio)

@@ -131,9 +131,6 @@ def main():
     pumps = blocks.pump_currents(corner, folder / "blocks", drift_trims | trims,
                                  conditions={name: other for name, (_, other) in drifts.items()})
 
-    # the calibrated band across the control range
-    sweep = blocks.band_sweep(corner, "sweep", point.code)
-
     # bands the counted search can read at the corner, and with each split's resistors
     oscillator = Oscillator(dict(point.frequencies), point.kvco, park["corner"])
     outcomes, oscillator = complete(corner, "lock_extra", oscillator, lambda oscillator: search_outcomes(oscillator, timing))
@@ -165,8 +162,6 @@ def main():
                 drift_loops[name, code] = None
                 continue
             drift_loops[name, code] = (end_loop.bandwidth_hz(), end_loop.phase_margin_deg())
-    sweep_loops = {label: parameters.loop(kvco=float(kvco))
-                   for label, kvco in (("low", sweep.kvco.min()), ("high", sweep.kvco.max()))}
     drift_headroom = {name: min(headroom(gain.vctrl, drifts[name][1][1]) for gain in locks[name].values())
                       for name in drifts}
 
@@ -224,11 +219,6 @@ def main():
         worst_code = min(cases_of, key=lambda code: window_margin(cases_of[code][0] / 1e6))
         print(f"{name}_bandwidth_mhz = {cases_of[worst_code][0] / 1e6:.3f}")
         print(f"{name}_phase_margin_deg = {min(margin for _, margin in cases_of.values()):.2f}")
-
-    for label, sweep_loop in sweep_loops.items():
-        print(f"sweep_kvco_{label}_mhz_per_v = {sweep_loop.kvco / 1e6:.1f}")
-        print(f"sweep_bandwidth_{label}_kvco_mhz = {sweep_loop.bandwidth_hz() / 1e6:.3f}")
-        print(f"sweep_phase_margin_{label}_kvco_deg = {sweep_loop.phase_margin_deg():.2f}")
 
     print(f"pd_gain = {parameters.pd_gain:.4f}")
     print(f"icp_effective_ua = {parameters.icp_effective * 1e6:.2f}")

@@ -23,8 +23,9 @@ EDGE = 100e-12
 FIRST = 1e-9
 PARK_SPAN = 0.15
 
-# 10 steps on each 100 ps edge; the pump's pulses are the fastest signal in the locked runs
-STEP = 10e-12
+# trtol=1 in the deck places the steps on the pump's edges, so the largest step can be 40 ps; against 10 ps it moved
+# the static phase error by 0.4 ps at typ and the spur by less than 0.1 dB
+STEP = 40e-12
 SETTLE_CYCLES = 3
 LOCK_CYCLES = 5
 # the average current climbs more slowly than Icp per unit error over a step of 100 ps or more, so the second run

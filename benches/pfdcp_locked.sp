@@ -1,6 +1,6 @@
 pfdcp locked
 {preamble}
-.option method=trap
+.option method=trap trtol=1
 
 * supplies
 vref_supply supply_ref 0 {vdd}

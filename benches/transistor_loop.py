@@ -22,7 +22,7 @@ START_DELAY = 0.25
 
 SETTLING_DECK = ROOT / "benches" / "loop_settling.sp"
 SETTLED_BEFORE_STEP = 160e-9
-SETTLING_STOP = 1e-6
+SETTLING_STOP = 0.8e-6
 BASELINE_CYCLES = 5
 
 TRANSISTOR_DECK = ROOT / "benches" / "loop_transistors.sp"

@@ -368,6 +368,18 @@ def main():
         print(f"{name} = {value:.3f}")
     print(f"oxide_max_v = {max(oxide.values()):.3f}")
     print(f"oxide_rating_v = {OXIDE_RATING:.2f}")
+    sys.stdout.flush()
+
+    # the loop at the sweep's lowest and highest kvco, with the pump and filter measured here at the lock point
+    import blocks
+    part = ngspice.cpu_seconds() + ngspice.python_seconds()
+    parameters = blocks.loop_parameters(corner, corner.folder / "loop", lock)
+    for name, (value, _, _) in (("min", sweep.lowest), ("max", sweep.highest)):
+        loop = parameters.loop(kvco=value)
+        print(f"kvco_sweep_{name}_bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.3f}")
+        print(f"kvco_sweep_{name}_phase_margin_deg = {loop.phase_margin_deg():.2f}")
+    print(f"loop_icp_effective_ua = {parameters.icp_effective * 1e6:.2f}")
+    cpu["loop"] = ngspice.cpu_seconds() + ngspice.python_seconds() - part
     for name, value in cpu.items():
         print(f"cpu_{name}_s = {value:.1f}")
     sys.stdout.flush()

@@ -407,7 +407,7 @@ With the design values (``python -m model.loop``, model) the loop has 2.56 MHz o
 Model bench
 -----------
 
-The model bench measures the pump's up and down currents by DC runs over the control range at the trim code that the on-die comparison and the logic's search choose, the filter by AC runs, the park voltage, the bands that the search visits at the park voltage and Kvco as the slope at the lock voltage +-25 mV. It measures the charge per unit phase error in its own detector run at the lock voltage, as the pfdcp bench does, and the loop takes that charge in place of the DC current, in the frequency domain and in the time-domain model alike. The resistor splits share the corner's ratio of that charge to the DC current, since they move Icp but not the pump's timing. The time-domain model then runs from reset through the start-up wait, the trim search, the six counting windows and the lock detector with the logic's own timing, read from rtl/txpll_pkg.sv, and gives the lock time, the reference-loss flag time and the relock time. The control-voltage headroom is the worst distance from either end of 0.25 V to vdd - 0.25 V that the counted search can leave, with the count's quantisation and the tie rule. The drift rows calibrate at one temperature end at 1.14 V and measure the lock voltage at the other with the same code, for every code that the counted search at the calibrating end can leave. Their bandwidth and phase margin take Kvco measured at that lock voltage, the trim code of the calibrating end, and the pump current and filter of the end where the loop runs. Each split runs the counted search on its own bands, each moved by the offset measured on the corner's band at the park voltage, and its rows take the code whose bandwidth lies nearest an edge of 3 to 5 MHz, with Kvco measured at that code's lock voltage. The bench also sweeps the calibrated band over 0.35 V to vdd - 0.35 V and gives the bandwidth at the lowest and highest Kvco of that sweep, which are figures only, since the search and the drift cases leave the loop well inside that range. The lock time and the relock time are each the worse of two runs with the wide flag's window at 300 ps and at 500 ps, the ends of its rows' range.
+The model bench measures the pump's up and down currents by DC runs over the control range at the trim code that the on-die comparison and the logic's search choose, the filter by AC runs, the park voltage, the bands that the search visits at the park voltage and Kvco as the slope at the lock voltage +-25 mV. It measures the charge per unit phase error in its own detector run at the lock voltage, as the pfdcp bench does, and the loop takes that charge in place of the DC current, in the frequency domain and in the time-domain model alike. The resistor splits share the corner's ratio of that charge to the DC current, since they move Icp but not the pump's timing. The time-domain model then runs from reset through the start-up wait, the trim search, the six counting windows and the lock detector with the logic's own timing, read from rtl/txpll_pkg.sv, and gives the lock time, the reference-loss flag time and the relock time. The control-voltage headroom is the worst distance from either end of 0.25 V to vdd - 0.25 V that the counted search can leave, with the count's quantisation and the tie rule. The drift rows calibrate at one temperature end at 1.14 V and measure the lock voltage at the other with the same code, for every code that the counted search at the calibrating end can leave. Their bandwidth and phase margin take Kvco measured at that lock voltage, the trim code of the calibrating end, and the pump current and filter of the end where the loop runs. Each split runs the counted search on its own bands, each moved by the offset measured on the corner's band at the park voltage, and its rows take the code whose bandwidth lies nearest an edge of 3 to 5 MHz, with Kvco measured at that code's lock voltage. The lock time and the relock time are each the worse of two runs with the wide flag's window at 300 ps and at 500 ps, the ends of its rows' range.
 
 The jitter is an estimate from simulated device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The pump, filter, reference buffer and dividers are taken from ``.noise`` at their bias points (each divider and buffer stage held at its switching point, its noise over its slew), and the oscillator from its impulse sensitivity, found from 20 small charge kicks in one transient, with its device noise from ``.noise`` at eight points along the cycle. Each source is shaped by the closed loop with the measured parameters and integrated from 10 kHz to 100 MHz. The reference's own noise is taken as a floor of -150 dBc/Hz and stated apart.
 
@@ -418,7 +418,7 @@ Loop on transistors
 
 The loop bench runs in the two-run form at every corner, because the whole transistor deck for 1 us is estimated at well over an hour of CPU a corner from the ten-cycle run's time, over the 30 minutes that allow it. The choice is made from that estimate and printed as loop_form.
 
-The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner from the model bench's measurements. It runs closed for 160 ns, so that refbuf's self-bias has settled, and the reference's edges are then delayed by 300 ps. The largest phase error over the last 20 reference cycles of 1 us is the lock error, and the largest difference between the run's phase response and the model's with the same parameters, as a share of the step, is the model's agreement. The bench then fits one factor on the model's charge per unit phase error to the same step response, by least squares over the run after the step. loop_gain_fit is that factor over the gain that the bench measured in its own detector run, bandwidth_fit is the model's bandwidth with the fitted gain, and the fit's residual is printed beside them. The ten-cycle run has every analog block on transistors, with the transmitter load and clear toggled once each clk_logic cycle as the logic does. It starts in lock, with fb lagging for five cycles and then leading for five, and each cycle is judged by its count of 32 tank cycles and by the charge that the pump gave the filter across it, on C2 at vctrl and on C1 behind the resistor, against the sign of the phase error.
+The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner from the model bench's measurements. It runs closed for 160 ns, so that refbuf's self-bias has settled, and the reference's edges are then delayed by 300 ps. The run lasts 0.8 us, 640 ns after the step, and the largest phase error over its last 20 reference cycles is the lock error, and the largest difference between the run's phase response and the model's with the same parameters, as a share of the step, is the model's agreement. The bench then fits one factor on the model's charge per unit phase error to the same step response, by least squares over the run after the step. loop_gain_fit is that factor over the gain that the bench measured in its own detector run, bandwidth_fit is the model's bandwidth with the fitted gain, and the fit's residual is printed beside them. The ten-cycle run has every analog block on transistors, with the transmitter load and clear toggled once each clk_logic cycle as the logic does. It starts in lock, with fb lagging for five cycles and then leading for five, and each cycle is judged by its count of 32 tank cycles and by the charge that the pump gave the filter across it, on C2 at vctrl and on C1 behind the resistor, against the sign of the phase error.
 
 ``make whole-loop`` runs the whole transistor deck once at the typical corner, outside CI (benches/whole_loop.py, the loop bench's transistor deck with every analog block on transistors and the extracted bank). The run below was made on the tree of commit 2685785, before the PFD's reset delay and the larger pump current, and it was not run again on this tree. It starts in lock from the preset band code 17, trim code 4 and a control voltage of 0.644 V, places the reference so that fb lags by 291 ps once the oscillator and dividers run, and then runs 251 reference cycles (1 us) without moving it again. Every fb period held 32 tank cycles. The phase error settled to within a tenth of the step in 236 ns, the largest error over the last 20 reference cycles (the lock error) was 15.7 ps against 100 ps, and the run's phase response agreed with the model's to 11.4% of the step, against 10.5 ps and 15.2% for the two-run form at typ in CI. The settled error was -15.4 ps, and the supply power over the last 20 cycles 16.67 mW. The transistor run took about 82 CPU-minutes, read from the process table while it ran on a machine shared with other runs, against the 30 minutes a corner that would let CI run it, so the two-run form stays in CI. The bench's own end check stopped it after the run, because ngspice rounds the stop time to six digits, 3.4 ps short of the requested end at 1 us. The check was mended, and the figures above come from the same run's waveform analysed again with ``benches/whole_loop.py --analyse``, which gave no CPU time of its own for the transistor run.
 
@@ -427,7 +427,7 @@ The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors
 Oscillator and bank
 -------------------
 
-The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml and outbuf into the transmitter load and by tank_wire, the analog top's own 10 fF of wiring on each tank node, and searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The plot below is drawn from that sweep at the three corners.
+The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml and outbuf into the transmitter load and by tank_wire, the analog top's own 10 fF of wiring on each tank node, and searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The bench also measures the pump, the filter and the charge per unit phase error at its own lock point, as the model bench does, and gives the model's bandwidth at the lowest and highest Kvco of the sweep. These are figures only, because the search, the splits and the drift cases leave the loop well inside the swept range. The plot below is drawn from the sweep at the three corners.
 
 .. image:: plots/tuning_curves.png
 
