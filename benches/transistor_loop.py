@@ -22,7 +22,7 @@ START_DELAY = 0.25
 
 SETTLING_DECK = ROOT / "benches" / "loop_settling.sp"
 SETTLED_BEFORE_STEP = 160e-9
-SETTLING_STOP = 0.8e-6
+SETTLING_STOP = 1e-6
 BASELINE_CYCLES = 5
 
 TRANSISTOR_DECK = ROOT / "benches" / "loop_transistors.sp"
@@ -208,7 +208,7 @@ def bench():
     print(f"settling_step_ps = {settling['step_error'] * 1e12:.1f}")
     print(f"lock_error_ps = {settling['lock_error'] * 1e12:.2f}")
     print(f"model_error_pct = {settling['model_error'] * 100:.2f}")
-    print(f"loop_gain_fit = {settling['gain_fit']:.3f}")
+    print(f"loop_gain_fit = {settling['gain_fit']:.4f}")
     print(f"bandwidth_fit_mhz = {settling['bandwidth_fit'] / 1e6:.3f}")
     print(f"loop_gain_fit_residual_pct = {settling['gain_fit_residual'] * 100:.2f}")
     print(f"transistor_lag_ps = {cycles['lag'] * 1e12:.1f}")

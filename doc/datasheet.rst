@@ -402,7 +402,11 @@ Loop
 
 The loop filter is a series rppd resistor of 6.7 kOhm and cap_cmim C1 of 28 pF, with C2 of 1.6 pF across. The loop gain is the charge that pfd and cpump deliver per unit of phase error near lock, which the PFD's reset delay holds at Icp within 5% at every corner. Kvco falls from its peak in mid-range towards both ends of the control range, so the pump current is centred on the spread of Kvco over the lock voltages that the loop can be left at (the search outcome, both drift cases and both resistor splits) rather than on Kvco at one lock point. The pump's sources carry 57 base fingers against the 25 of the comparison's copy, so the trimmed current sits about 10% above the design value, about 257 uA at trim code 4 at typ. bias_cgm runs in weak inversion with a resistor of about four fifths rsil and one fifth rppd, so Icp x R_filter follows the process and temperature corners within a few percent. rsil and rppd come from different process steps, so before the band search the logic trims the pump by three comparisons of a copy of the trimmed current through a replica of the filter resistor against a fraction of vdd. The model bench runs the same rule at the two resistor splits (rsil and rppd at opposite ends of their spread).
 
-With the design values (``python -m model.loop``, model) the loop has 2.56 MHz of unity-gain frequency, 3.90 MHz of closed-loop bandwidth, 60.6 degrees of phase margin and 1.9 dB of peaking, from the full transfer function Icp Kvco Z(s) / (N s) with C2 and half a reference period of sampling delay. The measured figures at each corner are in the results above.
+With the design values (``python -m model.loop``, model) the loop has 2.56 MHz of unity-gain frequency, 3.90 MHz of closed-loop bandwidth, 60.6 degrees of phase margin and 1.9 dB of peaking, from the full transfer function Icp Kvco Z(s) / (N s) with C2 and half a reference period of sampling delay. The measured figures at each corner are in the results above. The table below sets the model's bandwidth with the charge per unit phase error that the model bench measured beside the bandwidth of the model whose gain the loop bench fitted to the transistor loop's step response.
+
+.. include:: figures.rst
+   :start-after: .. loop bandwidth
+   :end-before: .. end of loop bandwidth
 
 Model bench
 -----------
@@ -418,7 +422,7 @@ Loop on transistors
 
 The loop bench runs in the two-run form at every corner, because the whole transistor deck for 1 us is estimated at well over an hour of CPU a corner from the ten-cycle run's time, over the 30 minutes that allow it. The choice is made from that estimate and printed as loop_form.
 
-The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner from the model bench's measurements. It runs closed for 160 ns, so that refbuf's self-bias has settled, and the reference's edges are then delayed by 300 ps. The run lasts 0.8 us, 640 ns after the step, and the largest phase error over its last 20 reference cycles is the lock error, and the largest difference between the run's phase response and the model's with the same parameters, as a share of the step, is the model's agreement. The bench then fits one factor on the model's charge per unit phase error to the same step response, by least squares over the run after the step. loop_gain_fit is that factor over the gain that the bench measured in its own detector run, bandwidth_fit is the model's bandwidth with the fitted gain, and the fit's residual is printed beside them. The ten-cycle run has every analog block on transistors, with the transmitter load and clear toggled once each clk_logic cycle as the logic does. It starts in lock, with fb lagging for five cycles and then leading for five, and each cycle is judged by its count of 32 tank cycles and by the charge that the pump gave the filter across it, on C2 at vctrl and on C1 behind the resistor, against the sign of the phase error.
+The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner from the model bench's measurements. It runs closed for 160 ns, so that refbuf's self-bias has settled, and the reference's edges are then delayed by 300 ps. The largest phase error over the last 20 reference cycles of 1 us is the lock error, and the largest difference between the run's phase response and the model's with the same parameters, as a share of the step, is the model's agreement. The bench then fits one factor on the model's charge per unit phase error to the same step response, by least squares over the run after the step. loop_gain_fit is that factor over the gain that the bench measured in its own detector run, bandwidth_fit is the model's bandwidth with the fitted gain, and the fit's residual is printed beside them. The ten-cycle run has every analog block on transistors, with the transmitter load and clear toggled once each clk_logic cycle as the logic does. It starts in lock, with fb lagging for five cycles and then leading for five, and each cycle is judged by its count of 32 tank cycles and by the charge that the pump gave the filter across it, on C2 at vctrl and on C1 behind the resistor, against the sign of the phase error.
 
 ``make whole-loop`` runs the whole transistor deck once at the typical corner, outside CI (benches/whole_loop.py, the loop bench's transistor deck with every analog block on transistors and the extracted bank). The run below was made on the tree of commit 2685785, before the PFD's reset delay and the larger pump current, and it was not run again on this tree. It starts in lock from the preset band code 17, trim code 4 and a control voltage of 0.644 V, places the reference so that fb lags by 291 ps once the oscillator and dividers run, and then runs 251 reference cycles (1 us) without moving it again. Every fb period held 32 tank cycles. The phase error settled to within a tenth of the step in 236 ns, the largest error over the last 20 reference cycles (the lock error) was 15.7 ps against 100 ps, and the run's phase response agreed with the model's to 11.4% of the step, against 10.5 ps and 15.2% for the two-run form at typ in CI. The settled error was -15.4 ps, and the supply power over the last 20 cycles 16.67 mW. The transistor run took about 82 CPU-minutes, read from the process table while it ran on a machine shared with other runs, against the 30 minutes a corner that would let CI run it, so the two-run form stays in CI. The bench's own end check stopped it after the run, because ngspice rounds the stop time to six digits, 3.4 ps short of the requested end at 1 us. The check was mended, and the figures above come from the same run's waveform analysed again with ``benches/whole_loop.py --analyse``, which gave no CPU time of its own for the transistor run.
 

@@ -163,7 +163,7 @@ Run time
 - With the extracted bank, three clean-clone CI runs took 144 to 182.5 CPU-minutes, one of them over the 180 that a machine of two cores allows. The reduction's elimination of the floating resistor bodies left 1,628 couplings in the bank, half of them below 1e-22 F, and each added entries to the matrix of every tank run. Couplings under an attofarad now go to ground at both ends, which leaves 683. In one transient of three bands at slow this cut the CPU time by 14% and moved no frequency by more than 20 Hz.
 - The wide flag's window and the settling of bias and pump ran inside the pfdcp bench, so the ten mismatch samples repeated them at 45 s each while no sampled row uses them. They now run as the window bench at the three corners alone.
 - After both changes a clean-clone CI run took 124 CPU-minutes (1738 s of wall time on 8 cores), the logic's flow not yet included.
-- With the detector bench, the Kvco sweeps and the model bench's drift and split loops, the benches of a clean-clone CI run printed 180.6 CPU-minutes in all (commit a249439), with the two pump faults rerunning the model bench at every corner for 46 of them. The model bench's own sweep of its band, about 65 s a run and nine runs, moved to the vco bench, which has the sweep already and measures the pump at its lock point in about 35 s. The pfdcp bench's locked runs step at 40 ps with trtol=1, against 10 ps, which moved the static phase error at typ by 0.4 ps, and the loop bench's settling run ends at 0.8 us, 640 ns after the step, where the response lies within 2% of the step of its end.
+- With the detector bench, the Kvco sweeps and the model bench's drift and split loops, the benches of a clean-clone CI run printed 180.6 CPU-minutes in all (commit a249439), with the two pump faults rerunning the model bench at every corner for 46 of them. The model bench's own sweep of its band, about 65 s a run and nine runs, moved to the vco bench, which has the sweep already and measures the pump at its lock point in about 35 s. The pfdcp bench's locked runs step at 40 ps with trtol=1, against 10 ps, which moved the static phase error at typ by 0.4 ps. The loop bench's settling run was also cut to 0.8 us, 640 ns after the step, but that moved the fitted gain at fast from 0.853 to 0.8499 against its row's 0.85, which the bench's three printed decimals showed as 0.850, so the run is 1 us again and the fitted gain is printed to four decimals.
 
 Crossings
 ---------

@@ -383,10 +383,13 @@ def bank_section(spec, bank):
 
 def bandwidth_table(figures):
     # the model with the pump's measured gain beside the model refitted to the transistors' step response
-    rows = [("model, measured gain", "model", "bandwidth_mhz"), ("measured gain over Icp", "model", "pd_gain"),
-            ("transistors, fitted gain", "loop", "bandwidth_fit_mhz"), ("fitted gain over measured gain", "loop", "loop_gain_fit")]
+    rows = [("model with the measured gain (MHz)", "model", "bandwidth_mhz"), ("measured gain over Icp", "model", "pd_gain"),
+            ("model fitted to the transistor loop (MHz)", "loop", "bandwidth_fit_mhz"),
+            ("fitted gain over measured gain", "loop", "loop_gain_fit")]
     body = [[text] + [value(figures, bench, corner, name) for corner in CORNERS] for text, bench, name in rows]
-    return table("Closed-loop bandwidth (MHz) of the model and of the transistor loop", ["Figure", *CORNERS], body)
+    # the datasheet's loop section includes this table again between its markers
+    title = "Closed-loop bandwidth of the model and of the transistor loop"
+    return ".. loop bandwidth\n\n" + table(title, ["Figure", *CORNERS], body) + "\n.. end of loop bandwidth\n"
 
 
 def render(spec, label, bank=None):
