@@ -3,7 +3,7 @@ TX PLL datasheet
 
 The PLL multiplies a 250 MHz reference by 32 to give the 8.000 GHz clock of a half-rate 16 Gb/s transmitter lane on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump loop around a complementary LC oscillator, tuned coarsely by a 5-bit segmented switched-capacitor bank (seven thermometer cells of 4C and binary cells of 2C and C) and finely by a segmented MOS varactor. At start-up the control logic parks the control voltage, trims the pump current against an on-die replica of the filter resistor, picks the bank code by a binary band search that counts divided oscillator cycles, and then closes the loop.
 
-Every figure on this page comes from one ``.ci/run`` on a clean clone of commit 2685785 on 22 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
+Every figure on this page comes from one ``.ci/run`` on a clean clone of commit bd8e64d on 23 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
 
 Corners
 -------
@@ -365,7 +365,7 @@ Every row of the specification and of the project's own configuration is in the 
 Power by block
 ~~~~~~~~~~~~~~
 
-``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, on the tree of commit 2685785, before the PFD's reset delay and the larger pump current, and it was not run again on this tree. The blocks add up to the supply's own 16.93 mW, against the loop bench's 16.86 mW in CI and the specification's 32 mW. The transmitter load is supplied apart and is not counted.
+``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, on the tree of commit 2685785, before the PFD's reset delay and the larger pump current, and it was not run again on this tree. The blocks add up to the supply's own 16.93 mW, against the loop bench's 16.86 mW in the CI run of that tree and the specification's 32 mW. The transmitter load is supplied apart and is not counted.
 
 .. list-table:: Power by block at typ, in lock (make power)
    :header-rows: 1
@@ -424,7 +424,7 @@ The loop bench runs in the two-run form at every corner, because the whole trans
 
 The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors, and the oscillator and dividers as a phase integrator fitted at the corner from the model bench's measurements. It runs closed for 160 ns, so that refbuf's self-bias has settled, and the reference's edges are then delayed by 300 ps. The largest phase error over the last 20 reference cycles of 1 us is the lock error, and the largest difference between the run's phase response and the model's with the same parameters, as a share of the step, is the model's agreement. The bench then fits one factor on the model's charge per unit phase error to the same step response, by least squares over the run after the step. loop_gain_fit is that factor over the gain that the bench measured in its own detector run, bandwidth_fit is the model's bandwidth with the fitted gain, and the fit's residual is printed beside them. The ten-cycle run has every analog block on transistors, with the transmitter load and clear toggled once each clk_logic cycle as the logic does. It starts in lock, with fb lagging for five cycles and then leading for five, and each cycle is judged by its count of 32 tank cycles and by the charge that the pump gave the filter across it, on C2 at vctrl and on C1 behind the resistor, against the sign of the phase error.
 
-``make whole-loop`` runs the whole transistor deck once at the typical corner, outside CI (benches/whole_loop.py, the loop bench's transistor deck with every analog block on transistors and the extracted bank). The run below was made on the tree of commit 2685785, before the PFD's reset delay and the larger pump current, and it was not run again on this tree. It starts in lock from the preset band code 17, trim code 4 and a control voltage of 0.644 V, places the reference so that fb lags by 291 ps once the oscillator and dividers run, and then runs 251 reference cycles (1 us) without moving it again. Every fb period held 32 tank cycles. The phase error settled to within a tenth of the step in 236 ns, the largest error over the last 20 reference cycles (the lock error) was 15.7 ps against 100 ps, and the run's phase response agreed with the model's to 11.4% of the step, against 10.5 ps and 15.2% for the two-run form at typ in CI. The settled error was -15.4 ps, and the supply power over the last 20 cycles 16.67 mW. The transistor run took about 82 CPU-minutes, read from the process table while it ran on a machine shared with other runs, against the 30 minutes a corner that would let CI run it, so the two-run form stays in CI. The bench's own end check stopped it after the run, because ngspice rounds the stop time to six digits, 3.4 ps short of the requested end at 1 us. The check was mended, and the figures above come from the same run's waveform analysed again with ``benches/whole_loop.py --analyse``, which gave no CPU time of its own for the transistor run.
+``make whole-loop`` runs the whole transistor deck once at the typical corner, outside CI (benches/whole_loop.py, the loop bench's transistor deck with every analog block on transistors and the extracted bank). The run below was made on the tree of commit 2685785, before the PFD's reset delay and the larger pump current, and it was not run again on this tree. It starts in lock from the preset band code 17, trim code 4 and a control voltage of 0.644 V, places the reference so that fb lags by 291 ps once the oscillator and dividers run, and then runs 251 reference cycles (1 us) without moving it again. Every fb period held 32 tank cycles. The phase error settled to within a tenth of the step in 236 ns, the largest error over the last 20 reference cycles (the lock error) was 15.7 ps against 100 ps, and the run's phase response agreed with the model's to 11.4% of the step, against 10.5 ps and 15.2% for the two-run form at typ in the CI run of that tree. The settled error was -15.4 ps, and the supply power over the last 20 cycles 16.67 mW. The transistor run took about 82 CPU-minutes, read from the process table while it ran on a machine shared with other runs, against the 30 minutes a corner that would let CI run it, so the two-run form stays in CI. The bench's own end check stopped it after the run, because ngspice rounds the stop time to six digits, 3.4 ps short of the requested end at 1 us. The check was mended, and the figures above come from the same run's waveform analysed again with ``benches/whole_loop.py --analyse``, which gave no CPU time of its own for the transistor run.
 
 .. image:: plots/lock_transient.png
 
@@ -467,7 +467,7 @@ The first pass at slow_cold read a 99 MHz step, because tanks that were still st
 Run time
 --------
 
-Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. In the CI run of the results the benches took 118 CPU-minutes: vco 25.6, pfdcp 26.4 (three corners and ten mismatch samples at typ), window 3.0, outbuf 3.6, model 19.3, loop 35.1, logic 0.2 and flow 4.4. The four planted faults rerun their rows at every corner. The longest bench run took 12.2 CPU-minutes (the loop bench at typ).
+Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. In the CI run of the results the benches took 123 CPU-minutes by their own figures: vco 35.6, pfdcp 23.2 (three corners and ten mismatch samples at typ), window 2.7, outbuf 3.0, model 19.1, loop 35.4, logic 0.2 and flow 3.8. The four planted faults rerun their rows at every corner, two of them the model bench. The longest bench run took 13.3 CPU-minutes.
 
 .. list-table:: Clean-clone runs of .ci/run
    :header-rows: 1
@@ -488,10 +488,24 @@ Each bench prints the CPU time of its parts, and the CPU table in the results gi
      - 1960
      - 158
      - the run of the results, with no other work of this project on the machine
+   * - a249439
+     - not printed
+     - 180.6 in the benches' own figures
+     - failed, because the trim fault was judged on the bandwidth row, which it no longer moves; over the allowance
+   * - 3e6a64c
+     - 2129
+     - 169
+     - the settling run cut to 0.8 us, which put loop_gain_fit at fast at 0.8499
+   * - bd8e64d
+     - 2118
+     - 166
+     - the run of the results, with no other work of this project on the machine
 
-The machine is shared with other work, and the CPU time of the same bench varies by up to a quarter from run to run: the loop bench, whose simulations were the same in all three runs, took 28.5, 35.7 and 35.1 CPU-minutes. Every run stayed within the 180 CPU-minutes that a machine of 2 cores allows, the run of the results with 22 CPU-minutes to spare. The rest of each run is the set-up, the bank's own configuration, the unit tests and the four faults, two of which rerun the model bench at every corner.
+The machine is shared with other work, and the CPU time of the same bench varies by up to a quarter from run to run: the loop bench, whose simulations were the same in all three runs, took 28.5, 35.7 and 35.1 CPU-minutes. The run of the results stayed within the 180 CPU-minutes that a machine of 2 cores allows, with 14 CPU-minutes to spare, and the failed run of a249439 did not. The rest of each run is the set-up, the bank's own configuration, the unit tests and the four faults, two of which rerun the model bench at every corner.
 
 Open items
 ----------
 
-One row of the specification is not met. output_pulse, the shortest pulse at txclkp and txclkn on enable or disable, is 0.434 UI at typ, 0.101 UI at slow and 0.473 UI at fast against at least 0.45, in the CI run above. At slow the 8 GHz clock is too small, and the lv devices carry too little current in a stack of tail, clock pair and data pair at 1.14 V, for the synchroniser's latches to steer, so they act as a delay line and the gate crosses at whatever clock phase the enable arrives in. Four limiting clocks and 25 other structural variants were run, the best at slow giving 0.166 UI and none reaching 0.45 there (design notes, outbuf). The row stands in signoff/pending as unmet with these figures. The fault planted in the last latch's clock phase is judged on this row, so it can catch nothing while the row misses, and it stands in signoff/pending too.
+One row of the specification is not met, and one row of the project's own is missed at a crossing that CI does not run. output_pulse, the shortest pulse at txclkp and txclkn on enable or disable, is 0.434 UI at typ, 0.101 UI at slow and 0.473 UI at fast against at least 0.45, in the CI run above. At slow the 8 GHz clock is too small, and the lv devices carry too little current in a stack of tail, clock pair and data pair at 1.14 V, for the synchroniser's latches to steer, so they act as a delay line and the gate crosses at whatever clock phase the enable arrives in. Four limiting clocks and 25 other structural variants were run, the best at slow giving 0.166 UI and none reaching 0.45 there (design notes, outbuf). The row stands in signoff/pending as unmet with these figures. The fault planted in the last latch's clock phase is judged on this row, so it can catch nothing while the row misses, and it stands in signoff/pending too. At the slow and cold crossing, from the crossings run of an earlier tree, the largest band step reads 50.0 MHz against the project's 49 MHz (Crossings), and it stands in signoff/pending as crossing_band_step_slow_cold.
+
+Of the rows that are met, loop_gain_fit at fast has the least margin, 0.853 against 0.85. The transistor loop delivers 0.85 to 0.92 of the charge per unit phase error that the detector bench measures with vctrl held, most likely through charge sharing on the up source's node when its switch meets a vctrl that the exclusive pulse has moved (design notes, Loop bench). A cascode on the up source would cure it, and it is not built yet.
