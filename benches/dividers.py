@@ -139,7 +139,7 @@ def development_corner(name, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "netlist.spice"
-    cells = ("bias_cgm", "vco_core", "cdac_bank", "tank_wire", "loop_filter") + BLOCKS
+    cells = ("bias_cgm", "vco_core", "cdac_bank", "tank_wire", "loop_filter", "div2_buffer") + BLOCKS
     netlist.write_text("".join(f".include {ROOT / 'circuits' / cell}.spice\n" for cell in cells))
     vdd, temp = {"typ": (1.2, 27), "slow": (1.14, 125), "fast": (1.26, -40)}[name]
     return ngspice.Corner({"SIGNOFF_HEADER": str(ROOT / f"build/dev/header_{name}.spice"), "SIGNOFF_NETLIST": str(netlist),

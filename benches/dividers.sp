@@ -12,6 +12,7 @@ vconv supply_conv 0 {vdd}
 vdiv16 supply_div16 0 {vdd}
 vcount supply_count 0 {vdd}
 vload supply_load 0 {vdd}
+vdivbuf supply_divbuf 0 {vdd}
 
 * bias, the outputs the chain does not use into copies of their consumers' diodes
 xbias supply_bias ibias_cp ibias_vco ibias_cml ibias_buf supply_bias 0 bias_cgm
@@ -45,6 +46,9 @@ xcml tankp tankn halfp halfn ibias_cml supply_cml 0 div2_cml
 xcw_halfp halfp 0 cparasitic c=5f
 xcw_halfn halfn 0 cparasitic c=5f
 xconv halfp halfn half supply_conv 0 cml2cmos
+xdivbuf halfp halfn divp divn supply_divbuf 0 div2_buffer
+xcw_divp divp 0 cparasitic c=5f
+xcw_divn divn 0 cparasitic c=5f
 xcw_half half 0 cparasitic c=5f
 xdiv16 half fb supply_div16 0 div16_tspc
 xcount fb supply_count cnt_clk supply_count 0 div2_tspc
@@ -54,6 +58,11 @@ xpfd_fbp supply_load fb supply_load supply_load sg13_lv_pmos w=1u l=0.13u ng=1 a
 xpfd_fbn 0 fb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcw_fb fb 0 cparasitic c=10f
 xcw_cnt_clk cnt_clk 0 cparasitic c=30f
+* outbuf's 4 ghz clock input: its coupling capacitors in series with the flops' clock devices
+xload_divp divp load_divp cap_cmim w=10u l=10u
+xload_divn divn load_divn cap_cmim w=10u l=10u
+xcw_load_divp load_divp 0 cparasitic c=30f
+xcw_load_divn load_divn 0 cparasitic c=30f
 
 .control
 set num_threads=1

@@ -39,7 +39,10 @@ xwire outp outn 0 tank_wire $ the top's tank wiring
 xdiv outp outn divp divn ibias_cml supply_aux 0 div2_cml
 xconv divp divn divided supply_aux 0 cml2cmos
 xcw_divided divided 0 cparasitic c=5f
-xbuf outp outn supply_aux bufp bufn ibias_buf supply_aux 0 outbuf
+xdivbuf divp divn quarterp quartern supply_aux 0 div2_buffer
+xcw_quarterp quarterp 0 cparasitic c=5f
+xcw_quartern quartern 0 cparasitic c=5f
+xbuf outp outn quarterp quartern supply_aux bufp bufn ibias_buf supply_aux 0 outbuf
 xtx bufp bufn supply_tx 0 txload
 
 {initial}

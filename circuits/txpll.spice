@@ -21,12 +21,13 @@ xcoil tankp tankn coil
 
 * feedback divider and counting clock
 xdiv2 tankp tankn halfp halfn ibias_cml vdd vss div2_cml
+xdivbuf halfp halfn divp divn vdd vss div2_buffer
 xconv halfp halfn half vdd vss cml2cmos
 xdiv16 half fb vdd vss div16_tspc
 xcntdiv fb rstb cnt_clk vdd vss div2_tspc
 
 * transmitter clock
-xout tankp tankn out_en txclkp txclkn ibias_buf vdd vss outbuf
+xout tankp tankn divp divn out_en txclkp txclkn ibias_buf vdd vss outbuf
 
 * wire loads between blocks
 xcw_ref ref vss cparasitic c=8f
@@ -41,6 +42,8 @@ xwire tankp tankn vss tank_wire
 xcw_halfp halfp vss cparasitic c=5f
 xcw_halfn halfn vss cparasitic c=5f
 xcw_half half vss cparasitic c=5f
+xcw_divp divp vss cparasitic c=5f
+xcw_divn divn vss cparasitic c=5f
 xcw_ibcp ibias_cp vss cparasitic c=20f
 xcw_ibvco ibias_vco vss cparasitic c=20f
 xcw_ibcml ibias_cml vss cparasitic c=20f

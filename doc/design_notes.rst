@@ -157,6 +157,21 @@ outbuf
 - With the extracted bank in the tank the first cut gives 0.434 UI at typical, 0.101 at slow and 0.473 at fast (clean-clone CI run), so the shortest pulse follows small changes of the tank's swing and frequency.
 - Six further variants were run with the extracted bank: a rail-to-rail clock from the tank through inverter chains, a pre-amplifier and clock buffer at twice the current, the gate pair beside the clock pair rather than under it, a last latch at lower current density with a 0.6 V gate swing and wider gate pairs, the same with a degenerated output driver, and that driver with the gate pairs back at 12 um. The best at slow gave 0.359 UI at typical, 0.152 at slow and 0.483 at fast, worse than the first cut at typical, and the inverter chains lost their swing stage by stage at slow. At slow a 1 um lv nmos of 0.13 um carries only 66 uA at 0.8 V of gate drive, so a stack of tail, clock pair and data pair does not fit in 1.14 V and the tails sit at 0.13 to 0.16 V. Driven by an ideal square clock of 0.2 V a side, used only as a diagnostic on a copy, the first cut still gave 0.097 UI at slow, so the clock's shape is not the whole cause. The last latch moves the gate only halfway in a half period, and the output stage starts its first pulse from its full DC low. The first cut was kept.
 
+The retiming below resolves the enable at 4 GHz first and keeps one latch at 8 GHz. These runs were made on a development deck with the tank, the extracted bank, div2_cml, div2_buffer, cml2cmos, outbuf and the transmitter load, with six enable and six disable phases a run, at a fixed band; the figures are from the schematic.
+
+- The 4 GHz latches were first built as div2_cml's, their tails AC-coupled to a resistor-loaded CML buffer of about 1 mA. Its outputs swing only 0.25 to 0.3 V a side, and at a replica bias of 0.76 V the clock devices never turn off, so both halves of each latch conduct at once and the enable's edge moved with its arrival, as through a delay line. A class-AB bias (a wider replica) and 150 fF couplings fixed the typical corner, but at slow the latches gave 25 to 30 mV of output and never enabled. A resistor-tailed pair at 1.14 V reaches triode before it swings wider.
+- An inverter chain behind one self-biased stage gave a rail-to-rail 4 GHz clock at typical, but at slow its DC drifted stage by stage and its output wandered between 0.2 and 0.9 V. Two self-biased stages behind a resistor-loaded pair gave only 0.28 V at slow. div2_buffer is now a pair with a current-mirror load, one inverter behind its own capacitor and a driver, one chain an output, so div2_cml sees equal loads.
+- Static transmission-gate flops on that clock were too slow at slow: the clock reaches only 0.16 and 1.03 V there, the keeper fought the data and the second flop never switched. The flops are div2_cml's latches again, clocked through 150 fF from the rail-to-rail clock at a replica bias of 80 uA a device, and they resolve at every corner.
+- The 8 GHz latch and the gate are clocked by the tank through 150 fF, as div2_cml is. With 850 Ohm loads and 16 um of gate pairs on each output the latch took about 38 ps, so a data edge 36 ps before the closing edge still moved the gate inside its high half and gave a 0.05 UI runt at typical. Loads of 550 Ohm, 6 um clock devices and 6 um gate pairs settle it inside the half period.
+- A gate whose second branch is steered by the latch too, rather than a dummy held on, cut the duty-cycle error from 0.483 to 0.498 at typical, but doubled the latch's load and gave 0.20 UI on disable at slow. The dummy is kept.
+- With the gate's clock devices biased like the latch's (0.8 mA each at rest), the disabled gate rests at its whole current while at 8 GHz only the difference of the two halves' currents swings it: 0.64 of its DC swing at slow, and the output 0.60. Near threshold (a 3 um replica at 40 uA, 12 um devices) each half conducts only while its clock is high, so the gate's swing at 8 GHz is 0.92 of its DC level at slow and 1.0 at typical, and the output's 0.77 at slow. The first pulse after enable at slow rose from 0.42 to 0.47 UI. The same bias on the latch's clock devices gave 0.47/0.53 pulses at typical and was not kept.
+- A limiting pre-driver between gate and driver (1 mA, 16 um pair) reached only 0.60 of its DC swing at slow and took the fast corner to 12.6 mW, over the 12 mW budget, and it was left out. A driver at 1.5 mA into 200 Ohm, or with a 24 um pair, did worse at slow.
+- The tank's load grew by the two pairs of 150 fF couplings, and the band at 8 GHz moved down by about one code.
+- Over the corners the 4 GHz path (div2_cml, div2_buffer and one latch) takes 107 to 158 ps from the tank's edge while the 8 GHz clock follows the tank, so the data edge at the 8 GHz latch moves by about 78 ps against the 125 ps period. With clock8_p on tankn the edge lands 73 ps before the latch closes at fast, 36 ps at typical and 3 ps after it at slow; with clock8_p on tankp, 10 ps before at fast, where the latch cannot settle. A buffer at twice the current moved typical by 17 ps and slow by 7 ps. A resistor-loaded CML buffer moves only 5 ps over the corners, but its 0.18 V a side leaves the 4 GHz latches too little output, and the first pulse fell to 0.22 UI at typical.
+- div2_buffer's first cut had 4 um pairs on div2_cml's outputs, which cut the divider margin at slow from 14.0% to 4.8%: div2_cml's outputs swung only 0.16 V a side at 9.3 GHz and the converter stopped. With 2 um pairs at 0.2 mA the chain divides to 9.69 GHz at slow, 10.7% over the tank's top, and the buffer is about 20 ps slower.
+- At slow a data edge 4 ps after the closing edge still leaks through the latch, whose track device conducts for some 10 ps after the clock crossing, and the last pulse before disable is cut to 0.33 UI; 8.5 ps after it gives 0.40 UI. Typical needs the edge at least about 30 ps before the closing edge for 0.46 UI, and the two needs are some 15 ps further apart than the corners' spread allows, so no placement of the edge serves both. The last latch of the synchroniser sets the placement: with the lighter buffer, 0.9 kOhm loads give 0.472 UI at typical, 0.301 at slow and 0.494 at fast, 1.2 kOhm 0.467, 0.229 and 0.492, 1.6 kOhm 0.453, 0.109 and 0.491, and 2 kOhm 0.420 at typical. Lower replica currents on the latch's clock devices made typical and slow worse.
+- A master latch at 8 GHz before the one latch, which turns the hand-off into a flop's, gave 0.481 UI at typical, 0.430 at slow and 0.484 at fast, but it is a second latch at 8 GHz and takes the fast corner to 12.5 mW, over the budget, so it was not kept. The row stands open.
+
 Run time
 --------
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from txpll.pulses import shortest_pulse, shortest_pulse_after
+from txpll.pulses import first_pulses, last_pulses, shortest_pulse
 from txpll.waveform import WaveformError
 
 PERIOD = 125e-12
@@ -46,13 +46,6 @@ def test_pulses_cut_by_the_window_are_left_out():
     assert shortest_pulse(time, value, 0.5, 0.0, 310e-12) == pytest.approx(200e-12, abs=0.05e-12)
 
 
-def test_each_event_gets_its_own_figure():
-    edges = [100e-12, 120e-12, 200e-12, 260e-12, 1100e-12, 1140e-12, 1200e-12, 1250e-12]
-    time, value = square(edges, 1500e-12)
-    widths = shortest_pulse_after(time, value, 0.5, [50e-12, 1050e-12], 400e-12)
-    assert widths == pytest.approx([20e-12, 40e-12], abs=0.05e-12)
-
-
 @pytest.mark.parametrize("case", ["no_pulse", "short_value", "nan", "window_outside", "reversed_window", "falling_time"])
 def test_bad_input_raises(case):
     time, value = square([100e-12, 200e-12], 300e-12)
@@ -73,7 +66,38 @@ def test_bad_input_raises(case):
         shortest_pulse(time, value, 0.5, start, stop)
 
 
-def test_no_events_raises():
-    time, value = square([100e-12, 200e-12], 300e-12)
+def test_first_pulses_start_at_the_output_edge():
+    # output starts 300 ps after the event with a 20 ps runt, then a clean clock
+    edges = [350e-12, 370e-12] + list(370e-12 + np.arange(1, 6) * PERIOD / 2)
+    time, value = square(edges, 900e-12)
+    widths, latency = first_pulses(time, value, 0.5, 50e-12, 400e-12, 3)
+    assert widths == pytest.approx([20e-12, PERIOD / 2, PERIOD / 2], abs=0.05e-12)
+    assert latency == pytest.approx(300e-12, abs=0.05e-12)
+
+
+def test_last_pulses_end_at_the_output_edge():
+    # a clean clock whose last pulse is cut to 25 ps, 200 ps after the event
+    edges = list(100e-12 + np.arange(6) * PERIOD / 2) + [100e-12 + 5 * PERIOD / 2 + 25e-12]
+    time, value = square(edges, 900e-12)
+    widths, latency = last_pulses(time, value, 0.5, edges[-1] - 200e-12, 400e-12, 3)
+    assert widths == pytest.approx([PERIOD / 2, PERIOD / 2, 25e-12], abs=0.05e-12)
+    assert latency == pytest.approx(200e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("case", ["late", "too_few", "silent"])
+def test_first_pulses_fail(case):
+    edges = {"late": [600e-12, 662.5e-12, 725e-12], "too_few": [200e-12, 262.5e-12], "silent": []}[case]
+    time, value = square(edges, 900e-12)
     with pytest.raises(WaveformError):
-        shortest_pulse_after(time, value, 0.5, [], 100e-12)
+        first_pulses(time, value, 0.5, 100e-12, 400e-12, 2)
+
+
+@pytest.mark.parametrize("case", ["stopped_before", "too_few", "nan"])
+def test_last_pulses_fail(case):
+    edges = [100e-12, 162.5e-12] if case == "too_few" else [100e-12, 162.5e-12, 225e-12, 287.5e-12]
+    time, value = square(edges, 900e-12)
+    event = 400e-12 if case == "stopped_before" else 150e-12
+    if case == "nan":
+        value[100] = np.nan
+    with pytest.raises(WaveformError):
+        last_pulses(time, value, 0.5, event, 400e-12, 2)

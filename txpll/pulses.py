@@ -3,8 +3,7 @@ import numpy as np
 from txpll.waveform import WaveformError, crossings
 
 
-def shortest_pulse(time, value, level, start, stop):
-    # every pulse, high or low, whose two edges both lie inside the window
+def edges(time, value, level):
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise WaveformError("time and value must be equal-length vectors of two points or more")
@@ -12,18 +11,37 @@ def shortest_pulse(time, value, level, start, stop):
         raise WaveformError("waveform holds values that are not finite")
     if np.any(np.diff(time) <= 0):
         raise WaveformError("time axis does not rise")
+    return np.sort(np.concatenate((crossings(time, value, level, "rise"), crossings(time, value, level, "fall"))))
+
+
+def shortest_pulse(time, value, level, start, stop):
+    # every pulse, high or low, whose two edges both lie inside the window
+    found = edges(time, value, level)
     if not time[0] <= start < stop <= time[-1]:
         raise WaveformError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
-    edges = np.sort(np.concatenate((crossings(time, value, level, "rise"), crossings(time, value, level, "fall"))))
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 2:
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < 2:
         raise WaveformError(f"no whole pulse between {start:g} and {stop:g} s")
-    return float(np.min(np.diff(edges)))
+    return float(np.min(np.diff(found)))
 
 
-def shortest_pulse_after(time, value, level, events, window):
-    # shortest pulse in the window that follows each event, one figure an event
-    events = np.atleast_1d(np.asarray(events, float))
-    if events.size == 0 or not window > 0:
-        raise WaveformError("need at least one event and a positive window")
-    return np.array([shortest_pulse(time, value, level, event, event + window) for event in events])
+def first_pulses(time, value, level, event, latency, count):
+    # the first pulses once the output starts, which must be within the latency of the event
+    found = edges(time, value, level)
+    found = found[found > event]
+    if found.size == 0 or found[0] > event + latency:
+        raise WaveformError(f"no output edge within {latency:g} s of the event at {event:g} s")
+    if found.size < count + 1:
+        raise WaveformError(f"only {found.size - 1} pulses after the event at {event:g} s, expected {count}")
+    return np.diff(found[:count + 1]), float(found[0] - event)
+
+
+def last_pulses(time, value, level, event, latency, count):
+    # the last pulses before the output stops, whose last edge must fall between the event and its latency
+    found = edges(time, value, level)
+    found = found[found <= event + latency]
+    if found.size == 0 or found[-1] <= event:
+        raise WaveformError(f"the output did not toggle between the event at {event:g} s and {latency:g} s after it")
+    if found.size < count + 1:
+        raise WaveformError(f"only {found.size - 1} pulses before the output stopped after {event:g} s, expected {count}")
+    return np.diff(found[-count - 1:]), float(found[-1] - event)
