@@ -26,10 +26,11 @@ TANK_START = 0.6
 
 # every run starts from the same operating point, so its tank follows the warm-up's until its first event, and any
 # start-up left in the nodes the tank drives through its 3.5 ns couplings is the same in every run. The first event
-# waits until the tank has settled and those nodes have had 2.5 ns more. ngspice's snsave and snload would save the
-# warm-up in each run, but a run resumed at the slow corner lost a third of the tank's swing within a nanosecond,
-# which the same deck run whole does not
+# waits until the tank has settled and those nodes have had 2.5 ns more, and 5 ns at least; slow devices at -40 C
+# settle the tank only after 3.7 ns. ngspice's snsave and snload would save the warm-up in each run, but a run
+# resumed at the slow corner lost a third of the tank's swing within a nanosecond, which the same deck run whole does not
 WARM = 5e-9
+WARM_LIMIT = 8e-9
 COUPLED_SETTLE = 2.5e-9
 SETTLE_TOLERANCE = 0.02
 # the warm-up steps for the interpolated band frequency with this much room, and every pulse run inherits its step
@@ -196,10 +197,10 @@ def placement_error(slots, enable_phases, disable_phases):
     return float(np.max(np.minimum(error, 1.0 - error)))
 
 
-def pulse_run(corner, name, band, highest, clock, slots, delays, stages, ports):
+def pulse_run(corner, name, band, highest, warm, clock, slots, delays, stages, ports):
     rises, period = clock
     targets = []
-    start = WARM + LEAD
+    start = warm + LEAD
     for enable_phase, disable_phase in slots:
         enable = place_event(rises, period, start, enable_phase)
         disable = place_event(rises, period, enable + ENABLED, disable_phase)
@@ -209,7 +210,7 @@ def pulse_run(corner, name, band, highest, clock, slots, delays, stages, ports):
 
     nodes = [node for _, plus, minus in HANDOFF + stages for node in (plus, minus)]
     probes = TANK_PROBES + (("en", "v(en)"), ("current", "i(vbuf)")) + tuple(probe_names(nodes, ports))
-    data = run(corner, name, band, enable_pwl(corner.vdd, *zip(*sources)), start, highest, probes, WARM)
+    data = run(corner, name, band, enable_pwl(corner.vdd, *zip(*sources)), start, highest, probes, warm)
     time, tank = data["time"], data["tankp"] - data["tankn"]
     unit = 1 / tank_frequency(data, time[0], highest)
 
@@ -277,16 +278,20 @@ def main():
 
     # warm-up of the chosen band, whose settling, period and edges place the grid
     highest = STEP_MARGIN * estimate
-    data = run(corner, "warm_up", band, "dc 0", WARM, highest, TANK_PROBES)
-    settled = settle_time(data["time"], data["tankp"] - data["tankn"], SETTLE_TOLERANCE)
-    if settled > WARM - COUPLED_SETTLE:
-        raise BenchError(f"the tank settled only at {settled:g} s, too late for the {WARM:g} s warm-up")
+    for length in (WARM, WARM_LIMIT):
+        data = run(corner, "warm_up", band, "dc 0", length, highest, TANK_PROBES)
+        settled = settle_time(data["time"], data["tankp"] - data["tankn"], SETTLE_TOLERANCE)
+        warm = max(WARM, settled + COUPLED_SETTLE)
+        if settled + COUPLED_SETTLE <= length:
+            break
+    else:
+        raise BenchError(f"the tank settled only at {settled:g} s, too late for the {WARM_LIMIT:g} s warm-up")
     period = 1 / tank_frequency(data, settled, highest)
     warm_cpu = ngspice.cpu_seconds()
 
     # grid of phases over one period
     grid_slots = [(k / OFFSETS, (k + 0.5) / OFFSETS) for k in range(OFFSETS)]
-    grid = pulse_run(corner, "grid", band, highest, (tank_rises(data, settled), period), grid_slots,
+    grid = pulse_run(corner, "grid", band, highest, warm, (tank_rises(data, settled), period), grid_slots,
                      (LOGIC_DELAY, LOGIC_DELAY), stages, ports)
     grid_cpu = ngspice.cpu_seconds()
 
@@ -299,7 +304,7 @@ def main():
         (enable_low, enable_high), (disable_low, disable_high) = candidates
         same = all(shift < SAME_START for shift in shifts)
         clock = (grid.rises, grid.period) if same else (grid.rises[:1], grid.period)
-        result = pulse_run(corner, f"bisection_{len(runs)}", band, highest, clock,
+        result = pulse_run(corner, f"bisection_{len(runs)}", band, highest, warm, clock,
                            [(enable_low, disable_low), (enable_high, disable_high)],
                            (grid.enable_delay, grid.disable_delay), stages, ports)
         runs.append(result)
@@ -328,6 +333,7 @@ def main():
     print(f"enable_latency_ps = {1e12 * max(run.enable_latency for run in runs):.0f}")
     print(f"disable_latency_ps = {1e12 * max(run.disable_latency for run in runs):.0f}")
     print(f"tank_settle_ns = {1e9 * settled:.2f}")
+    print(f"first_event_ns = {1e9 * grid.first_event:.2f}")
     print(f"tank_edge_shift_ps = {1e12 * max(shifts):.2f}")
     print(f"placement_error_ps = {1e12 * max(run.placement for run in runs[1:]):.2f}")
     print(f"swing_mv = {1e3 * min(run.swing for run in runs):.1f}")
