@@ -130,7 +130,7 @@ Setting CTRL.manual_band before the calibration starts skips the band search and
 Output enable
 ~~~~~~~~~~~~~
 
-CTRL.out_en drives the out_en pin, which enables the transmitter clock. outbuf retimes the enable on the 8 GHz clock through a four-latch synchroniser, so that the first and last pulses at txclkp and txclkn are meant to be whole. The shortest pulse on enable or disable misses the specification's 0.45 period at the typical and slow corners (see the rows table and Open items). out_en is low after reset.
+CTRL.out_en drives the out_en pin, which enables the transmitter clock. outbuf resolves the enable through two flops at 4 GHz, clocked from div2_buffer beside div2_cml, and then through one latch at 8 GHz into the enable gate, so that the gate changes only in the clock's low half and the first and last pulses at txclkp and txclkn are whole. The output follows out_en within about 0.75 ns. The shortest pulse on enable or disable meets the specification's 0.45 period at the typical and fast corners and misses it at slow (see Output buffer and Open items). out_en is low after reset.
 
 Disable
 ~~~~~~~
@@ -365,7 +365,7 @@ Every row of the specification and of the project's own configuration is in the 
 Power by block
 ~~~~~~~~~~~~~~
 
-``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, on the tree of commit 2685785, before the PFD's reset delay and the larger pump current, and it was not run again on this tree. The blocks add up to the supply's own 16.93 mW, against the loop bench's 16.86 mW in the CI run of that tree and the specification's 32 mW. The transmitter load is supplied apart and is not counted.
+``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, with the circuits of commit c692397 (``signoff sim sweeps/whole_loop.toml power --corner typ``, the command of ``make power``). The blocks add up to the supply's own 17.47 mW, against the specification's 32 mW, and outbuf takes 7.80 mW of its 12 mW budget. The transmitter load is supplied apart and is not counted.
 
 .. list-table:: Power by block at typ, in lock (make power)
    :header-rows: 1
@@ -373,19 +373,21 @@ Power by block
    * - Block
      - Power (mW)
    * - outbuf
-     - 8.29
+     - 7.80
    * - vco_core
      - 3.00
    * - div2_cml
-     - 2.32
+     - 2.29
    * - cml2cmos
      - 1.83
+   * - div2_buffer
+     - 0.96
    * - cpump
-     - 0.60
+     - 0.64
    * - div16_tspc
      - 0.42
    * - pfd
-     - 0.19
+     - 0.24
    * - bias_cgm
      - 0.13
    * - refbuf
@@ -395,7 +397,7 @@ Power by block
    * - div2_tspc, clk_logic and cnt_clk
      - 0.01
    * - total
-     - 16.93
+     - 17.47
 
 Loop
 ----
@@ -431,7 +433,7 @@ The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors
 Oscillator and bank
 -------------------
 
-The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml and outbuf into the transmitter load and by tank_wire, the analog top's own 10 fF of wiring on each tank node, and searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The bench also measures the pump, the filter and the charge per unit phase error at its own lock point, as the model bench does, and gives the model's bandwidth at the lowest and highest Kvco of the sweep. These are figures only, because the search, the splits and the drift cases leave the loop well inside the swept range. The plot below is drawn from the sweep at the three corners.
+The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml with cml2cmos and div2_buffer, by outbuf into the transmitter load, and by tank_wire, the analog top's own 10 fF of wiring on each tank node, and searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The bench also measures the pump, the filter and the charge per unit phase error at its own lock point, as the model bench does, and gives the model's bandwidth at the lowest and highest Kvco of the sweep. These are figures only, because the search, the splits and the drift cases leave the loop well inside the swept range. The plot below is drawn from the sweep at the three corners.
 
 .. image:: plots/tuning_curves.png
 
@@ -451,14 +453,63 @@ The PFD resets through a NAND of buffered copies of its flip-flop outputs and th
 Output buffer
 -------------
 
-The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and toggles en through two logic inverters at twelve offsets over one period for both enable and disable, into the transmitter load. Pulse widths are in periods of the measured tank frequency.
+outbuf resolves the asynchronous enable at 4 GHz before the 8 GHz clock sees it, and one latch alone runs at 8 GHz.
+
+.. code-block:: text
+
+   tankp/tankn --+-- div2_cml --+-- cml2cmos --> div16_tspc
+                 |              +-- div2_buffer (rail-to-rail 4 GHz) --+
+                 |                                                     | 150 fF
+   en --> two flops at 4 GHz (four latches, clocked through 150 fF) ---+--> sync
+                 |
+                 +-- 150 fF --> clock8: the one 8 GHz latch (sync to gate) --> gate --> driver --> txclkp/txclkn
+                 +-- 150 fF --> clock of the gate, near threshold
+
+div2_buffer sits beside div2_cml and turns its outputs into a rail-to-rail 4 GHz clock, one chain an output so that div2_cml sees equal loads: a 2 um pair with a current-mirror load, an inverter held at its trip point behind its own capacitor, and a driver. The divider bench carries it with the flops' clock input as its load. The four latches of the two flops, the 8 GHz latch and the gate are built as div2_cml's latches are: the clock devices are the tails, AC-coupled and biased from a scaled replica, so that two devices stand under each load at 1.14 V. The 8 GHz latch tracks while clock8_p is low and holds while it is high, and the gate steers its enable pair only while clock8_p is high, so the gate changes only in the clock's low half. clock8_p follows tankn. The gate's clock devices sit near threshold, so that each half conducts only while its clock is high and the disabled gate rests no further from its zero than the gate swings at 8 GHz. The driver is a 2 mA pair into 150 Ohm and the transmitter load.
+
+The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and div2_cml from the same tank into div2_buffer, which drives divp and divn, and into cml2cmos loaded as div16_tspc loads it. The enable comes through the logic's two output inverters. A run of the chosen band measures the tank's settling, period and edges, and every later run starts from the same operating point, so its tank follows the same edges until its first event. The first event waits until the tank has settled and 2.5 ns more, and 5 ns at least. A grid run places 12 enable and 12 disable events over one period, and each event's phase is measured in its own run, at en against the tank's last rising zero crossing. The worst enable and the worst disable phases are then refined by bisection, one run a step of 5.2, 2.6 and 1.3 ps. The figures are the shortest of the first three pulses after each enable and of the last three before each disable, and the shortest pulse anywhere in a slot, in periods of the tank measured in the same run. The hand-off margin is the time from each zero crossing of the 4 GHz data (sync) at the 8 GHz latch to the latch's next closing edge (setup) and from its last closing edge (hold), the least over all events. The swing ratio of a stage is its peak-to-peak swing while enabled and settled over twice its level while disabled and settled. The bench checks that the output toggles while enabled and stands still while disabled.
+
+The outbuf bench's figures at the three corners are in the results above (Output buffer). In the CI run of the results, output_pulse is 0.469 UI at typ, 0.292 UI at slow and 0.491 UI at fast against at least 0.45. The 4 GHz data reaches the 8 GHz latch 35.4 ps before its closing edge at typ and 72.3 ps at fast, while at slow it arrives within 5.6 ps of it: the 4 GHz path takes some 78 ps longer against the tank at slow than at fast, and at slow a data edge just after the closing edge still leaks through the latch, so the last pulse before disable and the first after enable are cut there (design notes, outbuf). The gate swings 0.85 of its DC level at 8 GHz at slow and the driver 0.72, against the 0.8 that the project's row outbuf_driver_swing asks of the driver; outbuf takes 7.78, 5.11 and 10.61 mW at typ, slow and fast, within its 12 mW budget (the row outbuf_power).
+
+The crossings below come from ``scripts/crossings.py --benches outbuf`` on commit c692397, outside CI, at the four crossings of sweeps/crossings.toml. output_pulse is met at the fast crossings and missed at the slow ones, and the hand-off figures of the same runs are these:
+
+.. list-table:: Hand-off into the 8 GHz latch at the crossings (outbuf bench, schematic, bank extracted)
+   :header-rows: 1
+
+   * - Crossing
+     - data edge before the latch closes (ps)
+     - data edge after the latch closes (ps)
+     - gate's swing at 8 GHz over DC
+     - driver's swing at 8 GHz over DC
+   * - slow_cold
+     - 9.5
+     - 15.7
+     - 0.852
+     - 0.774
+   * - fast_hot_low
+     - 65.5
+     - 58.1
+     - 0.928
+     - 0.864
+   * - slow_fast_passives
+     - 0.0
+     - 10.2
+     - 0.913
+     - 0.832
+   * - fast_slow_passives
+     - 48.3
+     - 76.1
+     - 0.953
+     - 0.871
+
+.. include:: crossings_outbuf.rst
 
 Crossings
 ---------
 
-The crossings below come from the tree before the PFD's reset delay, the larger pump current, the tank wiring in the vco bench and the model bench's drift and split loops, and they were not run again on this tree. ``make crossings`` runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges that the three corners leave out: slow devices cold, fast devices hot at the low supply, and the passives' corners against the transistors' in both directions. It runs the vco, pfdcp, outbuf and model benches of sweeps/crossings.toml, which adds the four corners to signoff/txpll.toml, and the bank bench of sweeps/bank_crossings.toml, all on the extracted bank and without mismatch samples. The tables below are generated from that run, misses and failed runs included.
+Except for the outbuf crossings in the Output buffer section, the crossings below come from the tree before the PFD's reset delay, the larger pump current, the tank wiring in the vco bench and the model bench's drift and split loops, and they were not run again on this tree. ``make crossings`` runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges that the three corners leave out: slow devices cold, fast devices hot at the low supply, and the passives' corners against the transistors' in both directions. It runs the vco, pfdcp, outbuf and model benches of sweeps/crossings.toml, which adds the four corners to signoff/txpll.toml, and the bank bench of sweeps/bank_crossings.toml, all on the extracted bank and without mismatch samples. The tables below are generated from that run, misses and failed runs included.
 
-Every row is met at the four crossings except two. output_pulse misses at all four, from 0.070 UI at slow_fast_passives to 0.308 UI at slow_cold, as it misses at typ and slow (see Open items). The project's own band_step_largest is 50.0 MHz at slow_cold against 49 MHz, between codes 30 and 31 scaled to 8 GHz, while the steps of the bands around 8 GHz there are 45 to 49 MHz before scaling. At that crossing the model's control-voltage headroom after the band search is still 0.24 V against 0.10 V, so the search leaves the varactor near mid-range. A unit plate about 2% smaller would bring the step under 49 MHz, and it is not drawn yet, so the miss stands in signoff/pending with its figure. The bank's ratio is least at slow_fast_passives, 2.55 against 2.5, and the bandwidth, 3.59 MHz, is least there too.
+Every row is met at the four crossings except two. output_pulse missed at all four in that run, from 0.070 UI at slow_fast_passives to 0.308 UI at slow_cold, with the first cut of outbuf; the Output buffer section above has the crossings of this tree's outbuf, which replace that table. The project's own band_step_largest is 50.0 MHz at slow_cold against 49 MHz, between codes 30 and 31 scaled to 8 GHz, while the steps of the bands around 8 GHz there are 45 to 49 MHz before scaling. At that crossing the model's control-voltage headroom after the band search is still 0.24 V against 0.10 V, so the search leaves the varactor near mid-range. A unit plate about 2% smaller would bring the step under 49 MHz, and it is not drawn yet, so the miss stands in signoff/pending with its figure. The bank's ratio is least at slow_fast_passives, 2.55 against 2.5, and the bandwidth, 3.59 MHz, is least there too.
 
 The first pass at slow_cold read a 99 MHz step, because tanks that were still starting passed the vco bench's settling test, and the bench was mended as the design notes describe under Crossings. The vco bench was then run again at all four crossings with the mended bench (``scripts/crossings.py --benches vco --merge``, on commit a5c1533). The pfdcp, outbuf, model and bank figures come from the whole ``make crossings`` run of commit 218b214, whose tank runs still started from a 10 mV kick.
 

@@ -172,6 +172,13 @@ The retiming below resolves the enable at 4 GHz first and keeps one latch at 8 G
 - At slow a data edge 4 ps after the closing edge still leaks through the latch, whose track device conducts for some 10 ps after the clock crossing, and the last pulse before disable is cut to 0.33 UI; 8.5 ps after it gives 0.40 UI. Typical needs the edge at least about 30 ps before the closing edge for 0.46 UI, and the two needs are some 15 ps further apart than the corners' spread allows, so no placement of the edge serves both. The last latch of the synchroniser sets the placement: with the lighter buffer, 0.9 kOhm loads give 0.472 UI at typical, 0.301 at slow and 0.494 at fast, 1.2 kOhm 0.467, 0.229 and 0.492, 1.6 kOhm 0.453, 0.109 and 0.491, and 2 kOhm 0.420 at typical. Lower replica currents on the latch's clock devices made typical and slow worse.
 - A master latch at 8 GHz before the one latch, which turns the hand-off into a flop's, gave 0.481 UI at typical, 0.430 at slow and 0.484 at fast, but it is a second latch at 8 GHz and takes the fast corner to 12.5 mW, over the budget, so it was not kept. The row stands open.
 
+The outbuf bench:
+
+- Short decks that each started the tank read the start-up in their first slot: the tank's common mode rises by about 55 mV as it starts, the nodes it drives through 150 fF and 23 kOhm settle with a 3.5 ns time constant, and at slow a single 100 ps kick left the tank at 40% of its swing after 1.5 ns, so the bisection followed slot order. The tank now starts at its oscillating common mode with a train of four kicks, and the first event waits until it has settled and 2.5 ns more.
+- A warm-up saved with ngspice's snsave and resumed with snload in every pulse run matched a whole run at typical, but at slow the resumed tank lost a third of its swing within a nanosecond while the same deck run whole kept it, so the slow corner read 0.11 UI and a 145 mV swing. Every run now starts from the operating point.
+- At slow devices and -40 C the tank settles only after 3.7 ns, later than a 5 ns warm-up allows with 2.5 ns to spare, and the crossing failed. The warm-up is run again to 8 ns where the first one is too short.
+- The enabled and disabled times first left less than a period settled at slow, where the enable and disable latencies differ by up to 0.4 ns with the 4 GHz quantisation. They are 1.0 and 1.25 ns, with the first and last three pulses measured.
+
 Run time
 --------
 

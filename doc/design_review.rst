@@ -281,13 +281,13 @@ The tree with every block on transistors, the logic routed, the model bench and 
    * - G4
      - The out-of-reach evidence for output_pulse held for the stacked retiming latch only, while div2_cml, with its clock devices as the latches' tails, divides to 9.98 GHz at slow.
      - serious
-     - open: the enable is resolved at a lower rate first, and one latch alone runs at 8 GHz, built as div2_cml's latches are.
-     - row output_pulse at the three corners and the crossings; fault outbuf_last_latch_phase
+     - Built: the enable is resolved by two flops at 4 GHz, clocked from div2_buffer beside div2_cml, and one latch alone runs at 8 GHz. The latch and the gate are built as div2_cml's latches are, with the clock devices as their tails and the tank driving them through 150 fF. output_pulse is met at typical and fast and missed at slow, where the 4 GHz data reaches the latch at its closing edge, and it stands open.
+     - row output_pulse at the three corners; the outbuf crossings page; fault outbuf_last_latch_phase
    * - G5
      - The outbuf bench sampled the enable at 12 phases placed from an interpolated band estimate, while the fast corner's margin was 0.023 UI.
      - moderate
-     - open: the worst phase is refined by bisection to about 1 ps, with the events placed from the measured tank period.
-     - row output_pulse
+     - Built: a run of the chosen band measures the tank's period and edges, the events are placed from them, and a grid of 12 enable and 12 disable phases is refined by bisection in steps of 5.2, 2.6 and 1.3 ps, one run a step. Each event's phase is measured in its own run, at en against the tank.
+     - row output_pulse; outbuf bench figures worst_enable_phase_ui, worst_disable_phase_ui and placement_error_ps
    * - G6
      - The calibration model fixed the wide flag's window at 400 ps, while the window bench measures 350 to 450 ps over the corners.
      - minor
@@ -331,8 +331,8 @@ The plan as changed by G1 to G8 was read against the specification, the locked l
    * - S3
      - The first pulse after enable stays short whatever the latch does, because the disabled driver rests at its full DC level while it swings 398 mV at typical and 337 mV at slow at 8 GHz.
      - serious
-     - open: every stage after the gate reaches at least 0.8 of its DC swing at 8 GHz at slow, or the disabled output rests no further from zero than its 8 GHz swing.
-     - row output_pulse
+     - Partly built: the gate's clock devices sit near threshold, so each half conducts only while its clock is high, and the gate swings 0.85 of its DC level at 8 GHz at slow. The driver swings 0.72 there, short of 0.8, and the own row stands open.
+     - own rows outbuf_driver_swing and outbuf_power; outbuf bench figures drive_swing_ratio and out_swing_ratio
    * - S4
      - Repeating a window without bound breaks the failure path and the lock time, and the loss detector on fb cannot see a gap of one edge.
      - serious
@@ -341,5 +341,5 @@ The plan as changed by G1 to G8 was read against the specification, the locked l
    * - S5
      - The divided clock for outbuf's first resolution has no safe source.
      - moderate
-     - open: div2_cml's output is buffered beside it (about 1 mA), the divider bench is loaded with that buffer, and the outbuf bench prints the hand-off margin.
-     - row divider_margin; outbuf bench figure
+     - Built: div2_buffer beside div2_cml, about 0.8 mA, turns its outputs into a rail-to-rail 4 GHz clock, one chain an output, and the divider bench carries it. Its first cut with 4 um pairs cut the divider margin at slow to 4.8%, and its pairs are now 2 um. The outbuf bench prints the hand-off margin at every corner and crossing.
+     - row divider_margin; outbuf bench figures handoff_setup_ps and handoff_hold_ps

@@ -6,11 +6,12 @@ An 8.000 GHz integer-N charge-pump LC PLL on IHP SG13G2 at 1.2 V (1.14 to 1.26 V
  ref_in -> refbuf -+-> pfd --up/dn--> cpump --vctrl-- loop_filter
                    |    ^  wide         |  park, trim, trim_high
                    |    |               v
-                   |    |   vco_core + cdac_bank + coil --8G--+-> div2_cml -> cml2cmos -> div16_tspc --+
-                   |    |                                     |                                      |
-                   |    +------------------- fb 250M ---------|--------------------------------------+
-                   |                                          +-> outbuf -> transmitter clock        |
-                   +-> div2_tspc -> clk_logic 125M                             div2_tspc <-----------+
+                   |    |   vco_core + cdac_bank + coil --8G--+-> div2_cml -+-> cml2cmos -> div16_tspc --+
+                   |    |                                     |              +-> div2_buffer --4G--+      |
+                   |    +------------------- fb 250M ---------|------------------------------------|------+
+                   |                                          +-> outbuf <-------------------------+      |
+                   |                                                 -> transmitter clock                 |
+                   +-> div2_tspc -> clk_logic 125M                             div2_tspc <-----------------+
                           |                                                       cnt_clk 125M
                        txpll_ctrl: sequencer, trim and band search, lock and reference-loss detectors, registers
  bias_cgm feeds cpump, vco_core, div2_cml and outbuf
@@ -73,7 +74,7 @@ The rows below come from one `signoff run` of each configuration in `.ci/run` on
 
 <!-- end of results -->
 
-`signoff run signoff/cdac_bank.toml` ends SIGNOFF PASS, and `signoff run signoff/txpll.toml` ends SIGNOFF OPEN. The one row left open is output_pulse: the output buffer's shortest pulse on enable or disable misses 0.45 UI at the typical and slow corners and at the four crossings, and the fault planted in outbuf's synchroniser can therefore catch nothing yet. At the slow and cold crossing, outside CI, the project's own row on the largest band step reads 50.0 MHz against 49 MHz. All three stand in signoff/pending with the attempts made and the reason.
+`signoff run signoff/cdac_bank.toml` ends SIGNOFF PASS, and `signoff run signoff/txpll.toml` ends SIGNOFF OPEN. The one row of the specification left open is output_pulse: outbuf now resolves the enable at 4 GHz and runs one latch at 8 GHz, and its shortest pulse on enable or disable meets 0.45 UI at the typical and fast corners but misses it at slow and at the two slow crossings, where the 4 GHz data reaches the 8 GHz latch at its closing edge. The project's own row on the driver's swing at 8 GHz misses 0.8 at slow, and at the slow and cold crossing, outside CI, its row on the largest band step reads 50.0 MHz against 49 MHz. All three stand in signoff/pending with the attempts made and the reason.
 
 ## Use
 
