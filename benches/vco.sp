@@ -1,7 +1,7 @@
 vco {name}
 .include {header}
 .include {netlist}
-.include {root}/benches/txload.spice
+.include {root}/benches/outbuf_load.spice
 
 * supplies
 vvco supply_vco 0 {supply}
@@ -39,11 +39,14 @@ xwire outp outn 0 tank_wire $ the top's tank wiring
 xdiv outp outn divp divn ibias_cml supply_aux 0 div2_cml
 xconv divp divn divided supply_aux 0 cml2cmos
 xcw_divided divided 0 cparasitic c=5f
-xdivbuf divp divn quarterp quartern supply_aux 0 div2_buffer
-xcw_quarterp quarterp 0 cparasitic c=5f
-xcw_quartern quartern 0 cparasitic c=5f
-xbuf outp outn quarterp quartern supply_aux bufp bufn ibias_buf supply_aux 0 outbuf
-xtx bufp bufn supply_tx 0 txload
+* outbuf's input stands for outbuf, whose enable retiming and driver the tank does not see; div2_buffer's pairs
+* stand as two gates a side on div2_cml's outputs
+xbuf outp outn supply_aux 0 outbuf_load
+xdbp supply_aux divp tail_divbuf 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdbq supply_aux divp tail_divbuf 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdbn supply_aux divn tail_divbuf 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdbm supply_aux divn tail_divbuf 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrdb tail_divbuf 0 0 rppd w=1u l=2.8u b=0
 
 {initial}
 .option method=trap
