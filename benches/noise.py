@@ -34,7 +34,9 @@ KICK_RECOVERY = 0.15e-9
 BACKGROUND_DEGREE = 5
 BIAS_POINTS = 8
 HARMONICS = 4
-STEPS_PER_CYCLE = 200
+# the kicks' ramps are breakpoints, so the step need not resolve them: 100 steps a cycle gave the oscillator's jitter
+# at typ as 0.1011 ps against 0.0999 ps with 200, in 54 s against 84 s
+STEPS_PER_CYCLE = 100
 
 REFERENCE_PERIODS = 3
 REFERENCE_EDGE = 100e-12

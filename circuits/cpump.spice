@@ -29,8 +29,8 @@ xmpin parkb park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps
 xmkip trim_checkb trim_check vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u $ minimum, static control
 xmkin trim_checkb trim_check vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.08u pd=1.08u $ minimum, static control
 
-* down source, 57 unit fingers and legs of 4, 8 and 16, so code 4 is 73 fingers
-xmdn0 dsrc ibias vss vss sg13_lv_nmos w=114u l=2u ng=57 as=16.82p ad=16.82p ps=74.82u pd=74.82u $ 57 unit fingers, 0.78 of code 4; the comparison's copy keeps 25, so the trimmed loop gain sits mid kvco spread
+* down source, 53 unit fingers and legs of 4, 8 and 16, so code 4 is 69 fingers
+xmdn0 dsrc ibias vss vss sg13_lv_nmos w=106u l=2u ng=53 as=15.66p ad=15.66p ps=69.66u pd=69.66u $ 53 unit fingers, 0.77 of code 4; the comparison's copy keeps 25, so the trimmed loop gain sits mid kvco spread
 xmdn1 dsrc gn0 vss vss sg13_lv_nmos w=8u l=2u ng=4 as=1.74p ad=1.16p ps=7.74u pd=5.16u $ 4 unit fingers
 xmdg0n gn0 trim0 ibias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.08u pd=1.08u $ passes the gate bias
 xmdg0p gn0 trim0b ibias vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u $ passes the gate bias
@@ -43,10 +43,10 @@ xmdn3 dsrc gn2 vss vss sg13_lv_nmos w=32u l=2u ng=16 as=5.22p ad=4.64p ps=23.22u
 xmdg2n gn2 trim2 ibias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.08u pd=1.08u $ passes the gate bias
 xmdg2p gn2 trim2b ibias vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u $ passes the gate bias
 xmdo2 gn2 trim2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.08u pd=1.08u $ turns the leg off
-xmdc dcas vcn dsrc vss sg13_lv_nmos w=340u l=0.5u ng=85 as=49.88p ad=49.88p ps=196.94u pd=196.94u $ cascode, one finger for each unit of the largest code
+xmdc dcas vcn dsrc vss sg13_lv_nmos w=324u l=0.5u ng=81 as=47.56p ad=47.56p ps=187.78u pd=187.78u $ cascode, one finger for each unit of the largest code
 
-* up source, 57 unit fingers and legs of 4, 8 and 16
-xmup0 usrc vbp vdd vdd sg13_lv_pmos w=456u l=4u ng=57 as=67.28p ad=67.28p ps=248.82u pd=248.82u $ 57 unit fingers, 0.78 of code 4, as the down source
+* up source, 53 unit fingers and legs of 4, 8 and 16
+xmup0 usrc vbp vdd vdd sg13_lv_pmos w=424u l=4u ng=53 as=62.64p ad=62.64p ps=231.66u pd=231.66u $ 53 unit fingers, 0.77 of code 4, as the down source
 xmup1 usrc gp0 vdd vdd sg13_lv_pmos w=32u l=4u ng=4 as=6.96p ad=4.64p ps=25.74u pd=17.16u $ 4 unit fingers
 xmug0n gp0 trim0 vbp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.08u pd=1.08u $ passes the gate bias
 xmug0p gp0 trim0b vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u $ passes the gate bias
@@ -139,7 +139,7 @@ xmpkn vctrl park park_v vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=
 xmpkp vctrl parkb park_v vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=4.58u pd=4.58u $ a few kohm against the 20 kohm source
 
 * icp x r comparison, a copy of the trimmed down source into half of the filter resistor
-xmkn0 ksrc ibias vss vss sg13_lv_nmos w=50u l=2u ng=25 as=7.54p ad=7.54p ps=33.54u pd=33.54u $ 25 unit fingers, the trim's target for the 57 of the pump
+xmkn0 ksrc ibias vss vss sg13_lv_nmos w=50u l=2u ng=25 as=7.54p ad=7.54p ps=33.54u pd=33.54u $ 25 unit fingers, the trim's target for the 53 of the pump
 xmkl0 ksrc gn0 vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.16p ad=0.58p ps=5.16u pd=2.58u $ half of the first leg
 xmkl1 ksrc gn1 vss vss sg13_lv_nmos w=8u l=2u ng=4 as=1.74p ad=1.16p ps=7.74u pd=5.16u $ half of the second leg
 xmkl2 ksrc gn2 vss vss sg13_lv_nmos w=16u l=2u ng=8 as=2.9p ad=2.32p ps=12.9u pd=10.32u $ half of the third leg

@@ -402,7 +402,7 @@ Power by block
 Loop
 ----
 
-The loop filter is a series rppd resistor of 6.7 kOhm and cap_cmim C1 of 28 pF, with C2 of 1.6 pF across. The loop gain is the charge that pfd and cpump deliver per unit of phase error near lock, which the PFD's reset delay holds at Icp within 5% at every corner. Kvco falls from its peak in mid-range towards both ends of the control range, so the pump current is centred on the spread of Kvco over the lock voltages that the loop can be left at (the search outcome, both drift cases and both resistor splits) rather than on Kvco at one lock point. The pump's sources carry 57 base fingers against the 25 of the comparison's copy, so the trimmed current sits about 10% above the design value, about 257 uA at trim code 4 at typ. bias_cgm runs in weak inversion with a resistor of about four fifths rsil and one fifth rppd, so Icp x R_filter follows the process and temperature corners within a few percent. rsil and rppd come from different process steps, so before the band search the logic trims the pump by three comparisons of a copy of the trimmed current through a replica of the filter resistor against a fraction of vdd. The model bench runs the same rule at the two resistor splits (rsil and rppd at opposite ends of their spread).
+The loop filter is a series rppd resistor of 6.7 kOhm and cap_cmim C1 of 28 pF, with C2 of 1.6 pF across. The loop gain is the charge that pfd and cpump deliver per unit of phase error near lock, which the PFD's reset delay holds at Icp within 5% at every corner. Kvco falls from its peak in mid-range towards both ends of the control range, so the pump current is centred on the spread of Kvco over the lock voltages that the loop can be left at (the search outcome, both drift cases and both resistor splits) rather than on Kvco at one lock point. The pump's sources carry 53 base fingers against the 25 of the comparison's copy, so the trimmed current sits about 5% above the design value, about 243 uA at trim code 4 at typ. bias_cgm runs in weak inversion with a resistor of about four fifths rsil and one fifth rppd, so Icp x R_filter follows the process and temperature corners within a few percent. rsil and rppd come from different process steps, so before the band search the logic trims the pump by three comparisons of a copy of the trimmed current through a replica of the filter resistor against a fraction of vdd. The model bench runs the same rule at the two resistor splits (rsil and rppd at opposite ends of their spread).
 
 With the design values (``python -m model.loop``, model) the loop has 2.56 MHz of unity-gain frequency, 3.90 MHz of closed-loop bandwidth, 60.6 degrees of phase margin and 1.9 dB of peaking, from the full transfer function Icp Kvco Z(s) / (N s) with C2 and half a reference period of sampling delay. The measured figures at each corner are in the results above. The table below sets the model's bandwidth with the charge per unit phase error that the model bench measured beside the bandwidth of the model whose gain the loop bench fitted to the transistor loop's step response.
 
@@ -433,7 +433,7 @@ The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors
 Oscillator and bank
 -------------------
 
-The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml with cml2cmos and div2_buffer, by outbuf into the transmitter load, and by tank_wire, the analog top's own 10 fF of wiring on each tank node, and searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The bench also measures the pump, the filter and the charge per unit phase error at its own lock point, as the model bench does, and gives the model's bandwidth at the lowest and highest Kvco of the sweep. These are figures only, because the search, the splits and the drift cases leave the loop well inside the swept range. The plot below is drawn from the sweep at the three corners.
+The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml with cml2cmos and div2_buffer's input pairs, by outbuf's tank input (benches/outbuf_load.spice: the gate's and the 8 GHz latch's couplings, bias and devices, whose retiming the tank does not see), and by tank_wire, the analog top's own 10 fF of wiring on each tank node. It searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q,, by a bisection over the bands at the top of the control range. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The bench also measures the pump, the filter and the charge per unit phase error at its own lock point, as the model bench does, and gives the model's bandwidth at the lowest and highest Kvco of the sweep. These are figures only, because the search, the splits and the drift cases leave the loop well inside the swept range. The plot below is drawn from the sweep at the three corners.
 
 .. image:: plots/tuning_curves.png
 

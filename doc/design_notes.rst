@@ -91,6 +91,7 @@ pfd and cpump
 - The longer reset moved the wide flag's window up by 40 to 60 ps, because with the short reset the lagging pulse was about 125 ps long and its exclusive pulse ended about 30 ps later than behind a full pulse. The window resistors were cut from 15.2 um to 13.4 um.
 - With the reset delay both sources run for 540 to 1080 ps a cycle at lock, against about 150 ps before, so the static phase error rose from about 14 ps to 35 to 49 ps and the spur from -59 to -64 dBc to -48 to -53 dBc, and the pump's share of the jitter rose from 0.16 to 0.40 ps at typ.
 - With the charge per unit phase error at Icp, the bandwidth over the corners, splits and drift cases ran from 2.9 to 4.3 MHz, low in the 3 to 5 MHz window, with its lowest case at slow, split a, on a band the search can leave at 0.73 V where Kvco is 262 MHz/V. The pump's sources now carry 57 base fingers against the comparison copy's 25, which lifts the trimmed Icp about 10% and puts those cases at 3.3 to 4.8 MHz.
+- outbuf's retiming loads the tank through four 150 fF couplings, which moved the band at 8 GHz down about one code. With 57 base fingers bandwidth_drift_cold_hot at slow then read 5.068 MHz against its 5 MHz limit in a clean-clone CI run (commit c692397). The sources now carry 53 base fingers, which takes Icp at trim code 4 down 5.5%. The model bench at typ, slow and fast then gave 3.29 to 4.77 MHz over the corners, splits and drift cases, with the least phase margin 56.8 degrees at fast in the hot-to-cold drift case.
 
 
 bias_cgm

@@ -326,7 +326,7 @@ The plan as changed by G1 to G8 was read against the specification, the locked l
    * - S2
      - A varactor segment tapped near 0.85 vdd cannot hold Kvco at the top of the lock range, because a segment's slope peaks near its tap less about 0.5 V.
      - serious
-     - The tap is withdrawn. The Kvco sweep at slow peaks at 347 MHz/V near 0.61 V and falls to about 240 MHz/V at both ends of 0.35 V to vdd - 0.35 V, and at typical and fast it falls further at the bottom of the range, so a top segment would not cure it. The loop gain is instead centred on the measured spread: the pump's sources carry 57 base fingers against the comparison copy's 25, which lifts the trimmed Icp about 10%.
+     - The tap is withdrawn. The Kvco sweep at slow peaks at 347 MHz/V near 0.61 V and falls to about 240 MHz/V at both ends of 0.35 V to vdd - 0.35 V, and at typical and fast it falls further at the bottom of the range, so a top segment would not cure it. The loop gain is instead centred on the measured spread: the pump's sources carried 57 base fingers against the comparison copy's 25, which lifted the trimmed Icp about 10%. Since outbuf's retiming added its load to the tank they carry 53, about 5% above the design value (design notes, pfd and cpump).
      - own rows bandwidth_drift_cold_hot, bandwidth_drift_hot_cold and their phase margins; vco bench figures kvco_sweep_min_mhz_per_v and kvco_sweep_max_mhz_per_v
    * - S3
      - The first pulse after enable stays short whatever the latch does, because the disabled driver rests at its full DC level while it swings 398 mV at typical and 337 mV at slow at 8 GHz.
