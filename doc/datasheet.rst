@@ -3,7 +3,7 @@ TX PLL datasheet
 
 The PLL multiplies a 250 MHz reference by 32 to give the 8.000 GHz clock of a half-rate 16 Gb/s transmitter lane on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump loop around a complementary LC oscillator, tuned coarsely by a 5-bit segmented switched-capacitor bank (seven thermometer cells of 4C and binary cells of 2C and C) and finely by a segmented MOS varactor. At start-up the control logic parks the control voltage, trims the pump current against an on-die replica of the filter resistor, picks the bank code by a binary band search that counts divided oscillator cycles, and then closes the loop.
 
-Every figure on this page comes from one ``.ci/run`` on a clean clone of commit bd8e64d on 23 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
+Every figure on this page comes from one ``.ci/run`` on a clean clone of commit ae41f74 on 23 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
 
 Corners
 -------
@@ -365,7 +365,7 @@ Every row of the specification and of the project's own configuration is in the 
 Power by block
 ~~~~~~~~~~~~~~
 
-``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, with the circuits of commit c692397 (``signoff sim sweeps/whole_loop.toml power --corner typ``, the command of ``make power``). The blocks add up to the supply's own 17.47 mW, against the specification's 32 mW, and outbuf takes 7.80 mW of its 12 mW budget. The transmitter load is supplied apart and is not counted.
+``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, with the circuits of commit ae41f74 (``signoff sim sweeps/whole_loop.toml power --corner typ``, the command of ``make power``). The blocks add up to the supply's own 17.45 mW, against the specification's 32 mW, and outbuf takes 7.80 mW of its 12 mW budget. The transmitter load is supplied apart and is not counted.
 
 .. list-table:: Power by block at typ, in lock (make power)
    :header-rows: 1
@@ -383,7 +383,7 @@ Power by block
    * - div2_buffer
      - 0.96
    * - cpump
-     - 0.64
+     - 0.62
    * - div16_tspc
      - 0.42
    * - pfd
@@ -397,7 +397,7 @@ Power by block
    * - div2_tspc, clk_logic and cnt_clk
      - 0.01
    * - total
-     - 17.47
+     - 17.45
 
 Loop
 ----
@@ -471,7 +471,7 @@ The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and div2
 
 The outbuf bench's figures at the three corners are in the results above (Output buffer). In the CI run of the results, output_pulse is 0.469 UI at typ, 0.292 UI at slow and 0.491 UI at fast against at least 0.45. The 4 GHz data reaches the 8 GHz latch 35.4 ps before its closing edge at typ and 72.3 ps at fast, while at slow it arrives within 5.6 ps of it: the 4 GHz path takes some 78 ps longer against the tank at slow than at fast, and at slow a data edge just after the closing edge still leaks through the latch, so the last pulse before disable and the first after enable are cut there (design notes, outbuf). The gate swings 0.85 of its DC level at 8 GHz at slow and the driver 0.72, against the 0.8 that the project's row outbuf_driver_swing asks of the driver; outbuf takes 7.78, 5.11 and 10.61 mW at typ, slow and fast, within its 12 mW budget (the row outbuf_power).
 
-The crossings below come from ``scripts/crossings.py --benches outbuf`` on commit c692397, outside CI, at the four crossings of sweeps/crossings.toml. output_pulse is met at the fast crossings and missed at the slow ones, and the hand-off figures of the same runs are these:
+The crossings below come from ``scripts/crossings.py --benches outbuf`` on commit c692397, whose circuits in the outbuf bench are those of this tree, outside CI, at the four crossings of sweeps/crossings.toml. output_pulse is met at the fast crossings and missed at the slow ones, and the hand-off figures of the same runs are these:
 
 .. list-table:: Hand-off into the 8 GHz latch at the crossings (outbuf bench, schematic, bank extracted)
    :header-rows: 1
@@ -507,7 +507,7 @@ The crossings below come from ``scripts/crossings.py --benches outbuf`` on commi
 Crossings
 ---------
 
-Except for the outbuf crossings in the Output buffer section, the crossings below come from the tree before the PFD's reset delay, the larger pump current, the tank wiring in the vco bench and the model bench's drift and split loops, and they were not run again on this tree. ``make crossings`` runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges that the three corners leave out: slow devices cold, fast devices hot at the low supply, and the passives' corners against the transistors' in both directions. It runs the vco, pfdcp, outbuf and model benches of sweeps/crossings.toml, which adds the four corners to signoff/txpll.toml, and the bank bench of sweeps/bank_crossings.toml, all on the extracted bank and without mismatch samples. The tables below are generated from that run, misses and failed runs included.
+Except for the outbuf crossings in the Output buffer section, the crossings below come from the tree before the PFD's reset delay, the larger pump current, the tank wiring in the vco bench, the model bench's drift and split loops, outbuf's retiming and its load on the tank, and the pump's 53 base fingers, and they were not run again on this tree. ``make crossings`` runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges that the three corners leave out: slow devices cold, fast devices hot at the low supply, and the passives' corners against the transistors' in both directions. It runs the vco, pfdcp, outbuf and model benches of sweeps/crossings.toml, which adds the four corners to signoff/txpll.toml, and the bank bench of sweeps/bank_crossings.toml, all on the extracted bank and without mismatch samples. The tables below are generated from that run, misses and failed runs included.
 
 Every row is met at the four crossings except two. output_pulse missed at all four in that run, from 0.070 UI at slow_fast_passives to 0.308 UI at slow_cold, with the first cut of outbuf; the Output buffer section above has the crossings of this tree's outbuf, which replace that table. The project's own band_step_largest is 50.0 MHz at slow_cold against 49 MHz, between codes 30 and 31 scaled to 8 GHz, while the steps of the bands around 8 GHz there are 45 to 49 MHz before scaling. At that crossing the model's control-voltage headroom after the band search is still 0.24 V against 0.10 V, so the search leaves the varactor near mid-range. A unit plate about 2% smaller would bring the step under 49 MHz, and it is not drawn yet, so the miss stands in signoff/pending with its figure. The bank's ratio is least at slow_fast_passives, 2.55 against 2.5, and the bandwidth, 3.59 MHz, is least there too.
 
@@ -518,7 +518,7 @@ The first pass at slow_cold read a 99 MHz step, because tanks that were still st
 Run time
 --------
 
-Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. In the CI run of the results the benches took 123 CPU-minutes by their own figures: vco 35.6, pfdcp 23.2 (three corners and ten mismatch samples at typ), window 2.7, outbuf 3.0, model 19.1, loop 35.4, logic 0.2 and flow 3.8. The four planted faults rerun their rows at every corner, two of them the model bench. The longest bench run took 13.3 CPU-minutes.
+Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. In the CI run of the results the benches took 106 CPU-minutes by their own figures: vco 30.7, pfdcp 19.8 (three corners and ten mismatch samples at typ), window 2.4, outbuf 6.2, model 12.4, loop 31.1, logic 0.1 and flow 3.3. The four planted faults rerun their rows at every corner, two of them the model bench and one the outbuf bench, for 31.5 CPU-minutes more. The longest bench run, the vco bench at slow, took 12.3 CPU-minutes. The tank benches load the tank with a stand-in for outbuf's tank input (Oscillator), which took the vco bench at slow from 1151 to 918 CPU-seconds in one run outside CI, and the kicked oscillator of the noise budget runs at 100 steps a cycle instead of 200.
 
 .. list-table:: Clean-clone runs of .ci/run
    :header-rows: 1
@@ -550,13 +550,21 @@ Each bench prints the CPU time of its parts, and the CPU table in the results gi
    * - bd8e64d
      - 2118
      - 166
-     - the run of the results, with no other work of this project on the machine
+     - with no other work of this project on the machine
+   * - c692397
+     - 2731
+     - 217
+     - failed: over the allowance with the whole outbuf in every tank deck, and bandwidth_drift_cold_hot at slow at 5.068 MHz
+   * - ae41f74
+     - 1746
+     - 139
+     - the run of the results, with no other work of this project on the machine but one ``make power`` run
 
-The machine is shared with other work, and the CPU time of the same bench varies by up to a quarter from run to run: the loop bench, whose simulations were the same in all three runs, took 28.5, 35.7 and 35.1 CPU-minutes. The run of the results stayed within the 180 CPU-minutes that a machine of 2 cores allows, with 14 CPU-minutes to spare, and the failed run of a249439 did not. The rest of each run is the set-up, the bank's own configuration, the unit tests and the four faults, two of which rerun the model bench at every corner.
+The machine is shared with other work, and the CPU time of the same bench varies by up to a quarter from run to run: the loop bench, whose simulations were the same in all three runs, took 28.5, 35.7 and 35.1 CPU-minutes. The run of the results stayed within the 180 CPU-minutes that a machine of 2 cores allows, with 41 CPU-minutes to spare, and the failed runs of a249439 and c692397 did not. The rest of each run is the set-up, the bank's own configuration, the unit tests and the four faults, two of which rerun the model bench at every corner.
 
 Open items
 ----------
 
-One row of the specification is not met, and one row of the project's own is missed at a crossing that CI does not run. output_pulse, the shortest pulse at txclkp and txclkn on enable or disable, is 0.434 UI at typ, 0.101 UI at slow and 0.473 UI at fast against at least 0.45, in the CI run above. At slow the 8 GHz clock is too small, and the lv devices carry too little current in a stack of tail, clock pair and data pair at 1.14 V, for the synchroniser's latches to steer, so they act as a delay line and the gate crosses at whatever clock phase the enable arrives in. Four limiting clocks and 25 other structural variants were run, the best at slow giving 0.166 UI and none reaching 0.45 there (design notes, outbuf). The row stands in signoff/pending as unmet with these figures. The fault planted in the last latch's clock phase is judged on this row, so it can catch nothing while the row misses, and it stands in signoff/pending too. At the slow and cold crossing, from the crossings run of an earlier tree, the largest band step reads 50.0 MHz against the project's 49 MHz (Crossings), and it stands in signoff/pending as crossing_band_step_slow_cold.
+One row of the specification is not met, one row of the project's own is missed at slow, and one more at a crossing that CI does not run. output_pulse, the shortest pulse at txclkp and txclkn on enable or disable, is 0.469 UI at typ, 0.292 UI at slow and 0.491 UI at fast against at least 0.45, in the CI run above, and 0.186 and 0.080 UI at the two slow crossings (Output buffer). outbuf resolves the enable at 4 GHz and runs one latch at 8 GHz, which has to be passed its 4 GHz data at least about 30 ps before it closes at typical and at least about 20 ps after it closes at slow, while the 4 GHz path's delay moves by about 78 ps over the corners against the tank. Three retiming structures of this kind and eight placements of the data edge were run, the best at slow a second 8 GHz latch at 0.430 UI, which was not kept because it runs two latches at 8 GHz and takes outbuf over 12 mW at fast (design notes, outbuf). The row stands in signoff/pending as unmet with these figures. The fault planted in the last latch's clock phase is judged on this row, so it can catch nothing while the row misses, though under it output_pulse falls from 0.469 to 0.374 UI at typ and from 0.292 to 0.220 UI at slow, and it stands in signoff/pending too. The project's own row outbuf_driver_swing reads 0.72 of the driver's DC level at 8 GHz at slow against 0.8 and stands in signoff/pending. At the slow and cold crossing, from the crossings run of an earlier tree, the largest band step reads 50.0 MHz against the project's 49 MHz (Crossings), and it stands in signoff/pending as crossing_band_step_slow_cold.
 
-Of the rows that are met, loop_gain_fit at fast has the least margin, 0.853 against 0.85. The transistor loop delivers 0.85 to 0.92 of the charge per unit phase error that the detector bench measures with vctrl held, most likely through charge sharing on the up source's node when its switch meets a vctrl that the exclusive pulse has moved (design notes, Loop bench). A cascode on the up source would cure it, and it is not built yet.
+Of the rows that are met, loop_gain_fit at fast has the least margin, 0.863 against 0.85. The transistor loop delivers 0.85 to 0.92 of the charge per unit phase error that the detector bench measures with vctrl held, most likely through charge sharing on the up source's node when its switch meets a vctrl that the exclusive pulse has moved (design notes, Loop bench). A cascode on the up source would cure it, and it is not built yet.
