@@ -518,7 +518,7 @@ The first pass at slow_cold read a 99 MHz step, because tanks that were still st
 Run time
 --------
 
-Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. In the CI run of the results the benches took 106 CPU-minutes by their own figures: vco 30.7, pfdcp 19.8 (three corners and ten mismatch samples at typ), window 2.4, outbuf 6.2, model 12.4, loop 31.1, logic 0.1 and flow 3.3. The four planted faults rerun their rows at every corner, two of them the model bench and one the outbuf bench, for 31.5 CPU-minutes more. The longest bench run, the vco bench at slow, took 12.3 CPU-minutes. The tank benches load the tank with a stand-in for outbuf's tank input (Oscillator), which took the vco bench at slow from 1151 to 918 CPU-seconds in one run outside CI, and the kicked oscillator of the noise budget runs at 100 steps a cycle instead of 200.
+Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. In the CI run of the results the benches took 106 CPU-minutes by their own figures: vco 30.7, pfdcp 19.8 (three corners and ten mismatch samples at typ), window 2.4, outbuf 6.2, model 12.4, loop 31.1, logic 0.1 and flow 3.3. The four planted faults rerun their rows, two of them the model bench and one the outbuf bench at every corner, for 31.5 CPU-minutes more. The longest bench run, the vco bench at slow, took 12.3 CPU-minutes. The tank benches load the tank with a stand-in for outbuf's tank input (Oscillator), and the vco bench at slow took 918 CPU-seconds with it in a run outside CI against 1151 with the whole outbuf in the CI run of c692397, and the kicked oscillator of the noise budget runs at 100 steps a cycle instead of 200.
 
 .. list-table:: Clean-clone runs of .ci/run
    :header-rows: 1
@@ -560,7 +560,7 @@ Each bench prints the CPU time of its parts, and the CPU table in the results gi
      - 139
      - the run of the results, with no other work of this project on the machine but one ``make power`` run
 
-The machine is shared with other work, and the CPU time of the same bench varies by up to a quarter from run to run: the loop bench, whose simulations were the same in all three runs, took 28.5, 35.7 and 35.1 CPU-minutes. The run of the results stayed within the 180 CPU-minutes that a machine of 2 cores allows, with 41 CPU-minutes to spare, and the failed runs of a249439 and c692397 did not. The rest of each run is the set-up, the bank's own configuration, the unit tests and the four faults, two of which rerun the model bench at every corner.
+The machine is shared with other work, and the CPU time of the same bench varies by up to a quarter from run to run: the loop bench, whose simulations were the same in all three runs, took 28.5, 35.7 and 35.1 CPU-minutes. The run of the results stayed within the 180 CPU-minutes that a machine of 2 cores allows, with 41 CPU-minutes to spare, and the failed runs of a249439 and c692397 did not. The rest of each run is the set-up, the bank's own configuration, the unit tests and the faults.
 
 Open items
 ----------
