@@ -14,12 +14,17 @@ vclear clear_src 0 pulse(0 {vdd} {clear_time} 50p 50p {clear_width} {clear_perio
 rclear clear_src clear 200 $ output of a small logic flop
 
 * reference path, phase detector, pump, filter, bias
-xrefbuf ref_in ref vdd 0 refbuf
+xrefbuf ref_in ref gap clear_gap vdd 0 refbuf
 xclkdiv ref rstb clk_logic vdd 0 div2_tspc
 xpfd ref fb pfd_en clear up upb dn dnb wide vdd 0 pfd
 xpump up upb dn dnb park trim0 trim1 trim2 trim_check trim_high ibias_cp vctrl vdd 0 cpump
 xfilter vctrl 0 loop_filter
 xbias bias_en ibias_cp ibias_vco ibias_cml ibias_buf vdd 0 bias_cgm
+
+* clear_gap held low by the logic, gap into its synchroniser
+vclear_gap clear_gap_src 0 0
+rclear_gap clear_gap_src clear_gap 200 $ output of a small logic flop
+xcw_gap gap 0 cparasitic c=5f
 
 * bias loads standing in for the oscillator tail, the cml divider and the output buffer
 xload_vco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ diode, the size of a mirror input

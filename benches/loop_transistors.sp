@@ -16,8 +16,13 @@ rref ref_src ref_in 50 $ source impedance of the generator
 vclear clear_src 0 pulse(0 0 1 50p 50p 1 2)
 rclear clear_src clear 200 $ output of a small logic flop
 
+* clear_gap held low by the logic, gap into its synchroniser
+vclear_gap clear_gap_src 0 0
+rclear_gap clear_gap_src clear_gap 200 $ output of a small logic flop
+xcw_gap gap 0 cparasitic c=5f
+
 xdut ref_in txclkp txclkn fb clk_logic cnt_clk wide trim_high vctrl t0 t1 t2 t3 t4 t5 t6 b0 b1
-+ pfd_en clear park trim0 trim1 trim2 trim_check bias_en out_en rstb vdd 0 txpll
++ pfd_en clear park trim0 trim1 trim2 trim_check bias_en out_en rstb gap clear_gap vdd 0 txpll
 xtx txclkp txclkn vtx 0 txload
 
 .ic v(vctrl)={vlock} v(xdut.tankp)={vdd / 2 + 0.2} v(xdut.tankn)={vdd / 2 - 0.2}

@@ -172,15 +172,23 @@ def main():
     # reset to lock over the divider's phases at reset, then loss and return, at both ends of the wide flag's window
     pump = calibration.Pump(parameters.icp_up * parameters.pd_gain, parameters.icp_dn * parameters.pd_gain,
                             parameters.r, parameters.c1, parameters.c2)
-    lock_times, failed, relocks = {}, [], {}
+    lock_times, failed, relocks, repeats = {}, [], {}, {}
+    phases = np.linspace(0, 2 * calibration.CYCLES_PER_COUNT, PHASES, endpoint=False)
     for window in calibration.WINDOW_ENDS:
         runs = [calibration.calibrate(timing, oscillator, pump, high["corner"], phase=phase, window=window)
-                for phase in np.linspace(0, 2 * calibration.CYCLES_PER_COUNT, PHASES, endpoint=False)]
+                for phase in phases]
         failed += [run.fail for run in runs if run.cal_fail]
         if any(run.trim != trims["corner"] for run in runs):
             raise ModelError("the model's trim search disagrees with the bench's")
         if not failed:
             lock_times[window] = max(run.lock for run in runs)
+
+        # any one search window measured twice, as after a missing reference edge
+        repeated = calibration.lock_one_repeat(timing, oscillator, pump, high["corner"], phases, window=window)
+        if repeated.cal_fail:
+            failed.append(f"with one window repeated: {repeated.fail}")
+        else:
+            repeats[window] = repeated.lock
         times = [calibration.relock_time(timing, oscillator, pump, code, theta, parity=parity, window=window)
                  for code in {code for code, _ in outcomes}
                  for theta in np.linspace(0, 1, THETAS, endpoint=False) for parity in (0, 1)]
@@ -198,6 +206,7 @@ def main():
     print(f"vctrl_headroom_v = {worst:.4f}")
     if not failed:
         print(f"lock_us = {max(lock_times.values()) * 1e6:.3f}")
+        print(f"lock_us_one_repeat = {max(repeats.values()) * 1e6:.3f}")
     print(f"refloss_periods = {refloss:.2f}")
     if all(math.isfinite(value) for value in relocks.values()):
         print(f"relock_us = {max(relocks.values()) * 1e6:.3f}")

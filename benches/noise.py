@@ -65,7 +65,7 @@ STAGES = [
 ]
 
 PORTS = {
-    "refbuf": ["ref_in", "ref", "vdd", "vss"],
+    "refbuf": ["ref_in", "ref", "gap", "clear_gap", "vdd", "vss"],
     "div2_cml": ["inp", "inn", "outp", "outn", "ibias", "vdd", "vss"],
     "cml2cmos": ["inp", "inn", "out", "vdd", "vss"],
     "div16_tspc": ["in", "out", "vdd", "vss"],
@@ -73,7 +73,7 @@ PORTS = {
 
 # where each block sits in the reference run and in the oscillator run
 PLACES = {
-    "refbuf": ("xrefbuf", {"ref_in": "ref_in", "ref": "ref"}),
+    "refbuf": ("xrefbuf", {"ref_in": "ref_in", "ref": "ref", "gap": "gap", "clear_gap": "clear_gap"}),
     "div2_cml": ("xdiv", {"inp": "outp", "inn": "outn", "outp": "divp", "outn": "divn"}),
     "cml2cmos": ("xconv", {"inp": "divp", "inn": "divn", "out": "divided"}),
     "div16_tspc": ("xdiv16", {"in": "divided", "out": "fb"}),
@@ -306,7 +306,7 @@ def stage_lines(index, block, holds, output, levels):
             lines.append(f"vs{index}_{node} {stage_node(index, block, node)} 0 dc {value:.4f}{' ac 1' if level == 'trip' else ''}")
     loaded = all(node in PORTS[block] for node in nodes(output))
     lines += load_lines(index, block) if loaded else [f"xcw_s{index}_{node} {stage_node(index, block, node)} 0 cparasitic c=5f"
-                                                     for node in PORTS[block] if node not in holds and node not in ("vdd", "vss", "ibias")]
+                                                     for node in PORTS[block] if node not in holds and node not in ("vdd", "vss", "ibias", "clear_gap")]
     # inputs left free keep their bias through the block itself
     free = levels["high"] if block == "div16_tspc" else levels["half"]
     lines += [f"vs{index}_{node} {stage_node(index, block, node)} 0 dc {free:.4f}"
@@ -314,6 +314,9 @@ def stage_lines(index, block, holds, output, levels):
     if block == "refbuf" and "ref_in" not in holds:
         lines += [f"vs{index}_ref_in s{index}_ref_src 0 dc {levels['high'] / 2:.4f} ac 1",
                   f"rs{index}_ref_in s{index}_ref_src s{index}_ref_in 50 noisy=0"]
+    if block == "refbuf":
+        lines += [f"vs{index}_clear_gap s{index}_clear_src 0 dc 0",
+                  f"rs{index}_clear_gap s{index}_clear_src {stage_node(index, block, 'clear_gap')} 200 noisy=0"]
     return lines
 
 
@@ -321,7 +324,8 @@ def load_lines(index, block):
     node = lambda name: stage_node(index, block, name)
     if block == "refbuf":
         return [f"xl{index}_pfd {node('ref')} 0 0 0 l{index}_up l{index}_upb l{index}_dn l{index}_dnb l{index}_wide supply 0 pfd",
-                f"xl{index}_div {node('ref')} supply l{index}_clk supply 0 div2_tspc", f"xcw_s{index}_ref {node('ref')} 0 cparasitic c=8f"]
+                f"xl{index}_div {node('ref')} supply l{index}_clk supply 0 div2_tspc", f"xcw_s{index}_ref {node('ref')} 0 cparasitic c=8f",
+                f"xcw_s{index}_gap {node('gap')} 0 cparasitic c=5f"]
     if block == "div2_cml":
         return [f"xl{index}_conv {node('outp')} {node('outn')} l{index}_half supply 0 cml2cmos",
                 f"xcw_s{index}_outp {node('outp')} 0 cparasitic c=5f", f"xcw_s{index}_outn {node('outn')} 0 cparasitic c=5f"]

@@ -12,11 +12,16 @@ vbias supply_bias 0 {vdd}
 * reference through the reference buffer, feedback as from the divider and in phase with it at the phase detector
 vref ref_src 0 {ref_clock}
 rref ref_src ref_in 50 $ the reference source's impedance
-xrefbuf ref_in ref supply_ref 0 refbuf
+xrefbuf ref_in ref gap clear_gap supply_ref 0 refbuf
 xcw_ref ref 0 cparasitic c=8f
 vfb fb_src 0 {fb_clock}
 rfb fb_src fb 50 $ the divider's output resistance, roughly
 xcw_fb fb 0 cparasitic c=10f
+
+* clear_gap held low by the logic, gap into its synchroniser
+vclear_gap clear_gap_src 0 0
+rclear_gap clear_gap_src clear_gap 200 $ output of a small logic flop
+xcw_gap gap 0 cparasitic c=5f
 
 * phase detector, released after the first reference edge
 ven en 0 pwl(0 0 {enable} 0 {enable_done} {vdd})

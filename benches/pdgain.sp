@@ -11,10 +11,15 @@ vbias supply_bias 0 {vdd}
 * reference through the reference buffer, feedback as from the divider
 vref ref_src 0 {ref_wave}
 rref ref_src ref_in 50
-xrefbuf ref_in ref supply_ref 0 refbuf
+xrefbuf ref_in ref gap clear_gap supply_ref 0 refbuf
 vfb fb_src 0 {fb_wave}
 rfb fb_src fb 50
 xcw_ref ref 0 cparasitic c=8f
+
+* clear_gap held low by the logic, gap into its synchroniser
+vclear_gap clear_gap_src 0 0
+rclear_gap clear_gap_src clear_gap 200 $ output of a small logic flop
+xcw_gap gap 0 cparasitic c=5f
 
 * the logic clock divider is the reference's other load
 xclkdiv ref supply_ref clk_logic supply_ref 0 div2_tspc

@@ -6,7 +6,7 @@ pdgain reference buffer delay and pump currents
 vref_supply supply_ref 0 {vdd}
 vref ref_src 0 {ref_wave}
 rref ref_src ref_in 50
-xrefbuf ref_in ref supply_ref 0 refbuf
+xrefbuf ref_in ref gap clear_gap supply_ref 0 refbuf
 xcw_ref ref 0 cparasitic c=8f
 xclkdiv ref supply_ref clk_logic supply_ref 0 div2_tspc
 xcw_clk_logic clk_logic 0 cparasitic c=30f
@@ -14,6 +14,11 @@ vfb fb_src 0 {ref_wave}
 rfb fb_src fb 50
 xcw_fb fb 0 cparasitic c=10f
 xpfd ref fb 0 0 up upb dn dnb wide supply_ref 0 pfd
+
+* clear_gap held low by the logic, gap into its synchroniser
+vclear_gap clear_gap_src 0 0
+rclear_gap clear_gap_src clear_gap 200 $ output of a small logic flop
+xcw_gap gap 0 cparasitic c=5f
 
 * bias, outputs into their consumers' reference diodes
 vbias supply_bias 0 {vdd}

@@ -11,12 +11,17 @@ vbias supply_bias 0 {vdd}
 * reference through the reference buffer, feedback as from the divider
 vref ref_src 0 {ref_wave}
 rref ref_src ref_in 50
-xrefbuf ref_in ref supply_ref 0 refbuf
+xrefbuf ref_in ref gap clear_gap supply_ref 0 refbuf
 * wire to the pfd and the logic's divider, with the divider's clock pin
 xcw_ref ref 0 cparasitic c=10f
 vfb fb_src 0 {fb_wave}
 rfb fb_src fb 50
 xcw_fb fb 0 cparasitic c=10f
+
+* clear_gap held low by the logic, gap into its synchroniser
+vclear_gap clear_gap_src 0 0
+rclear_gap clear_gap_src clear_gap 200 $ output of a small logic flop
+xcw_gap gap 0 cparasitic c=5f
 
 * clear toggled once each logic cycle, as from a logic cell
 vclear clear_src 0 {clear_wave}

@@ -47,9 +47,9 @@ xb0u0 outp outn b0 high vdd vss cdac_bank_unit
 * a low line leaves the switch off with both plates at high, which reverse-biases its junctions
 
 .subckt cdac_bank_unit outp outn on high vdd vss
-xca outp a cap_cmim w=4.0u l=3.35u $ 20 ff, so the step at 8 ghz stays under 49 mhz with the capacitors at their high corner
-xcb outn b cap_cmim w=4.0u l=3.35u
-xsw a on b vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ drawn c_on/c_off about 2.8 and on-state q about 25; a wider switch's strips and junctions pull the ratio under 2.5
+xca outp a cap_cmim w=4.0u l=3.25u $ 20 ff, so the step at 8 ghz stays under 49 mhz cold at the capacitors' high corner; shorter takes the ratio under 2.5 hot at their low corner
+xcb outn b cap_cmim w=4.0u l=3.25u
+xsw a on b vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ drawn c_on/c_off 2.55 to 2.83 and on-state q about 25; a wider switch's strips and junctions pull the ratio under 2.5, and a narrower one lifts the top band into the divider's margin
 xra a bias vss rhigh w=0.5u l=18u b=0 $ 50 kohm, light load on the off-state plates
 xrb b bias vss rhigh w=0.5u l=18u b=0
 xip bias on high vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum, static control

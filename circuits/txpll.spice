@@ -1,9 +1,9 @@
 * analog top of the tx pll, included by the loop decks after the cells
 .subckt txpll ref_in txclkp txclkn fb clk_logic cnt_clk wide trim_high vctrl
-+ t0 t1 t2 t3 t4 t5 t6 b0 b1 pfd_en clear park trim0 trim1 trim2 trim_check bias_en out_en rstb vdd vss
++ t0 t1 t2 t3 t4 t5 t6 b0 b1 pfd_en clear park trim0 trim1 trim2 trim_check bias_en out_en rstb gap clear_gap vdd vss
 
 * reference and logic clock
-xrefbuf ref_in ref vdd vss refbuf
+xrefbuf ref_in ref gap clear_gap vdd vss refbuf
 xclkdiv ref rstb clk_logic vdd vss div2_tspc
 
 * phase detector, pump, filter

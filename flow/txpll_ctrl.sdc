@@ -9,9 +9,9 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # ports
 set register_inputs [get_ports {reg_address[*] reg_write_data[*] reg_write}]
-set loose_inputs [get_ports {wide trim_high}]
+set loose_inputs [get_ports {wide trim_high gap}]
 set fb_outputs [get_ports ref_lost]
-set logic_outputs [get_ports {reg_read_data[*] t[*] b1 b0 trim[*] clear trim_check bias_en out_en pfd_en park lock}]
+set logic_outputs [get_ports {reg_read_data[*] t[*] b1 b0 trim[*] clear trim_check clear_gap bias_en out_en pfd_en park lock}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
@@ -33,7 +33,7 @@ set_timing_derate -late 1.05
 set_input_delay -clock clk_logic 0.0 [get_ports rstb]
 set_false_path -from [get_ports rstb]
 
-# wide and trim_high are asynchronous and enter through synchronisers, so only
+# wide, trim_high and gap are asynchronous and enter through synchronisers, so only
 # the setup check bounds the wire to the first stage
 set_false_path -hold -from $loose_inputs
 
@@ -42,9 +42,9 @@ set_false_path -hold -from $loose_inputs
 set_max_delay 4.0 -ignore_clock_latency -from [get_clocks clk_logic] -to [get_clocks cnt_clk]
 set_false_path -hold -from [get_clocks clk_logic] -to [get_clocks cnt_clk]
 
-# acknowledge enters a synchroniser, and the count beside it is held from before
-# acknowledge rises until request falls; it is taken two clk_logic edges after
-# acknowledge at the earliest, so one period bounds the skew of the bus
+# acknowledge and counting enter synchronisers, and the count and whole beside them
+# are held from before acknowledge rises until request falls; they are taken two
+# clk_logic edges after acknowledge at the earliest, so one period bounds the skew of the bus
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks cnt_clk] -to [get_clocks clk_logic]
 set_false_path -hold -from [get_clocks cnt_clk] -to [get_clocks clk_logic]
 

@@ -355,17 +355,21 @@ class SearchClock:
 
 RESET_SYNC_EDGES = 2
 SYNC_EDGES = 2
+SEARCH_WINDOWS = 6
 
 
-def calibrate(timing, oscillator, pump, trim_high, fref=REFERENCE, phase=0.0, window=WINDOW):
+def calibrate(timing, oscillator, pump, trim_high, fref=REFERENCE, phase=0.0, window=WINDOW, repeat=None):
     """Reset to the lock pin, edge by edge as the sequencer runs: start-up wait, trim, the six counted windows with
     their request and acknowledge, loop closure and lock detection.
 
     phase is the divider chain's state at reset in oscillator cycles (0 to 64), which sets where the counting
-    clock's edges fall against the windows.
+    clock's edges fall against the windows. repeat is the index (0 to 5) of one window that is measured twice, as
+    after a gap in the reference, or None.
     """
     if not 0 <= phase < 2 * CYCLES_PER_COUNT:
         raise CalibrationError(f"divider phase {phase!r} must lie in [0, 64)")
+    if repeat is not None and (isinstance(repeat, bool) or not isinstance(repeat, int) or not 0 <= repeat < SEARCH_WINDOWS):
+        raise CalibrationError(f"repeated window {repeat!r} must be a window index from 0 to {SEARCH_WINDOWS - 1}")
     logic = 2 / fref
     edge_time = lambda n: n * logic
     trim, _ = trim_search(trim_high)
@@ -377,23 +381,27 @@ def calibrate(timing, oscillator, pump, trim_high, fref=REFERENCE, phase=0.0, wi
     edge += 1
 
     clock = SearchClock(oscillator, timing.ResetBandCode, phase)
+    windows = 0
 
     def read(code):
-        nonlocal edge
-        # the trial reaches the bank one edge after the sequencer sets it
-        clock.run(edge_time(edge + 1))
-        clock.code = code
-        edge += timing.SettleCycles
-        clock.run(edge_time(edge))
-        opened = clock.phase
-        edge += timing.WindowCycles
-        clock.run(edge_time(edge))
-        count = math.floor(clock.phase / CYCLES_PER_COUNT) - math.floor(opened / CYCLES_PER_COUNT)
-        # request crosses on cnt_clk, which acknowledges on its third rising edge, and the acknowledge crosses back
-        rising = (math.floor(clock.phase / (2 * CYCLES_PER_COUNT)) + 3) * 2 * CYCLES_PER_COUNT
-        acknowledged = clock.time_of(rising)
-        first = math.floor(acknowledged / logic + 1e-9) + 1
-        edge = min(first + SYNC_EDGES, edge + timing.AckTimeoutCycles)
+        nonlocal edge, windows
+        for _ in range(2 if windows == repeat else 1):
+            # the trial reaches the bank one edge after the sequencer sets it
+            clock.run(edge_time(edge + 1))
+            clock.code = code
+            edge += timing.SettleCycles
+            clock.run(edge_time(edge))
+            opened = clock.phase
+            edge += timing.WindowCycles
+            clock.run(edge_time(edge))
+            count = math.floor(clock.phase / CYCLES_PER_COUNT) - math.floor(opened / CYCLES_PER_COUNT)
+            # request crosses on cnt_clk, which acknowledges on its third rising edge, and the acknowledge crosses
+            # back; the result is taken no sooner than GapReadCycles after the window closes
+            rising = (math.floor(clock.phase / (2 * CYCLES_PER_COUNT)) + 3) * 2 * CYCLES_PER_COUNT
+            acknowledged = clock.time_of(rising)
+            first = math.floor(acknowledged / logic + 1e-9) + 1
+            edge = min(max(first + SYNC_EDGES, edge + timing.GapReadCycles), edge + timing.AckTimeoutCycles)
+        windows += 1
         return count
 
     search = band_search(read, timing)
@@ -411,6 +419,17 @@ def calibrate(timing, oscillator, pump, trim_high, fref=REFERENCE, phase=0.0, wi
         return Calibration(trim, search.code, search.count, search.trials, edge_time(close), math.nan,
                            f"no lock within {timing.LockTimeoutCycles} logic cycles of closing the loop")
     return Calibration(trim, search.code, search.count, search.trials, edge_time(close), lock)
+
+
+def lock_one_repeat(timing, oscillator, pump, trim_high, phases, fref=REFERENCE, window=WINDOW):
+    """The latest lock over the divider phases at reset with any one of the six windows measured twice, or the first
+    run that fails."""
+    runs = [calibrate(timing, oscillator, pump, trim_high, fref, phase, window, repeat)
+            for repeat in range(SEARCH_WINDOWS) for phase in phases]
+    if not runs:
+        raise CalibrationError("no divider phase to run")
+    failed = [run for run in runs if run.cal_fail]
+    return failed[0] if failed else max(runs, key=lambda run: run.lock)
 
 
 # reference loss and return

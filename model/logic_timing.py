@@ -22,6 +22,7 @@ class LogicTiming:
     TargetCount: int
     CountTolerance: int
     AckTimeoutCycles: int
+    GapReadCycles: int
     LockCycles: int
     LockTimeoutCycles: int
     LossFbCycles: int
@@ -67,8 +68,8 @@ def parse(text, source="package"):
 
 
 def check(timing, source):
-    positive = ("StartupCycles", "TrimCompareCycles", "SettleCycles", "WindowCycles", "TargetCount", "AckTimeoutCycles", "LockCycles",
-                "LockTimeoutCycles", "LossFbCycles", "ReturnFbCycles")
+    positive = ("StartupCycles", "TrimCompareCycles", "SettleCycles", "WindowCycles", "TargetCount", "AckTimeoutCycles", "GapReadCycles",
+                "LockCycles", "LockTimeoutCycles", "LossFbCycles", "ReturnFbCycles")
     for name in positive:
         if getattr(timing, name) <= 0:
             raise LogicTimingError(f"{source}: {name} must be positive, got {getattr(timing, name)}")
@@ -76,6 +77,9 @@ def check(timing, source):
         raise LogicTimingError(f"{source}: reset band {timing.ResetBandCode} or trim {timing.ResetTrimCode} out of range")
     if timing.CountTolerance < 0 or timing.CountTolerance >= timing.TargetCount:
         raise LogicTimingError(f"{source}: count tolerance {timing.CountTolerance} against target {timing.TargetCount}")
+    if timing.GapReadCycles >= timing.AckTimeoutCycles:
+        raise LogicTimingError(f"{source}: gap read after {timing.GapReadCycles} cycles, at or past the acknowledge timeout of "
+                               f"{timing.AckTimeoutCycles}")
 
 
 def read(path=PACKAGE):

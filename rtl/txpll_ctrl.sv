@@ -7,6 +7,7 @@ module txpll_ctrl
   input  logic                    rstb,
   input  logic                    wide,
   input  logic                    trim_high,
+  input  logic                    gap,
   input  logic [AddressWidth-1:0] reg_address,
   input  logic [DataWidth-1:0]    reg_write_data,
   input  logic                    reg_write,
@@ -19,6 +20,7 @@ module txpll_ctrl
   output logic                    park,
   output logic [2:0]              trim,
   output logic                    trim_check,
+  output logic                    clear_gap,
   output logic                    bias_en,
   output logic                    out_en,
   output logic                    lock,
@@ -30,7 +32,7 @@ module txpll_ctrl
   logic [2:0] trim_value, trim_searched;
   logic [4:0] band_override, trial, calibrated;
   logic trim_run, trim_done, band_run, band_done, searching;
-  logic window, request, acknowledge;
+  logic window, request, acknowledge, counting, whole;
   logic [CountWidth-1:0] measured, count;
   logic sequencer_park, sequencer_pfd_en, cal_fail, busy;
   logic locked, lost, loss_seen, loss_seen_logic, lost_logic, loss_clear;
@@ -64,12 +66,12 @@ module txpll_ctrl
 
   txpll_band_search band_search (
     .clock(clk_logic), .reset_n(logic_reset_n),
-    .run(band_run), .loss_seen(loss_seen_logic), .acknowledge, .measured,
-    .done(band_done), .searching, .window, .request, .trial, .code(calibrated), .count
+    .run(band_run), .loss_seen(loss_seen_logic), .gap, .counting, .acknowledge, .whole, .measured,
+    .done(band_done), .searching, .window, .request, .clear_gap, .trial, .code(calibrated), .count
   );
 
   txpll_counter counter (
-    .cnt_clk, .reset_n(count_reset_n), .window, .request, .acknowledge, .count(measured)
+    .cnt_clk, .reset_n(count_reset_n), .window, .request, .counting, .acknowledge, .whole, .count(measured)
   );
 
   txpll_lock_detector lock_detector (

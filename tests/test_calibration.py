@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -175,9 +176,60 @@ def test_calibration_from_reset_to_lock():
     assert run.trim == 4 and run.code == 18
     assert abs(run.count - 512) <= 1
     # reset synchroniser, start-up, begin, trim, six windows of settle, count and a five- or six-edge handshake
-    fixed = 2 + 448 + 1 + 50 + 1 + 6 * (16 + 256) + 1
-    assert fixed + 6 * 5 <= run.close / LOGIC <= fixed + 6 * 6
+    fixed = 2 + 256 + 1 + 50 + 1 + 6 * (16 + 256) + 1
+    assert fixed + 6 * 5 <= round(run.close / LOGIC) <= fixed + 6 * 6
     assert run.close + TIMING.LockCycles * LOGIC <= run.lock < run.close + 2e-6
+
+
+def test_a_late_gap_read_sets_every_handshake():
+    # with the gap read after ten edges, past the acknowledge, each handshake takes exactly ten
+    timing = dataclasses.replace(TIMING, GapReadCycles=10)
+    run = cal.calibrate(timing, bands(), PUMP, {code: code > 4 for code in range(8)}, phase=10.0)
+    assert round(run.close / LOGIC) == 2 + 256 + 1 + 50 + 1 + 6 * (16 + 256 + 10) + 1
+
+
+@pytest.mark.parametrize("repeat", range(6))
+def test_one_repeated_window_adds_one_settle_window_and_handshake(repeat):
+    oscillator, high = bands(), {code: code > 4 for code in range(8)}
+    plain = cal.calibrate(TIMING, oscillator, PUMP, high, phase=10.0)
+    again = cal.calibrate(TIMING, oscillator, PUMP, high, phase=10.0, repeat=repeat)
+    # the repeat moves the counting clock's phase against the later windows, so a count can move by one
+    assert again.code == plain.code and abs(again.count - plain.count) <= 1
+    assert [code for code, _ in again.trials] == [code for code, _ in plain.trials]
+    assert 16 + 256 + 5 <= round((again.close - plain.close) / LOGIC) <= 16 + 256 + 6
+    assert again.close + TIMING.LockCycles * LOGIC <= again.lock < again.close + 2e-6
+
+
+def test_a_repeated_window_keeps_the_lock_time_within_20_us():
+    run = cal.calibrate(TIMING, bands(), PUMP, {code: code > 4 for code in range(8)}, phase=10.0,
+                        repeat=cal.SEARCH_WINDOWS - 1)
+    assert not run.cal_fail and 17e-6 < run.lock < 20e-6
+
+
+def test_the_latest_lock_with_one_repeat_is_kept_in_either_order():
+    oscillator, high = bands(), {code: code > 4 for code in range(8)}
+    locks = [cal.calibrate(TIMING, oscillator, PUMP, high, phase=phase, repeat=repeat).lock
+             for phase in (10.0, 40.0) for repeat in range(6)]
+    assert max(locks) - min(locks) > 10 * LOGIC
+    for phases in ((10.0, 40.0), (40.0, 10.0)):
+        worst = cal.lock_one_repeat(TIMING, oscillator, PUMP, high, phases)
+        assert not worst.cal_fail and worst.lock == max(locks)
+
+
+def test_a_failing_calibration_with_one_repeat_is_returned():
+    worst = cal.lock_one_repeat(TIMING, bands(top=7.9e9, step=40e6), PUMP, {code: False for code in range(8)}, (0.0, 20.0))
+    assert worst.cal_fail and "count" in worst.fail
+
+
+def test_one_repeat_without_phases_fails():
+    with pytest.raises(cal.CalibrationError):
+        cal.lock_one_repeat(TIMING, bands(), PUMP, {code: False for code in range(8)}, ())
+
+
+@pytest.mark.parametrize("repeat", [-1, 6, 2.0, True, "5"])
+def test_a_repeat_that_is_no_window_fails(repeat):
+    with pytest.raises(cal.CalibrationError):
+        cal.calibrate(TIMING, bands(), PUMP, {code: False for code in range(8)}, repeat=repeat)
 
 
 def test_an_unreachable_band_fails_calibration():

@@ -9,7 +9,8 @@ CASES = Path(__file__).parent / "cases"
 
 def test_reads_every_constant_in_its_literal_form():
     timing = read(CASES / "txpll_pkg_good.sv")
-    assert timing.StartupCycles == 448
+    assert timing.StartupCycles == 256
+    assert timing.GapReadCycles == 4
     assert timing.SettleCycles == 16
     assert timing.WindowCycles == 256
     assert timing.LockTimeoutCycles == 512
@@ -33,6 +34,8 @@ def good_text():
     ("LossFbCycles = 6;", "LossFbCycles = 'b102;"),
     ("LossFbCycles = 6;", "LossFbCycles = 0;"),
     ("ResetBandCode = 16;", "ResetBandCode = 32;"),
+    ("GapReadCycles = 3'd4;", "GapReadCycles = 32;"),
+    ("GapReadCycles = 3'd4;", "GapReadCycles = 0;"),
     ("CountTolerance = 3;", "CountTolerance = 3;\n  localparam int CountTolerance = 4;"),
     ("package txpll_pkg;", "package other_pkg;"),
 ])
@@ -48,6 +51,12 @@ def test_a_commented_out_constant_counts_as_missing():
         parse(good_text().replace("  localparam int LockCycles = 32;", "  // localparam int LockCycles = 32;"))
 
 
+def test_a_missing_gap_read_fails():
+    with pytest.raises(LogicTimingError):
+        parse(good_text().replace("  localparam int GapReadCycles = 3'd4;\n", ""))
+
+
 def test_the_project_package_reads():
     timing = read()
     assert timing.WindowCycles > 0 and timing.TargetCount > timing.CountTolerance
+    assert timing.StartupCycles == 256

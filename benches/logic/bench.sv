@@ -20,23 +20,23 @@ module bench;
   wire  [15:0] reg_read_data;
   wire  [6:0]  t;
   wire  [2:0]  trim;
-  wire         b1, b0, pfd_en, clear, park, trim_check, bias_en, out_en, lock, ref_lost;
-  wire         reference, clk_logic, cnt_clk, fb, wide, trim_high;
+  wire         b1, b0, pfd_en, clear, park, trim_check, clear_gap, bias_en, out_en, lock, ref_lost;
+  wire         reference, clk_logic, cnt_clk, fb, wide, trim_high, gap;
 
   txpll_ctrl dut (
-    .clk_logic, .cnt_clk, .fb, .rstb, .wide, .trim_high,
+    .clk_logic, .cnt_clk, .fb, .rstb, .wide, .trim_high, .gap,
     .reg_address, .reg_write_data, .reg_write, .reg_read_data,
-    .t, .b1, .b0, .pfd_en, .clear, .park, .trim, .trim_check, .bias_en, .out_en, .lock, .ref_lost
+    .t, .b1, .b0, .pfd_en, .clear, .park, .trim, .trim_check, .clear_gap, .bias_en, .out_en, .lock, .ref_lost
   );
 
   loop_model loop (
-    .rstb, .t, .b1, .b0, .pfd_en, .clear, .park, .trim, .trim_check, .bias_en,
-    .reference, .clk_logic, .cnt_clk, .fb, .wide, .trim_high
+    .rstb, .t, .b1, .b0, .pfd_en, .clear, .park, .trim, .trim_check, .bias_en, .clear_gap,
+    .reference, .clk_logic, .cnt_clk, .fb, .wide, .trim_high, .gap
   );
 
   string folder, name;
   int failures = 0, cases = 0, case_failures = 0;
-  int windows = 0, searches = 0;
+  int windows = 0, searches = 0, gaps = 0, losses = 0;
   int window_codes [0:15];
   real worst_flag = 0.0, worst_relock = 0.0;
 
@@ -46,6 +46,8 @@ module bench;
   end
 
   always @(posedge trim_check) searches++;
+  always @(posedge gap) gaps++;
+  always @(posedge ref_lost) losses++;
 
   function automatic int code();
     int count = 0;
@@ -94,6 +96,8 @@ module bench;
     #20000;
     windows = 0;
     searches = 0;
+    gaps = 0;
+    losses = 0;
     rstb = 1'b1;
   endtask
 
@@ -168,16 +172,21 @@ module bench;
 
   task automatic stopped_count_clock();
     logic [15:0] status;
+    real started;
     begin_case("stopped_count_clock");
     power_up("typ");
     loop.count_clock_stopped = 1'b1;
+    started = $realtime;
     wait_settled(40 * Microsecond);
     read_register(StatusAddress, status);
     check(dut.cal_fail === 1'b1 && lock === 1'b0, "cal_fail without lock");
     check(status[15:6] == 0, $sformatf("count %0d reads 0", status[15:6]));
     check(status[1] === 1'b1, "cal_fail in STATUS");
     check(code() == 0, $sformatf("code %0d is 0", code()));
+    check(windows == 6, $sformatf("%0d windows, none repeated", windows));
     check(park === 1'b1 && pfd_en === 1'b0, "parked");
+    $display("  stopped_count_clock: code %0d, count %0d, %0d windows, cal_fail after %0.2f us", code(), status[15:6], windows,
+             ($realtime - started) / Microsecond);
     end_case();
   endtask
 
@@ -279,6 +288,127 @@ module bench;
     check(windows == 7, $sformatf("%0d windows", windows));
     check(window_codes[3] == window_codes[2], $sformatf("window of code %0d repeated (next was %0d)", window_codes[2], window_codes[3]));
     check(nearest(code()), $sformatf("code %0d is nearest 8 GHz", code()));
+    end_case();
+  endtask
+
+  task automatic into_window(input int number);
+    while (windows < number) #100;
+    #(100 * LogicPeriod);
+  endtask
+
+  // reference edges dropped in the middle of a window, or in its last reference period
+  task automatic drop_in_window(input int number, input int edges);
+    into_window(number);
+    loop.dropped = edges;
+  endtask
+
+  task automatic drop_at_close(input int number, input int edges);
+    while (windows < number || dut.band_search.timer != WindowCycles - 1) #100;
+    @(negedge clk_logic) loop.dropped = edges;
+  endtask
+
+  task automatic gap_outcome(input string title, input real started, input int expected_windows, input int expected_gaps,
+                             input int repeated_first, input int repeated_second);
+    logic [15:0] status;
+    real lock_us;
+    int count;
+    wait_settled(40 * Microsecond);
+    lock_us = ($realtime - started) / Microsecond;
+    read_register(StatusAddress, status);
+    count = status[15:6];
+    check(lock === 1'b1 && dut.cal_fail === 1'b0, "lock without cal_fail");
+    check(nearest(code()), $sformatf("code %0d is nearest 8 GHz", code()));
+    check(count - loop.band_hz[code()] * CountsPerHz < 1.0 && loop.band_hz[code()] * CountsPerHz - count < 1.0,
+          $sformatf("count %0d matches band %0d", count, code()));
+    check(windows == expected_windows, $sformatf("%0d windows", windows));
+    check(gaps == expected_gaps && losses == 0, $sformatf("%0d gap flags and %0d losses", gaps, losses));
+    check(window_codes[repeated_first - 1] == window_codes[repeated_first],
+          $sformatf("window of code %0d repeated (next was %0d)", window_codes[repeated_first - 1], window_codes[repeated_first]));
+    if (repeated_second > 0)
+      check(window_codes[repeated_second - 1] == window_codes[repeated_second],
+            $sformatf("window of code %0d repeated (next was %0d)", window_codes[repeated_second - 1], window_codes[repeated_second]));
+    if (expected_windows == 7) check(lock_us <= 20.0, $sformatf("lock after %0.2f us with one repeated window", lock_us));
+    $display("  %s: code %0d, count %0d, %0d windows, lock after %0.2f us", title, code(), count, windows, lock_us);
+  endtask
+
+  task automatic gap_in_window(input string title, input int edges, input bit at_close);
+    real started;
+    begin_case(title);
+    power_up("typ");
+    started = $realtime;
+    if (at_close) drop_at_close(5, edges);
+    else drop_in_window(5, edges);
+    gap_outcome(title, started, 7, 1, 5, 0);
+    end_case();
+  endtask
+
+  task automatic gap_in_two_windows();
+    real started;
+    begin_case("gap_two_windows");
+    power_up("typ");
+    started = $realtime;
+    drop_in_window(4, 1);
+    drop_in_window(6, 1);
+    gap_outcome("gap_two_windows", started, 8, 2, 4, 6);
+    end_case();
+  endtask
+
+  // the repeat of the second window is gapped as well, so code 8 reads no count, its bit is dropped
+  // and the search ends on codes 7 and 8, far above 512
+  task automatic gap_in_window_twice();
+    logic [15:0] status;
+    real started;
+    int count;
+    bit closed = 1'b0;
+    begin_case("gap_same_window_twice");
+    power_up("typ");
+    started = $realtime;
+    drop_in_window(2, 1);
+    drop_in_window(3, 1);
+    while (!(lock || dut.cal_fail) && $realtime - started < 40 * Microsecond) begin
+      if (pfd_en) closed = 1'b1;
+      #100;
+    end
+    read_register(StatusAddress, status);
+    count = status[15:6];
+    check(dut.cal_fail === 1'b1 && lock === 1'b0 && !closed, "cal_fail from the count check, loop never closed");
+    check(windows == 7 && window_codes[1] == 8 && window_codes[2] == 8 && window_codes[3] == 4,
+          $sformatf("%0d windows, codes %0d %0d %0d", windows, window_codes[1], window_codes[2], window_codes[3]));
+    check(gaps == 2 && losses == 0, $sformatf("%0d gap flags and %0d losses", gaps, losses));
+    check(distance(count) > CountTolerance, $sformatf("final count %0d off target", count));
+    check(park === 1'b1 && pfd_en === 1'b0, "parked");
+    $display("  gap_same_window_twice: code %0d, count %0d, %0d windows, cal_fail after %0.2f us", code(), count, windows,
+             ($realtime - started) / Microsecond);
+    end_case();
+  endtask
+
+  // cnt_clk held from reset until the sixth window, so five acknowledge timeouts walk the search to code 0,
+  // where the partly counted window is repeated and the whole count of code 0 fails the count check
+  task automatic late_count_clock();
+    logic [15:0] status;
+    real started;
+    int count;
+    bit closed = 1'b0;
+    begin_case("count_clock_late_start");
+    power_up("typ");
+    loop.count_clock_stopped = 1'b1;
+    started = $realtime;
+    into_window(6);
+    loop.count_clock_stopped = 1'b0;
+    while (!(lock || dut.cal_fail) && $realtime - started < 40 * Microsecond) begin
+      if (pfd_en) closed = 1'b1;
+      #100;
+    end
+    read_register(StatusAddress, status);
+    count = status[15:6];
+    check(dut.cal_fail === 1'b1 && lock === 1'b0 && !closed, "cal_fail from the count check, loop never closed");
+    check(windows == 7 && window_codes[5] == 0 && window_codes[6] == 0,
+          $sformatf("%0d windows, the last two of codes %0d and %0d", windows, window_codes[5], window_codes[6]));
+    check(code() == 0 && count - loop.band_hz[0] * CountsPerHz < 1.0 && loop.band_hz[0] * CountsPerHz - count < 1.0,
+          $sformatf("code %0d with the whole count %0d of band 0", code(), count));
+    check(park === 1'b1 && pfd_en === 1'b0, "parked");
+    $display("  count_clock_late_start: code %0d, count %0d, %0d windows, cal_fail after %0.2f us", code(), count, windows,
+             ($realtime - started) / Microsecond);
     end_case();
   endtask
 
@@ -408,6 +538,12 @@ module bench;
     wide_in_lock();
     loss_in_lock();
     loss_in_window();
+    gap_in_window("gap_one_edge", 1, 1'b0);
+    gap_in_window("gap_two_edges_at_close", 2, 1'b1);
+    gap_in_window("gap_four_edges", 4, 1'b0);
+    gap_in_two_windows();
+    gap_in_window_twice();
+    late_count_clock();
     trim_search();
     registers();
     manual_band();

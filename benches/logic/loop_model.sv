@@ -11,12 +11,14 @@ module loop_model (
   input  logic [2:0] trim,
   input  logic       trim_check,
   input  logic       bias_en,
+  input  logic       clear_gap,
   output logic       reference,
   output logic       clk_logic,
   output logic       cnt_clk,
   output logic       fb,
   output logic       wide,
-  output logic       trim_high
+  output logic       trim_high,
+  output logic       gap
 );
 
   localparam real Vdd = 1.2;
@@ -25,6 +27,7 @@ module loop_model (
   localparam real WideWindow = 400.0;
   localparam real ComparatorSettle = 60000.0;
   localparam real DividerDelay = 80.0;
+  localparam real GapThreshold = 1.5 * RefPeriod;
 
   // set by the bench
   real pump_current, resistor, c1, c2;
@@ -35,6 +38,7 @@ module loop_model (
   real reference_shift = 0.0;
   bit  reference_on = 1'b1;
   bit  count_clock_stopped = 1'b0;
+  int  dropped = 0;
 
   // seen by the bench
   real first_missing = -1.0;
@@ -43,6 +47,7 @@ module loop_model (
 
   real v1 = Middle, v2 = Middle, updated = 0.0, current = 0.0;
   real pulse_start = 0.0, settle_until = 0.0, next_edge = 1000.0;
+  int  gap_started = 0, gap_expired = 0;
   bit  up = 1'b0, down = 1'b0, parked = 1'b1;
 
   function automatic int code();
@@ -86,6 +91,8 @@ module loop_model (
     reference_shift = 0.0;
     reference_on = 1'b1;
     count_clock_stopped = 1'b0;
+    dropped = 0;
+    gap = 1'b0;
     first_missing = -1.0;
     first_return = -1.0;
   endtask
@@ -120,20 +127,36 @@ module loop_model (
     if ($realtime - pulse_start > WideWindow) wide = 1'b1;
   endtask
 
-  // reference with an edge that can be held back or left out
+  // reference with an edge that can be held back, a few edges dropped, or all left out
   initial begin
     reference = 1'b0;
     forever begin
       #(next_edge - $realtime);
-      if (reference_on) begin
+      if (!reference_on) begin
+        if (first_missing < 0.0) first_missing = $realtime;
+      end else if (dropped > 0) dropped--;
+      else begin
         if (first_missing >= 0.0 && first_return < 0.0) first_return = $realtime;
         reference = 1'b1;
         #(RefPeriod / 2) reference = 1'b0;
-      end else if (first_missing < 0.0) first_missing = $realtime;
+      end
       next_edge = next_edge + RefPeriod + reference_shift;
       reference_shift = 0.0;
     end
   end
+
+  // refbuf's gap flag, sticky and held low by clear_gap, whose fall restarts the timer,
+  // with each start numbered so that only the latest one's expiry sets the flag
+  initial gap = 1'b0;
+
+  always @(posedge reference or negedge clear_gap) begin
+    gap_started++;
+    gap_expired <= #(GapThreshold) gap_started;
+  end
+
+  always @(gap_expired) if (gap_expired == gap_started && clear_gap !== 1'b1) gap = 1'b1;
+
+  always @(posedge clear_gap) gap = 1'b0;
 
   // oscillator divided by 32, stopped without bias
   initial begin

@@ -1,13 +1,14 @@
 package txpll_pkg;
 
   // timing in clk_logic cycles
-  localparam int StartupCycles = 448;
+  localparam int StartupCycles = 256;
   localparam int TrimCompareCycles = 16;
   localparam int SettleCycles = 5'd16;
   localparam int WindowCycles = 25six;
   localparam int TargetCount = 512;
   localparam int CountTolerance = 3;
   localparam int AckTimeoutCycles = 32;
+  localparam int GapReadCycles = 3'd4;
   localparam int LockCycles = 32;
   localparam int LockTimeoutCycles = 'd512;
   localparam int LossFbCycles = 6;

@@ -1,7 +1,7 @@
 package txpll_pkg;
 
   // timing in clk_logic cycles
-  localparam int StartupCycles = 448;
+  localparam int StartupCycles = 256;
   localparam int TrimCompareCycles = 16;
   localparam int SettleCycles = 5'd16;
   localparam int WindowCycles = 'h100;
