@@ -106,9 +106,11 @@ The control logic is the SystemVerilog module txpll_ctrl in rtl/txpll_ctrl.sv, w
 Calibration
 ~~~~~~~~~~~
 
-After reset the logic calibrates on its own. It holds the band code at 16, parks the control voltage, holds the PFD reset and enables the bias, then waits for the bias and the oscillator to start. It sets the pump trim by three comparisons and searches the band code over six counting windows. It then releases park, enables the PFD and waits for lock. In the logic bench, with band tables shaped like those of the three corners, lock is reached 17.6 to 17.7 us after reset, and the model bench gives the lock times of each corner in the rows table below.
+After reset the logic calibrates on its own. It holds the band code at 16, parks the control voltage, holds the PFD reset and enables the bias, then waits for the bias and the oscillator to start. It sets the pump trim by three comparisons and searches the band code over six counting windows. It then releases park, enables the PFD and waits for lock. In the logic bench, with band tables shaped like those of the three corners, lock is reached 16.1 to 16.4 us after reset, and 18.3 us when one window is measured again, and the model bench gives the lock times of each corner in the rows table below.
 
 The pump trim is set by successive approximation from code 4. Each comparison holds trim_check high for 16 cycles and reads the synchronised trim_high at its end, and a high result clears the bit under trial. The band search decides the five code bits from the most significant one. Each trial code is applied for 16 cycles, and both edges of cnt_clk are then counted over 256 cycles, which gives 512 counts at 8.000 GHz. A count above 512 keeps the bit, because a higher code adds capacitance and lowers the frequency. A sixth window measures the code on the other side of the crossing from the fifth trial, and the code whose count is nearer 512 is kept, a tie going to the code of the sixth window. The counter saturates, and its count is read through a request and acknowledge pair once it has stopped. An acknowledge that is missing for 32 cycles reads as a count of 0.
+
+A window is measured again, once, when refbuf's gap flag was set during it or when the counting clock did not run from its start. A gap shorter than the loss detector's 6 fb cycles stretches clk_logic and lengthens the window by about one count an edge, and the loss detector on fb cannot see it. clear_gap is high for 13 cycles of each settling time and released two cycles before the window opens. The flag is synchronised on clk_logic and read with the count, no sooner than 4 cycles after the window closes. The counter reports with its count whether it saw the window closed before it opened, and its synchronised window level must be low as the window opens and high 8 cycles later. A missing acknowledge reads as a count of 0 and is never repeated, so a stopped counting clock still reaches the failure path, and a repeat that is flagged again, or again not counted from its start, reads as a count of 0. One repeat adds about 2.2 us, which the model bench's own row lock_time_one_repeat holds under 20 us; two repeated windows took lock to 20.84 us in the logic bench's case gap_two_windows. The trim comparisons, the final count check and the lock detector do not use the flag, because the trim does not count fb and a missing edge in lock sets wide and drops lock like any other wide cycle.
 
 Calibration fails when the final count lies more than 3 counts from 512, or when lock is not declared within 512 cycles of closing the loop. cal_fail is then set and the loop stays parked with the PFD held reset until the calibration is started again. Writing 1 to CTRL.start repeats the calibration from the trim search, and is ignored during the start-up wait and while the logic is disabled.
 
@@ -146,7 +148,7 @@ Control logic
    * - Parameter
      - Value
    * - start-up wait (StartupCycles)
-     - 448 clk_logic cycles, 3.58 us
+     - 256 clk_logic cycles, 2.05 us
    * - each trim comparison (TrimCompareCycles)
      - 16 clk_logic cycles
    * - settling before each window (SettleCycles)
@@ -437,7 +439,7 @@ The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter
 
 .. image:: plots/tuning_curves.png
 
-The bank is 31 equal unit cells, four on each thermometer line t0 to t6, two on b1 and one on b0, so that every cell has the unit's ratio. A unit is two cap_cmim plates of 4 um by 3.35 um with their top plates on the tank, an sg13_lv_nmos switch of 8 um in four fingers between the bottom plates, two rhigh bias resistors of 50 kOhm from the bottom plates to a local bias node, and a minimum inverter that pulls that node to vss when the cell is on and to the shared off-plate level of 0.8 vdd when it is off. The off-plate level comes from an rhigh divider held by a 0.15 pF cap_cmim.
+The bank is 31 equal unit cells, four on each thermometer line t0 to t6, two on b1 and one on b0, so that every cell has the unit's ratio. A unit is two cap_cmim plates of 4 um by 3.25 um with their top plates on the tank, an sg13_lv_nmos switch of 8 um in four fingers between the bottom plates, two rhigh bias resistors of 50 kOhm from the bottom plates to a local bias node, and a minimum inverter that pulls that node to vss when the cell is on and to the shared off-plate level of 0.8 vdd when it is off. The off-plate level comes from an rhigh divider held by a 0.15 pF cap_cmim.
 
 ``layout/cdac_bank.py`` draws the unit once from the kit's parametric cells and places it 31 times in three columns of eleven rows, the middle column mirrored, with the divider in the two free slots (``make layout`` writes build/gds). Each unit is mirror-symmetric about its vertical axis, with the outp plate and its TopMetal1 bus on the left and the outn plate and bus on the right, so that the two tank nets see the same wiring and their buses never run side by side. The control lines run on Metal4 across the rail band of each row. ``signoff run signoff/cdac_bank.toml`` passes DRC with the kit's deck, matches the bank and the unit by LVS, extracts them for capacitance, and runs the bank bench on the extracted netlists at the three corners. It also plants a switch whose a side is left unconnected, which LVS catches. The bank bench drives each side of the bank with half of a 1 V test signal at 8 GHz about mid-supply and reads the differential capacitance and parallel resistance with every cell on and every cell off, and those of one unit cell.
 
@@ -447,6 +449,8 @@ The other configuration's benches simulate the extracted bank. ``make extract`` 
 
 Phase detector and pump
 -----------------------
+
+refbuf squares the AC-coupled reference and flags a missing reference edge with a timer that does not use the oscillator. At each rising edge of ref a sample pulse copies a period ramp (four 13 fF cap_cmim units charged through 170 kOhm of rppd) onto a held capacitor of four units, and a restart pulse then empties the period ramp and a timer ramp of five units charged through an equal resistor. A two-stage comparator sets a sticky latch on gap when the timer passes the held voltage, and clear_gap holds the latch and the timer reset. Both ramps run the same curve through the same voltages, so the threshold is their capacitance ratio in reference periods, with the restart and the comparator's delay, whatever the resistor corner, supply and temperature. The refbuf bench drives ref_in with a 250 MHz source through 50 Ohm with one period stretched, and bisects the threshold in ten runs to 0.01 period (row gap_threshold, in the results); in runs outside CI it read 1.44 to 1.56 periods at the four crossings. gap comes up high from power-up, and the logic clears it before each window. The held voltage needs about 12 reference periods after the reference starts or returns before the threshold is under 1.8 periods. refbuf takes 0.183 mW at typ in the refbuf bench, of which the timer takes about 0.057 mW; the power by block above was measured before the timer was added. Mismatch was not run on the timer.
 
 The PFD resets through a NAND of buffered copies of its flip-flop outputs and three inverters, the first two loaded by nmos gates, so that the reset outlasts the pump's settling at every corner and follows the pump's speed. Both pump pulses then last 540 to 1080 ps at lock over the corners, and the charge per unit phase error is Icp within 5%. The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. For pd_gain it holds vctrl at the corner's lock voltage with a source, steps fb from -50 to +50 ps at the pfd's pins in 25 ps steps, and divides the least-squares slope of the cycle-average current, times the 4 ns period, by the mean of the up and down currents with each switch held on. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The window bench runs the wide flag with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it with fb leading and with fb lagging. The project's rows wide_window_lead and wide_window_lag hold each to 300 to 500 ps, the 400 ps of the design within a quarter either way. The same bench gives the settling of bias_cgm and of the pump current after enable. It runs at the three corners only, because no mismatch row uses it.
 

@@ -46,6 +46,7 @@ The figures in this section come from ``signoff run signoff/cdac_bank.toml`` and
 - With four columns, outp had one bus more than outn, and its wiring was 79 fF against 72 fF. Three columns with the middle one mirrored give 59.5 fF against 57.2 fF.
 - With the 18 um switch the extracted bank's ratio was 2.08 to 2.27 against 3.06 to 3.41 on the schematic. The switch's interleaved Metal1 strips put 1.96 fF between the plates, and each plate carries about 1.5 fF to the substrate from its Metal5 and its wiring, so the off capacitance rose by half. The switch was cut to 8 um in four fingers, which gave 2.67 to 2.96 extracted with the 3.45 um plate and gives 2.62 to 2.91 with the 3.35 um plate, at an on-state Q of about 25 against 45.
 - A narrower square plate broke TopMetal1's notch rule (TM1.b) where the bus strap meets the plate, so the plate keeps its 4 um width and is shortened instead.
+- With 4 um by 3.35 um plates the largest step at the slow, cold crossing was 50.2 MHz against 49 MHz. The plate is 3.25 um long, which gave 47.8 MHz there. A 3.20 um plate took the bank's ratio at slow_fast_passives to 2.487, because the ratio less one goes as the plate over the fixed switch and wiring capacitance of about 10.5 fF a side, and 3.25 um gives 2.509. A narrower switch would have lifted the ratio, but it raises the top band and the divider margin at slow is only 10.2% (bands 6 and 7 of the divider bench's tank at 9.713 and 9.655 GHz fail and pass).
 - Magic's netlist of the bank made a band run about eight times slower than the schematic's, which took the vco bench to 12 CPU-minutes a corner even after the first reduction. Magic keeps each rhigh body as a floating net, each bias resistor as three devices and each switch finger as a device of its own. scripts/reduce_bank.py removes each floating net exactly, by putting its capacitors in series between each pair of its neighbours, joins each resistor's segments into one device, sharing the inner nets' capacitance between the ends, joins the fingers of each transistor into one device of as many fingers, and moves the capacitance between a tank net and a quiet port to ground. With the 3.45 um plate, band 0 at slow then ran in 6 s against 75 s with Magic's netlist and 5 s with the schematic, and 39 MHz (0.45%) above Magic's netlist, and within 0.2 MHz at band 31. Joining the resistor segments alone lowered band 0 by 27 MHz, because the kit's resistor model puts the capacitance of the whole body at the ends, now nearer the plate, and joining the fingers raised it by 66 MHz, because the model then treats the four fingers' junctions as one multi-finger device's.
 
 Dividers
@@ -144,6 +145,15 @@ refbuf
 ------
 
 - A self-bias of 200 kOhm and 2.4 pF (480 ns) let a square input settle the input at the inverter's trip point, which gave a 35% duty cycle. The self-bias is 10 kOhm with 0.6 pF.
+- The gap flag's timer compares a ramp of five capacitor units against the held end of a ramp of four that runs over each reference period, both through equal rppd resistors, so the threshold is set by their ratio rather than by the resistor, the capacitor or the supply. The refbuf bench found it at 1.501, 1.553 and 1.444 reference periods at typ, slow and fast, in runs outside CI, and refbuf takes 0.18 mW at typ.
+
+Control logic, repeated window
+------------------------------
+
+- Window and request cross into cnt_clk through separate synchronisers, which can resolve one edge apart, so the counter could clear its count before acknowledging it. It now clears, and arms its report that it saw the window closed, only after two idle edges in a row.
+- A count of 0 in the fifth or sixth window does not always fail the search: the other code is kept if its count lies within 3 of 512, so the case with a gap twice in one window uses the second window.
+- In the clean-clone CI run of 7595a91, with the gap timer in refbuf and the 3.25 um bank plate, loop_gain_fit at fast read 0.8474 against its row's 0.85 (0.8633 before), with the lock at band 16 and Kvco 308.8 MHz/V against 325 before. The transistor loop's charge shortfall against the detector bench (Loop bench) is the likely cause, and it is not cured yet, so this tree stays off the main line.
+- A gap of 4 edges stalls the loss detector's toggle for 24 ns against its 6 fb cycles of 21.6 to 24 ns, so in bands above about 8.0 GHz it can take the loss path, which measures the window again without using up the repeat.
 
 outbuf
 ------

@@ -296,13 +296,13 @@ The tree with every block on transistors, the logic routed, the model bench and 
    * - G7
      - A reference gap of 2 to 4 edges inside a search window, below the loss detector's 6 fb cycles, biased the count by about one count an edge, and the search ended on code 16 with a count of 509 where code 15 counts 512.
      - serious
-     - open: a window in which refbuf flagged a missing edge is measured again, once (S4).
-     - logic bench cases with gaps of 1, 2 and 4 edges in a window
+     - Built: a window in which refbuf flagged a missing edge is measured again, once (S4).
+     - logic bench cases gap_one_edge, gap_two_edges_at_close and gap_four_edges
    * - G8
      - With cnt_clk starting 16.5 us after reset, the partly counted window passed the final count check on code 0, and only the lock timeout raised cal_fail.
      - moderate
-     - open: a window in which the counting clock did not run from its start is measured again, once (S4).
-     - logic bench case with cnt_clk starting in the last window
+     - Built: a window in which the counting clock did not run from its start is measured again, once (S4); a counting clock that starts late now fails the count check after the search rather than the lock timeout.
+     - logic bench case count_clock_late_start
 
 Review of the plan as changed after the first complete tree
 -----------------------------------------------------------
@@ -336,8 +336,8 @@ The plan as changed by G1 to G8 was read against the specification, the locked l
    * - S4
      - Repeating a window without bound breaks the failure path and the lock time, and the loss detector on fb cannot see a gap of one edge.
      - serious
-     - open: refbuf flags a missing edge with a timer of its own, its threshold between 1.2 and 1.8 reference periods, a window is repeated at most once, and the start-up wait is cut from 448 to 256 logic cycles.
-     - logic bench cases with gaps of 1, 2 and 4 edges, a gap in two windows running and a stopped cnt_clk; own row gap_threshold at every corner
+     - Built: refbuf flags a missing edge with an RC timer of its own, its threshold 1.50, 1.55 and 1.44 reference periods at typ, slow and fast in runs outside CI; a window is repeated at most once, and the start-up wait is 256 logic cycles.
+     - logic bench cases gap_two_windows, gap_same_window_twice and stopped_count_clock; own rows gap_threshold and lock_time_one_repeat
    * - S5
      - The divided clock for outbuf's first resolution has no safe source.
      - moderate
