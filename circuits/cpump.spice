@@ -81,18 +81,18 @@ xmge4 gdd park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1
 * switch drivers, sized to each gate for equal slews
 xmdu1 suo gum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=9.16u pd=4.58u $ turns the 40 um up switch off
 xmdu2 suo gum vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=4.58u pd=4.58u $ turns the 40 um up switch on
-xmdv1 sud gud vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=4.58u pd=4.58u $ half the up driver for the half-size dummy
-xmdv2 sud gud vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=2.58u pd=2.58u $ half the up driver for the half-size dummy
+xmdv1 sud gud vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=9.16u pd=4.58u $ as xmdu1, the dummy switch is as large as msuo
+xmdv2 sud gud vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=4.58u pd=4.58u $ as xmdu2
 xmdd1 sdo gdm vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.725p ad=0.725p ps=3.08u pd=3.08u $ turns the 10 um down switch on
 xmdd2 sdo gdm vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=1.78u pd=1.78u $ turns the 10 um down switch off
-xmde1 sdd gdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u $ half the down driver for the half-size dummy
-xmde2 sdd gdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.08u pd=1.08u $ half the down driver for the half-size dummy
+xmde1 sdd gdd vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.725p ad=0.725p ps=3.08u pd=3.08u $ as xmdd1, the dummy switch is as large as msdo
+xmde2 sdd gdd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=1.78u pd=1.78u $ as xmdd2
 
 * steering switches
 xmsdo vctrl sdo dcas vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.175p ad=1.45p ps=9.24u pd=6.16u $ a few millivolts at 300 ua
-xmsdd dummy sdd dcas vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.45p ad=0.725p ps=6.16u pd=3.08u $ half of msdo
+xmsdd dummy sdd dcas vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.175p ad=1.45p ps=9.24u pd=6.16u $ as msdo, so dcas keeps its voltage whichever way the current goes
 xmsuo vctrl suo usrc vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.25p ad=5.8p ps=27.9u pd=22.32u $ a few millivolts at 300 ua
-xmsud dummy sud usrc vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=16.74u pd=11.16u $ half of msuo
+xmsud dummy sud usrc vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.25p ad=5.8p ps=27.9u pd=22.32u $ as msuo, so usrc keeps its voltage whichever way the current goes
 
 * replica amplifier, nmos and pmos input pairs in parallel to cover 0.25 v to vdd - 0.25 v
 xman1 gp vctrl ntail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=7.74u pd=5.16u $ input pair, weak inversion
