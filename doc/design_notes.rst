@@ -115,6 +115,7 @@ Loop bench
 - The first loop bench run after the detector work read a fitted gain of 0.448, because the detector bench's DC run of that moment read 0.07 uA with the up switch held on and so doubled the measured gain. ngspice keeps a ``let`` vector in its own analysis plot, so after the next ``op`` the name read the pfd node up. Each current is now echoed right after its operating point, and a held pair further apart than 20% fails the run.
 - The gain fit first stepped downhill from the measured gain, but a loop far off in gain rings, so the misfit need not fall steadily towards the best gain. A grid from 1/8 to 8 finds the region first, and a best gain at the grid's edge is a failure.
 - The transistor loop's fitted gain is 0.85 to 0.92 of the gain that the detector bench measures with vctrl held. In one run outside the benches at typ, with fb leading by 300 ps for 20 cycles, the pump delivered 63 fC a cycle into the loop filter against 70 fC into a held vctrl. The likely cause is charge sharing: when the second source steers from the dummy onto vctrl, its source node, held at the dummy's level, meets a vctrl that the exclusive pulse has moved.
+- The cause was the half-size dummy switches. Each source's node sat a switch drop higher while steered into the dummy than while steered onto vctrl, and across a pulse it also followed a vctrl moved by tens of millivolts on the 1.6 pF C2, so part of each pulse's charge went into the node and back out into the dummy. In runs outside the benches at fast, with vctrl on the loop filter instead of a held source, the detector slope over -300 to +300 ps was 0.84 of the held slope. 200 fF more on either source node took a further 0.03 to 0.04 off, an ideal follower in place of the replica amplifier took 0.03 off, and halving all four switches gave back 0.03 but cost the down source 2.6 points of match at 0.25 V at slow. Dummy switches as large as the output switches, with drivers to match, gave 0.90 to 0.91 of the held slope at the three corners with the held slope and the DC currents unchanged, and the loop bench then read loop_gain_fit 0.90 to 0.97 (loop bench at the three corners on commit 675ba8f).
 
 
 Model bench and noise
@@ -152,7 +153,7 @@ Control logic, repeated window
 
 - Window and request cross into cnt_clk through separate synchronisers, which can resolve one edge apart, so the counter could clear its count before acknowledging it. It now clears, and arms its report that it saw the window closed, only after two idle edges in a row.
 - A count of 0 in the fifth or sixth window does not always fail the search: the other code is kept if its count lies within 3 of 512, so the case with a gap twice in one window uses the second window.
-- In the clean-clone CI run of 7595a91, with the gap timer in refbuf and the 3.25 um bank plate, loop_gain_fit at fast read 0.8474 against its row's 0.85 (0.8633 before), with the lock at band 16 and Kvco 308.8 MHz/V against 325 before. The transistor loop's charge shortfall against the detector bench (Loop bench) is the likely cause, and it is not cured yet, so this tree stays off the main line.
+- In the clean-clone CI run of 7595a91, with the gap timer in refbuf and the 3.25 um bank plate, loop_gain_fit at fast read 0.8474 against its row's 0.85 (0.8633 before), with the lock at band 16 and Kvco 308.8 MHz/V against band 15 and 292.1 MHz/V in the run of 9796392. The transistor loop's charge shortfall against the detector bench was the cause, and dummy switches as large as the output switches cure it (Loop bench).
 - A gap of 4 edges stalls the loss detector's toggle for 24 ns against its 6 fb cycles of 21.6 to 24 ns, so in bands above about 8.0 GHz it can take the loss path, which measures the window again without using up the repeat.
 
 outbuf

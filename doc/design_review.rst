@@ -158,7 +158,7 @@ The first transistor cut, with the loop locking at the three corners in its two-
    * - L9
      - With aligned inputs the up switch's gate was low for 24 ps against the down switch's 97 ps, so fb settled 25 ps late at typical and 47 ps at slow.
      - serious
-     - Switch drivers sized for equal slews, park gating ahead of them, half-size dummy switches.
+     - Switch drivers sized for equal slews, park gating ahead of them, dummy switches as large as the output switches.
      - row static_phase_error
    * - L10
      - refbuf's self-bias moved the first reference edges by tens of ps, which alone could miss the 20% agreement.
