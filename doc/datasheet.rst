@@ -367,7 +367,7 @@ Every row of the specification and of the project's own configuration is in the 
 Power by block
 ~~~~~~~~~~~~~~
 
-``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, with the circuits of commit ae41f74 (``signoff sim sweeps/whole_loop.toml power --corner typ``, the command of ``make power``). The blocks add up to the supply's own 17.45 mW, against the specification's 32 mW, and outbuf takes 7.80 mW of its 12 mW budget. The transmitter load is supplied apart and is not counted.
+``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, with the circuits of commit 675ba8f (``signoff sim sweeps/whole_loop.toml power --corner typ``, the command of ``make power``). The blocks add up to the supply's own 17.53 mW, against the specification's 32 mW, and outbuf takes 7.80 mW of its 12 mW budget. The transmitter load is supplied apart and is not counted.
 
 .. list-table:: Power by block at typ, in lock (make power)
    :header-rows: 1
@@ -385,21 +385,21 @@ Power by block
    * - div2_buffer
      - 0.96
    * - cpump
-     - 0.62
+     - 0.65
    * - div16_tspc
      - 0.42
    * - pfd
      - 0.24
+   * - refbuf
+     - 0.18
    * - bias_cgm
      - 0.13
-   * - refbuf
-     - 0.12
    * - cdac_bank
      - 0.01
    * - div2_tspc, clk_logic and cnt_clk
      - 0.01
    * - total
-     - 17.45
+     - 17.53
 
 Loop
 ----
