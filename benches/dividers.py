@@ -3,6 +3,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -19,6 +21,13 @@ COUNT_RATIO = 2 * RATIO
 COIL_SCALE = 0.78
 TOP_CODE, BOTTOM_CODE = 0, 31
 STEPS_PER_CYCLE = 50
+# the tank starts near its final swing, because from a 100 ps kick the scaled tank at ss and -40 C grew with
+# a time constant of about 4 ns and reached full swing only 10 ns after the chain is first judged
+KICK = 0.2
+START_TOLERANCE = 1e-3
+# a large start carries a tank that cannot start from rest through the window: at ss and -40 C band 24 lost 23 %
+# of its swing between the window's halves, where bands that start move by under 1 %
+SWING_DRIFT = 0.02
 # the first run's step and length are set from these bounds, and every later run's from the top band measured
 FIRST_BOUNDS_HZ = (9.0e9, 11.5e9)
 # the converter's self-bias settles with a time constant near 2 ns at the slow corner, and a chain judged
@@ -56,7 +65,7 @@ def deck(corner, code, vctrl, step, stop):
     return ngspice.fill(TEMPLATE.read_text(), {
         "code": code, "vctrl_volts": f"{vctrl:.4f}", "header": corner.header, "netlist": corner.netlist,
         "code_sources": bands.code_sources(code, corner.vdd), "coil_scale": COIL_SCALE,
-        "step": f"{step:.4e}", "stop": f"{stop:.4e}"})
+        "kick": f"{KICK:.3f}", "step": f"{step:.4e}", "stop": f"{stop:.4e}"})
 
 
 def edges(data, plus, minus=None, level=0.0, start=0.0):
@@ -65,16 +74,42 @@ def edges(data, plus, minus=None, level=0.0, start=0.0):
     return found[found >= start]
 
 
+def tank_common_mode(text, vdd):
+    common = ngspice.values(text).get("tank_cm")
+    if common is None or not 0 < common < vdd:
+        raise DividerError(f"the operating point gave a tank common mode of {common}")
+    return common
+
+
+def check_start(data, common):
+    plus, minus = data["tankp"][0], data["tankn"][0]
+    if not all(abs(error) <= START_TOLERANCE for error in ((plus + minus) / 2 - common, plus - minus - 2 * KICK)):
+        raise DividerError(f"the tank started at {plus:.4f} and {minus:.4f} V, not {KICK:g} V either side of {common:.4f} V")
+
+
+def swing_change(time, differential, start):
+    # the second half's swing against the first's, from start to the end of the run
+    middle = (start + time[-1]) / 2
+    halves = [differential[(time >= start) & (time < middle)], differential[time >= middle]]
+    if min(half.size for half in halves) < 2 or not all(np.all(np.isfinite(half)) for half in halves):
+        raise DividerError(f"no tank swing to compare after {start:g} s")
+    first, second = (np.ptp(half) / 2 for half in halves)
+    if not second > 0:
+        raise DividerError(f"the tank has no swing after {middle:g} s")
+    return (second - first) / second
+
+
 def simulate(corner, folder, code, vctrl, bounds):
     lowest, bound = bounds
     step = 1 / (STEPS_PER_CYCLE * bound)
     stop = SETTLE + WINDOW_CYCLES / lowest
     name = f"chain_code{code:02d}"
     subfolder = Path(folder) / name
-    ngspice.run(deck(corner, code, vctrl, step, stop), subfolder, name)
+    common = tank_common_mode(ngspice.run(deck(corner, code, vctrl, step, stop), subfolder, name), corner.vdd)
     data = waveform.read_wrdata(subfolder / "chain.txt", list(VECTORS))
     if data["time"][-1] < stop * 0.999:
         raise DividerError(f"{name} stopped at {data['time'][-1]:g} s")
+    check_start(data, common)
 
     level = corner.vdd / 2
     # the tank is at full swing half a nanosecond before the chain's outputs are judged
@@ -85,6 +120,9 @@ def simulate(corner, folder, code, vctrl, bounds):
     frequency = (settled.size - 1) / (settled[-1] - settled[0])
     if frequency > bound:
         raise DividerError(f"band {code} runs at {frequency / 1e9:.3f} GHz, above the {bound / 1e9:.3f} GHz the step was set for")
+    change = swing_change(data["time"], data["tankp"] - data["tankn"], SETTLE)
+    if not abs(change) <= SWING_DRIFT:
+        raise DividerError(f"the tank's swing in band {code} moved by {100 * change:.1f}% across the window")
 
     # cnt_clk is judged from the first fb edge on, so an edge left over from the start cannot stretch its first period
     fb = edges(data, "fb", None, level, SETTLE)

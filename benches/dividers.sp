@@ -36,10 +36,9 @@ xbank tankp tankn t0 t1 t2 t3 t4 t5 t6 b0 b1 supply_tank 0 cdac_bank
 xcoil tankp tankn coil scale={coil_scale}
 xwire tankp tankn 0 tank_wire
 
-* start-up kick, a switch that pulls tankp down for 100 ps, and its idle twin on tankn keeps the load even
-vkick kick 0 pwl(0 0 10p {vdd} 110p {vdd} 120p 0)
-xkickp tankp kick 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xkickn tankn 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* start near the final swing, either side of the common mode that the operating point below puts in tank_cm
+.param tank_cm={vdd / 2}
+.ic v(tankp)={tank_cm + {kick}} v(tankn)={tank_cm - {kick}}
 
 * chain
 xcml tankp tankn halfp halfn ibias_cml supply_cml 0 div2_cml
@@ -66,6 +65,14 @@ xcw_load_divn load_divn 0 cparasitic c=30f
 
 .control
 set num_threads=1
+
+* tank common mode
+op
+let tank_cm = (v(tankp) + v(tankn)) / 2
+print tank_cm
+alterparam tank_cm = $&tank_cm
+reset
+
 save v(tankp) v(tankn) v(halfp) v(halfn) v(half) v(fb) v(cnt_clk) i(vcml) i(vconv) i(vdiv16) i(vcount)
 tran {step} {stop} 0 {step}
 wrdata chain.txt v(tankp) v(tankn) v(halfp) v(halfn) v(half) v(fb) v(cnt_clk) i(vcml) i(vconv) i(vdiv16) i(vcount)
