@@ -3,7 +3,7 @@ TX PLL datasheet
 
 The PLL multiplies a 250 MHz reference by 32 to give the 8.000 GHz clock of a half-rate 16 Gb/s transmitter lane on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump loop around a complementary LC oscillator, tuned coarsely by a 5-bit segmented switched-capacitor bank (seven thermometer cells of 4C and binary cells of 2C and C) and finely by a segmented MOS varactor. At start-up the control logic parks the control voltage, trims the pump current against an on-die replica of the filter resistor, picks the bank code by a binary band search that counts divided oscillator cycles, and then closes the loop.
 
-Every figure on this page comes from one ``.ci/run`` on a clean clone of commit ae41f74 on 23 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
+Every figure on this page comes from one ``.ci/run`` on a clean clone of commit 2788949 on 23 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
 
 Corners
 -------
@@ -435,7 +435,7 @@ The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors
 Oscillator and bank
 -------------------
 
-The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml with cml2cmos and div2_buffer's input pairs, by outbuf's tank input (benches/outbuf_load.spice: the gate's and the 8 GHz latch's couplings, bias and devices, whose retiming the tank does not see), and by tank_wire, the analog top's own 10 fF of wiring on each tank node. It searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q,, by a bisection over the bands at the top of the control range. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The bench also measures the pump, the filter and the charge per unit phase error at its own lock point, as the model bench does, and gives the model's bandwidth at the lowest and highest Kvco of the sweep. These are figures only, because the search, the splits and the drift cases leave the loop well inside the swept range. The plot below is drawn from the sweep at the three corners.
+The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml with cml2cmos and div2_buffer's input pairs, by outbuf's tank input (benches/outbuf_load.spice: the gate's and the 8 GHz latch's couplings, bias and devices, whose retiming the tank does not see), and by tank_wire, the analog top's own 10 fF of wiring on each tank node. It searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q, by a bisection over the bands at the top of the control range. Each chain run starts its tank 0.2 V either side of the common mode of its own operating point, and a run whose tank swing moves by more than 2% between the halves of the window fails. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The bench also measures the pump, the filter and the charge per unit phase error at its own lock point, as the model bench does, and gives the model's bandwidth at the lowest and highest Kvco of the sweep. These are figures only, because the search, the splits and the drift cases leave the loop well inside the swept range. The plot below is drawn from the sweep at the three corners.
 
 .. image:: plots/tuning_curves.png
 
@@ -473,7 +473,7 @@ div2_buffer sits beside div2_cml and turns its outputs into a rail-to-rail 4 GHz
 
 The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and div2_cml from the same tank into div2_buffer, which drives divp and divn, and into cml2cmos loaded as div16_tspc loads it. The enable comes through the logic's two output inverters. A run of the chosen band measures the tank's settling, period and edges, and every later run starts from the same operating point, so its tank follows the same edges until its first event. The first event waits until the tank has settled and 2.5 ns more, and 5 ns at least. A grid run places 12 enable and 12 disable events over one period, and each event's phase is measured in its own run, at en against the tank's last rising zero crossing. The worst enable and the worst disable phases are then refined by bisection, one run a step of 5.2, 2.6 and 1.3 ps. The figures are the shortest of the first three pulses after each enable and of the last three before each disable, and the shortest pulse anywhere in a slot, in periods of the tank measured in the same run. The hand-off margin is the time from each zero crossing of the 4 GHz data (sync) at the 8 GHz latch to the latch's next closing edge (setup) and from its last closing edge (hold), the least over all events. The swing ratio of a stage is its peak-to-peak swing while enabled and settled over twice its level while disabled and settled. The bench checks that the output toggles while enabled and stands still while disabled.
 
-The outbuf bench's figures at the three corners are in the results above (Output buffer). In the CI run of the results, output_pulse is 0.469 UI at typ, 0.292 UI at slow and 0.491 UI at fast against at least 0.45. The 4 GHz data reaches the 8 GHz latch 35.4 ps before its closing edge at typ and 72.3 ps at fast, while at slow it arrives within 5.6 ps of it: the 4 GHz path takes some 78 ps longer against the tank at slow than at fast, and at slow a data edge just after the closing edge still leaks through the latch, so the last pulse before disable and the first after enable are cut there (design notes, outbuf). The gate swings 0.85 of its DC level at 8 GHz at slow and the driver 0.72, against the 0.8 that the project's row outbuf_driver_swing asks of the driver; outbuf takes 7.78, 5.11 and 10.61 mW at typ, slow and fast, within its 12 mW budget (the row outbuf_power).
+The outbuf bench's figures at the three corners are in the results above (Output buffer). In the CI run of the results, output_pulse is 0.470 UI at typ, 0.287 UI at slow and 0.491 UI at fast against at least 0.45. The 4 GHz data reaches the 8 GHz latch 35.4 ps before its closing edge at typ and 72.3 ps at fast, while at slow it arrives within 5.6 ps of it: the 4 GHz path takes some 78 ps longer against the tank at slow than at fast, and at slow a data edge just after the closing edge still leaks through the latch, so the last pulse before disable and the first after enable are cut there (design notes, outbuf). The gate swings 0.85 of its DC level at 8 GHz at slow and the driver 0.72, against the 0.8 that the project's row outbuf_driver_swing asks of the driver; outbuf takes 7.78, 5.11 and 10.61 mW at typ, slow and fast, within its 12 mW budget (the row outbuf_power).
 
 The crossings below come from ``scripts/crossings.py --benches outbuf`` on commit c692397, whose circuits in the outbuf bench are those of this tree, outside CI, at the four crossings of sweeps/crossings.toml. output_pulse is met at the fast crossings and missed at the slow ones, and the hand-off figures of the same runs are these:
 
@@ -511,18 +511,18 @@ The crossings below come from ``scripts/crossings.py --benches outbuf`` on commi
 Crossings
 ---------
 
-Except for the outbuf crossings in the Output buffer section, the crossings below come from the tree before the PFD's reset delay, the larger pump current, the tank wiring in the vco bench, the model bench's drift and split loops, outbuf's retiming and its load on the tank, and the pump's 53 base fingers, and they were not run again on this tree. ``make crossings`` runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges that the three corners leave out: slow devices cold, fast devices hot at the low supply, and the passives' corners against the transistors' in both directions. It runs the vco, pfdcp, outbuf and model benches of sweeps/crossings.toml, which adds the four corners to signoff/txpll.toml, and the bank bench of sweeps/bank_crossings.toml, all on the extracted bank and without mismatch samples. The tables below are generated from that run, misses and failed runs included.
+Except for the outbuf crossings in the Output buffer section and the vco bench's figures given in the next paragraph, the crossings below come from the tree before the PFD's reset delay, the larger pump current, the tank wiring in the vco bench, the model bench's drift and split loops, outbuf's retiming and its load on the tank, the pump's 53 base fingers, the pump's full-size dummy switches, the gap timer and the 3.25 um plate, and they were not run again on this tree. ``make crossings`` runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges that the three corners leave out: slow devices cold, fast devices hot at the low supply, and the passives' corners against the transistors' in both directions. It runs the vco, pfdcp, outbuf and model benches of sweeps/crossings.toml, which adds the four corners to signoff/txpll.toml, and the bank bench of sweeps/bank_crossings.toml, all on the extracted bank and without mismatch samples. The tables below are generated from that run, misses and failed runs included.
 
-Every row is met at the four crossings except two. output_pulse missed at all four in that run, from 0.070 UI at slow_fast_passives to 0.308 UI at slow_cold, with the first cut of outbuf; the Output buffer section above has the crossings of this tree's outbuf, which replace that table. The project's own band_step_largest is 50.0 MHz at slow_cold against 49 MHz, between codes 30 and 31 scaled to 8 GHz, while the steps of the bands around 8 GHz there are 45 to 49 MHz before scaling. At that crossing the model's control-voltage headroom after the band search is still 0.24 V against 0.10 V, so the search leaves the varactor near mid-range. A unit plate about 2% smaller would bring the step under 49 MHz, and it is not drawn yet, so the miss stands in signoff/pending with its figure. The bank's ratio is least at slow_fast_passives, 2.55 against 2.5, and the bandwidth, 3.59 MHz, is least there too.
+In that run every row was met at the four crossings except two. output_pulse missed at all four, from 0.070 UI at slow_fast_passives to 0.308 UI at slow_cold, with the first cut of outbuf; the Output buffer section above has the crossings of this tree's outbuf, which replace that table. The project's own band_step_largest read 50.0 MHz at slow_cold against 49 MHz, between codes 30 and 31 scaled to 8 GHz. The bank's unit plate is now drawn 4 um by 3.25 um instead of 3.35 um, and the vco bench of this tree at the four crossings (``scripts/crossings.py --benches vco``, schematic with the bank extracted, on commit 2788949, outside CI) reads a largest step of 47.82 MHz at slow_cold, 35.01 MHz at fast_hot_low, 34.93 MHz at slow_fast_passives and 44.57 MHz at fast_slow_passives, with the divider margin at 11.8, 15.5, 10.6 and 15.7% and the band overlap at 74.8, 78.2, 77.6 and 77.2%, all met; these figures replace the vco rows of the table below. The bank bench with the 3.25 um plate, run at the four crossings outside CI before commit 7595a91, reads a bank ratio of 2.886, 2.541, 2.509 and 2.938 in the same order, least at slow_fast_passives against 2.5.
 
-The first pass at slow_cold read a 99 MHz step, because tanks that were still starting passed the vco bench's settling test, and the bench was mended as the design notes describe under Crossings. The vco bench was then run again at all four crossings with the mended bench (``scripts/crossings.py --benches vco --merge``, on commit a5c1533). The pfdcp, outbuf, model and bank figures come from the whole ``make crossings`` run of commit 218b214, whose tank runs still started from a 10 mV kick.
+The first pass at slow_cold read a 99 MHz step, because tanks that were still starting passed the vco bench's settling test, and the bench was mended as the design notes describe under Crossings. The table's vco rows come from the mended bench run again at all four crossings (``scripts/crossings.py --benches vco --merge``, on commit a5c1533), and its pfdcp, outbuf, model and bank figures from the whole ``make crossings`` run of commit 218b214, whose tank runs still started from a 10 mV kick. The divider search at slow_cold first failed on this tree, and the detector deck found no operating point there; both were mended as the design notes describe under Crossings before the run of 2788949.
 
 .. include:: crossings.rst
 
 Run time
 --------
 
-Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. In the CI run of the results the benches took 106 CPU-minutes by their own figures: vco 30.7, pfdcp 19.8 (three corners and ten mismatch samples at typ), window 2.4, outbuf 6.2, model 12.4, loop 31.1, logic 0.1 and flow 3.3. The four planted faults rerun their rows at every corner, two of them the model bench and one the outbuf bench, for 31.5 CPU-minutes more. The longest bench run, the vco bench at slow, took 12.3 CPU-minutes. The tank benches load the tank with a stand-in for outbuf's tank input (Oscillator), which took the vco bench at slow from 1151 to 918 CPU-seconds in one run outside CI, and the kicked oscillator of the noise budget runs at 100 steps a cycle instead of 200.
+Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. The run of the results, on commit 2788949, shared the machine with four vco bench runs at the crossings, and every bench, changed or not, took a quarter to a third more CPU time than in the run of 87265f5 on a quiet machine the hour before, whose simulations differ only in the divider bench's tank start and the detector decks' shunt: the benches took 169.9 CPU-minutes by their own figures against 132.5 (vco 46.4 against 36.7, pfdcp 30.9 against 26.2 with three corners and ten mismatch samples at typ, refbuf 1.7 against 1.3, window 4.4 against 3.1, outbuf 10.0 against 7.4, model 18.4 against 14.4, loop 53.8 against 40.1, logic 0.2 and flow 4.2 against 3.2), and the four planted faults 42.8 CPU-minutes against 33.0. The longest bench run, the vco bench at slow, took 18.9 CPU-minutes in the run of the results and 14.9 in the quiet run. refbuf's gap timer adds about 40 transistors to every deck that carries refbuf, which took the quiet run from the 139 CPU-minutes of ae41f74 to 167.
 
 .. list-table:: Clean-clone runs of .ci/run
    :header-rows: 1
@@ -562,13 +562,25 @@ Each bench prints the CPU time of its parts, and the CPU table in the results gi
    * - ae41f74
      - 1746
      - 139
-     - the run of the results, with no other work of this project on the machine but one ``make power`` run
+     - with no other work of this project on the machine but one ``make power`` run
+   * - 7595a91
+     - 1804
+     - 149
+     - failed: loop_gain_fit at fast 0.8474 against 0.85
+   * - 87265f5
+     - 2198
+     - 167
+     - with one divider bench run of this project beside it
+   * - 2788949
+     - 2724
+     - 215
+     - the run of the results, beside four vco bench runs at the crossings; over the allowance on that load
 
-The machine is shared with other work, and the CPU time of the same bench varies by up to a quarter from run to run: the loop bench, whose simulations were the same in all three runs, took 28.5, 35.7 and 35.1 CPU-minutes. The run of the results stayed within the 180 CPU-minutes that a machine of 2 cores allows, with 41 CPU-minutes to spare, and the failed runs of a249439 and c692397 did not. The rest of each run is the set-up, the bank's own configuration, the unit tests and the four faults, two of which rerun the model bench at every corner.
+The machine is shared with other work, and the CPU time of the same bench varies by up to a third from run to run with the load beside it. The quiet run of 87265f5 stayed within the 180 CPU-minutes that a machine of 2 cores allows, with 13 CPU-minutes to spare, and the run of the results did not, on a machine that also carried four crossing runs; the failed runs of a249439 and c692397 were over the allowance on their own. The rest of each run is the set-up, the bank's own configuration, the unit tests and the four faults, two of which rerun the model bench at every corner.
 
 Open items
 ----------
 
-One row of the specification is not met, one row of the project's own is missed at slow, and one more at a crossing that CI does not run. output_pulse, the shortest pulse at txclkp and txclkn on enable or disable, is 0.469 UI at typ, 0.292 UI at slow and 0.491 UI at fast against at least 0.45, in the CI run above, and 0.186 and 0.080 UI at the two slow crossings (Output buffer). outbuf resolves the enable at 4 GHz and runs one latch at 8 GHz, which has to be passed its 4 GHz data at least about 30 ps before it closes at typical and at least about 20 ps after it closes at slow, while the 4 GHz path's delay moves by about 78 ps over the corners against the tank. Three retiming structures of this kind and eight placements of the data edge were run, the best at slow a second 8 GHz latch at 0.430 UI, which was not kept because it runs two latches at 8 GHz and takes outbuf over 12 mW at fast (design notes, outbuf). The row stands in signoff/pending as unmet with these figures. The fault planted in the last latch's clock phase is judged on this row, so it can catch nothing while the row misses, though under it output_pulse falls from 0.469 to 0.374 UI at typ and from 0.292 to 0.220 UI at slow, and it stands in signoff/pending too. The project's own row outbuf_driver_swing reads 0.72 of the driver's DC level at 8 GHz at slow against 0.8 and stands in signoff/pending. At the slow and cold crossing, from the crossings run of an earlier tree, the largest band step reads 50.0 MHz against the project's 49 MHz (Crossings), and it stands in signoff/pending as crossing_band_step_slow_cold.
+One row of the specification is not met, and one row of the project's own is missed at slow. output_pulse, the shortest pulse at txclkp and txclkn on enable or disable, is 0.470 UI at typ, 0.287 UI at slow and 0.491 UI at fast against at least 0.45, in the CI run above, and 0.186 and 0.080 UI at the two slow crossings (Output buffer). outbuf resolves the enable at 4 GHz and runs one latch at 8 GHz, which has to be passed its 4 GHz data at least about 30 ps before it closes at typical and at least about 20 ps after it closes at slow, while the 4 GHz path's delay moves by about 78 ps over the corners against the tank. Three retiming structures of this kind and eight placements of the data edge were run, the best at slow a second 8 GHz latch at 0.430 UI, which was not kept because it runs two latches at 8 GHz and takes outbuf over 12 mW at fast (design notes, outbuf). The row stands in signoff/pending as unmet with these figures. The fault planted in the last latch's clock phase is judged on this row, so it can catch nothing while the row misses, though under it output_pulse falls from 0.470 to 0.375 UI at typ and from 0.287 to 0.215 UI at slow, and it stands in signoff/pending too. The project's own row outbuf_driver_swing reads 0.72 of the driver's DC level at 8 GHz at slow against 0.8 and stands in signoff/pending. The largest band step at the slow and cold crossing, 50.0 MHz against the project's 49 MHz on an earlier tree, reads 47.82 MHz with the 3.25 um plate (Crossings), and its row has left signoff/pending.
 
-Of the rows that are met, loop_gain_fit at fast has the least margin, 0.863 against 0.85. The transistor loop delivers 0.85 to 0.92 of the charge per unit phase error that the detector bench measures with vctrl held, most likely through charge sharing on the up source's node when its switch meets a vctrl that the exclusive pulse has moved (design notes, Loop bench). A cascode on the up source would cure it, and it is not built yet.
+Of the rows that are met, lock_time_one_repeat reads 18.64 to 18.70 us against 20 us, and bank_ratio at slow_fast_passives 2.509 against 2.5 (Crossings). loop_gain_fit now reads 0.955, 0.975 and 0.904 at typ, slow and fast, against 0.876, 0.929 and 0.863 before: with the half-size dummy switches each pump source's node jumped by a switch drop whenever it was steered, and the transistor loop delivered 0.85 to 0.92 of the detector bench's charge per unit phase error; dummy switches as large as the output switches cure it (design notes, Loop bench). The same change moved the static phase error from 8 to 35 ps to 47 to 51 ps at the three corners, and to 31 to 66 ps over the mismatch samples, against 100 ps, and the lock row's error with it, from 13 to 39 ps to 45 to 47 ps; the cause of that shift was not measured.

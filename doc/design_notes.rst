@@ -115,7 +115,7 @@ Loop bench
 - The first loop bench run after the detector work read a fitted gain of 0.448, because the detector bench's DC run of that moment read 0.07 uA with the up switch held on and so doubled the measured gain. ngspice keeps a ``let`` vector in its own analysis plot, so after the next ``op`` the name read the pfd node up. Each current is now echoed right after its operating point, and a held pair further apart than 20% fails the run.
 - The gain fit first stepped downhill from the measured gain, but a loop far off in gain rings, so the misfit need not fall steadily towards the best gain. A grid from 1/8 to 8 finds the region first, and a best gain at the grid's edge is a failure.
 - The transistor loop's fitted gain is 0.85 to 0.92 of the gain that the detector bench measures with vctrl held. In one run outside the benches at typ, with fb leading by 300 ps for 20 cycles, the pump delivered 63 fC a cycle into the loop filter against 70 fC into a held vctrl. The likely cause is charge sharing: when the second source steers from the dummy onto vctrl, its source node, held at the dummy's level, meets a vctrl that the exclusive pulse has moved.
-- The cause was the half-size dummy switches. Each source's node sat a switch drop higher while steered into the dummy than while steered onto vctrl, and across a pulse it also followed a vctrl moved by tens of millivolts on the 1.6 pF C2, so part of each pulse's charge went into the node and back out into the dummy. In runs outside the benches at fast, with vctrl on the loop filter instead of a held source, the detector slope over -300 to +300 ps was 0.84 of the held slope. 200 fF more on either source node took a further 0.03 to 0.04 off, an ideal follower in place of the replica amplifier took 0.03 off, and halving all four switches gave back 0.03 but cost the down source 2.6 points of match at 0.25 V at slow. Dummy switches as large as the output switches, with drivers to match, gave 0.90 to 0.91 of the held slope at the three corners with the held slope and the DC currents unchanged, and the loop bench then read loop_gain_fit 0.90 to 0.97 (loop bench at the three corners on commit 675ba8f).
+- The cause was the half-size dummy switches. Each source's node sat a switch drop higher while steered into the dummy than while steered onto vctrl, and across a pulse it also followed a vctrl moved by tens of millivolts on the 1.6 pF C2, so part of each pulse's charge went into the node and back out into the dummy. In runs outside the benches at fast, with vctrl on the loop filter instead of a held source, the detector slope over -300 to +300 ps was 0.84 of the held slope. 200 fF more on either source node took a further 0.03 to 0.04 off, an ideal follower in place of the replica amplifier took 0.03 off, and halving all four switches gave back 0.03 but cost the down source 2.6 points of match at 0.25 V at slow. Dummy switches as large as the output switches, with drivers to match, gave 0.90 to 0.91 of the held slope at the three corners with the held slope and the DC currents unchanged, and the loop bench then read loop_gain_fit 0.90 to 0.97 (loop bench at the three corners on commit 675ba8f). In the CI run of 2788949 the same change had moved the static phase error from 8 to 35 ps to 47 to 51 ps at the three corners, against 100 ps; the cause of that shift was not measured.
 
 
 Model bench and noise
@@ -205,3 +205,7 @@ Crossings
 - At ss, 1.14 V and -40 C the first crossings run read a 99 MHz step between adjacent codes at 8 GHz, against 49 MHz. Bands 19 and 21 each read 46 MHz low at one end of the control range. Their tanks started from a 10 mV kick and were still growing, by 14 to 27% across the measured window, yet their frequency moved by less than the vco bench's 0.1% settling test between the window's halves. Run for 9.6 ns, band 19 gave a step of 42 MHz. The bench was given a second test, on the swing across the window, with a third run of four times the length.
 - With that test the vco bench failed at the same crossing. Band 26 at 0.25 V grew from the small kick with a time constant of about 4 ns and was still growing after 9.6 ns, so the tank's start-up margin is small there, although it does start.
 - Each run now starts with 0.2 V on each side of the tank's common mode, near its final swing. A falling swing reads high just as a growing one reads low (band 31 at that crossing read 8 MHz high while its swing fell by 5% across the window), so the swing must change by less than 2% across the window. At the slow corner no run then needs a second length, and the large start reads within 4 MHz of a band run for 9.6 ns.
+- At ss, 1.14 V and -40 C the divider search failed, so the vco bench printed no divider margin there. From its 100 ps kick the scaled tank in band 16 grew with a time constant of about 4 ns and reached full swing only near 15 ns, while the chain is judged from 5 ns, so fb miscounted; the bisection then went to band 24, whose tank does not start from rest at all, and to band 28. The divider bench's tank now starts 0.2 V either side of its operating point's common mode, and band 16 then divides at full swing.
+- That large start carried band 24's dying tank through the window, its swing falling from 0.6 to 0.22 V. The divider bench now fails a run whose swing moves by more than 2% between the window's halves; band 24 reads -23% and every band that starts under 0.7%.
+- Without the kick switches the divider's top band at typ reads 10.151 GHz against 10.119 GHz: about 15 MHz from the switches' capacitance, and the rest from the tail mirror's slow gate, which the old kick left 6 mV above ibias_vco and the new start 2 mV.
+- At the same crossing the detector bench's DC deck found no operating point once refbuf carried its gap timer: gmin stepping failed and refbuf's nodes went to NaN. The detector decks now shunt every node with 10 Gohm, as the divider deck does.
