@@ -46,6 +46,7 @@ The figures in this section come from ``signoff run signoff/cdac_bank.toml`` and
 - With four columns, outp had one bus more than outn, and its wiring was 79 fF against 72 fF. Three columns with the middle one mirrored give 59.5 fF against 57.2 fF.
 - With the 18 um switch the extracted bank's ratio was 2.08 to 2.27 against 3.06 to 3.41 on the schematic. The switch's interleaved Metal1 strips put 1.96 fF between the plates, and each plate carries about 1.5 fF to the substrate from its Metal5 and its wiring, so the off capacitance rose by half. The switch was cut to 8 um in four fingers, which gave 2.67 to 2.96 extracted with the 3.45 um plate and gives 2.62 to 2.91 with the 3.35 um plate, at an on-state Q of about 25 against 45.
 - A narrower square plate broke TopMetal1's notch rule (TM1.b) where the bus strap meets the plate, so the plate keeps its 4 um width and is shortened instead.
+- With 4 um by 3.35 um plates the largest step at the slow, cold crossing was 50.2 MHz against 49 MHz. The plate is 3.25 um long, which gave 47.8 MHz there. A 3.20 um plate took the bank's ratio at slow_fast_passives to 2.487, because the ratio less one goes as the plate over the fixed switch and wiring capacitance of about 10.5 fF a side, and 3.25 um gives 2.509. A narrower switch would have lifted the ratio, but it raises the top band and the divider margin at slow is only 10.2% (bands 6 and 7 of the divider bench's tank at 9.713 and 9.655 GHz fail and pass).
 - Magic's netlist of the bank made a band run about eight times slower than the schematic's, which took the vco bench to 12 CPU-minutes a corner even after the first reduction. Magic keeps each rhigh body as a floating net, each bias resistor as three devices and each switch finger as a device of its own. scripts/reduce_bank.py removes each floating net exactly, by putting its capacitors in series between each pair of its neighbours, joins each resistor's segments into one device, sharing the inner nets' capacitance between the ends, joins the fingers of each transistor into one device of as many fingers, and moves the capacitance between a tank net and a quiet port to ground. With the 3.45 um plate, band 0 at slow then ran in 6 s against 75 s with Magic's netlist and 5 s with the schematic, and 39 MHz (0.45%) above Magic's netlist, and within 0.2 MHz at band 31. Joining the resistor segments alone lowered band 0 by 27 MHz, because the kit's resistor model puts the capacitance of the whole body at the ends, now nearer the plate, and joining the fingers raised it by 66 MHz, because the model then treats the four fingers' junctions as one multi-finger device's.
 
 Dividers
@@ -114,6 +115,7 @@ Loop bench
 - The first loop bench run after the detector work read a fitted gain of 0.448, because the detector bench's DC run of that moment read 0.07 uA with the up switch held on and so doubled the measured gain. ngspice keeps a ``let`` vector in its own analysis plot, so after the next ``op`` the name read the pfd node up. Each current is now echoed right after its operating point, and a held pair further apart than 20% fails the run.
 - The gain fit first stepped downhill from the measured gain, but a loop far off in gain rings, so the misfit need not fall steadily towards the best gain. A grid from 1/8 to 8 finds the region first, and a best gain at the grid's edge is a failure.
 - The transistor loop's fitted gain is 0.85 to 0.92 of the gain that the detector bench measures with vctrl held. In one run outside the benches at typ, with fb leading by 300 ps for 20 cycles, the pump delivered 63 fC a cycle into the loop filter against 70 fC into a held vctrl. The likely cause is charge sharing: when the second source steers from the dummy onto vctrl, its source node, held at the dummy's level, meets a vctrl that the exclusive pulse has moved.
+- The cause was the half-size dummy switches. Each source's node sat a switch drop higher while steered into the dummy than while steered onto vctrl, and across a pulse it also followed a vctrl moved by tens of millivolts on the 1.6 pF C2, so part of each pulse's charge went into the node and back out into the dummy. In runs outside the benches at fast, with vctrl on the loop filter instead of a held source, the detector slope over -300 to +300 ps was 0.84 of the held slope. 200 fF more on either source node took a further 0.03 to 0.04 off, an ideal follower in place of the replica amplifier took 0.03 off, and halving all four switches gave back 0.03 but cost the down source 2.6 points of match at 0.25 V at slow. Dummy switches as large as the output switches, with drivers to match, gave 0.90 to 0.91 of the held slope at the three corners with the held slope and the DC currents unchanged, and the loop bench then read loop_gain_fit 0.90 to 0.97 (loop bench at the three corners on commit 675ba8f). In the CI run of 2788949 the same change had moved the static phase error from 8 to 35 ps to 47 to 51 ps at the three corners, against 100 ps; the cause of that shift was not measured.
 
 
 Model bench and noise
@@ -144,6 +146,15 @@ refbuf
 ------
 
 - A self-bias of 200 kOhm and 2.4 pF (480 ns) let a square input settle the input at the inverter's trip point, which gave a 35% duty cycle. The self-bias is 10 kOhm with 0.6 pF.
+- The gap flag's timer compares a ramp of five capacitor units against the held end of a ramp of four that runs over each reference period, both through equal rppd resistors, so the threshold is set by their ratio rather than by the resistor, the capacitor or the supply. The refbuf bench found it at 1.501, 1.553 and 1.444 reference periods at typ, slow and fast, in runs outside CI, and refbuf takes 0.18 mW at typ.
+
+Control logic, repeated window
+------------------------------
+
+- Window and request cross into cnt_clk through separate synchronisers, which can resolve one edge apart, so the counter could clear its count before acknowledging it. It now clears, and arms its report that it saw the window closed, only after two idle edges in a row.
+- A count of 0 in the fifth or sixth window does not always fail the search: the other code is kept if its count lies within 3 of 512, so the case with a gap twice in one window uses the second window.
+- In the clean-clone CI run of 7595a91, with the gap timer in refbuf and the 3.25 um bank plate, loop_gain_fit at fast read 0.8474 against its row's 0.85 (0.8633 before), with the lock at band 16 and Kvco 308.8 MHz/V against band 15 and 292.1 MHz/V in the run of 9796392. The transistor loop's charge shortfall against the detector bench was the cause, and dummy switches as large as the output switches cure it (Loop bench).
+- A gap of 4 edges stalls the loss detector's toggle for 24 ns against its 6 fb cycles of 21.6 to 24 ns, so in bands above about 8.0 GHz it can take the loss path, which measures the window again without using up the repeat.
 
 outbuf
 ------
@@ -194,3 +205,7 @@ Crossings
 - At ss, 1.14 V and -40 C the first crossings run read a 99 MHz step between adjacent codes at 8 GHz, against 49 MHz. Bands 19 and 21 each read 46 MHz low at one end of the control range. Their tanks started from a 10 mV kick and were still growing, by 14 to 27% across the measured window, yet their frequency moved by less than the vco bench's 0.1% settling test between the window's halves. Run for 9.6 ns, band 19 gave a step of 42 MHz. The bench was given a second test, on the swing across the window, with a third run of four times the length.
 - With that test the vco bench failed at the same crossing. Band 26 at 0.25 V grew from the small kick with a time constant of about 4 ns and was still growing after 9.6 ns, so the tank's start-up margin is small there, although it does start.
 - Each run now starts with 0.2 V on each side of the tank's common mode, near its final swing. A falling swing reads high just as a growing one reads low (band 31 at that crossing read 8 MHz high while its swing fell by 5% across the window), so the swing must change by less than 2% across the window. At the slow corner no run then needs a second length, and the large start reads within 4 MHz of a band run for 9.6 ns.
+- At ss, 1.14 V and -40 C the divider search failed, so the vco bench printed no divider margin there. From its 100 ps kick the scaled tank in band 16 grew with a time constant of about 4 ns and reached full swing only near 15 ns, while the chain is judged from 5 ns, so fb miscounted; the bisection then went to band 24, whose tank does not start from rest at all, and to band 28. The divider bench's tank now starts 0.2 V either side of its operating point's common mode, and band 16 then divides at full swing.
+- That large start carried band 24's dying tank through the window, its swing falling from 0.6 to 0.22 V. The divider bench now fails a run whose swing moves by more than 2% between the window's halves; band 24 reads -23% and every band that starts under 0.7%.
+- Without the kick switches the divider's top band at typ reads 10.151 GHz against 10.119 GHz: about 15 MHz from the switches' capacitance, and the rest from the tail mirror's slow gate, which the old kick left 6 mV above ibias_vco and the new start 2 mV.
+- At the same crossing the detector bench's DC deck found no operating point once refbuf carried its gap timer: gmin stepping failed and refbuf's nodes went to NaN. The detector decks now shunt every node with 10 Gohm, as the divider deck does.
