@@ -450,7 +450,7 @@ The other configuration's benches simulate the extracted bank. ``make extract`` 
 Phase detector and pump
 -----------------------
 
-refbuf squares the AC-coupled reference and flags a missing reference edge with a timer that does not use the oscillator. At each rising edge of ref a sample pulse copies a period ramp (four 13 fF cap_cmim units charged through 170 kOhm of rppd) onto a held capacitor of four units, and a restart pulse then empties the period ramp and a timer ramp of five units charged through an equal resistor. A two-stage comparator sets a sticky latch on gap when the timer passes the held voltage, and clear_gap holds the latch and the timer reset. Both ramps run the same curve through the same voltages, so the threshold is their capacitance ratio in reference periods, with the restart and the comparator's delay, whatever the resistor corner, supply and temperature. The refbuf bench drives ref_in with a 250 MHz source through 50 Ohm with one period stretched, and bisects the threshold in ten runs to 0.01 period (row gap_threshold, in the results); in runs outside CI it read 1.44 to 1.56 periods at the four crossings. gap comes up high from power-up, and the logic clears it before each window. The held voltage needs about 12 reference periods after the reference starts or returns before the threshold is under 1.8 periods. refbuf takes 0.183 mW at typ in the refbuf bench, of which the timer takes about 0.057 mW; the power by block above was measured before the timer was added. Mismatch was not run on the timer.
+refbuf squares the AC-coupled reference and flags a missing reference edge with a timer that does not use the oscillator. At each rising edge of ref a sample pulse copies a period ramp (four 13 fF cap_cmim units charged through 170 kOhm of rppd) onto a held capacitor of four units, and a restart pulse then empties the period ramp and a timer ramp of five units charged through an equal resistor. A two-stage comparator sets a sticky latch on gap when the timer passes the held voltage, and clear_gap holds the latch and the timer reset. Both ramps run the same curve through the same voltages, so the threshold is their capacitance ratio in reference periods, with the restart and the comparator's delay, whatever the resistor corner, supply and temperature. The refbuf bench drives ref_in with a 250 MHz source through 50 Ohm with one period stretched, and bisects the threshold in ten runs to 0.01 period (row gap_threshold, in the results); in runs outside CI it read 1.44 to 1.56 periods at the four crossings. gap comes up high from power-up, and the logic clears it before each window. The held voltage needs about 12 reference periods after the reference starts or returns before the threshold is under 1.8 periods. refbuf takes 0.183 mW at typ in the refbuf bench, of which the timer takes about 0.057 mW, and 0.18 mW in the power by block above. Mismatch was not run on the timer.
 
 The PFD resets through a NAND of buffered copies of its flip-flop outputs and three inverters, the first two loaded by nmos gates, so that the reset outlasts the pump's settling at every corner and follows the pump's speed. Both pump pulses then last 540 to 1080 ps at lock over the corners, and the charge per unit phase error is Icp within 5%. The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. For pd_gain it holds vctrl at the corner's lock voltage with a source, steps fb from -50 to +50 ps at the pfd's pins in 25 ps steps, and divides the least-squares slope of the cycle-average current, times the 4 ns period, by the mean of the up and down currents with each switch held on. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The window bench runs the wide flag with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it with fb leading and with fb lagging. The project's rows wide_window_lead and wide_window_lag hold each to 300 to 500 ps, the 400 ps of the design within a quarter either way. The same bench gives the settling of bias_cgm and of the pump current after enable. It runs at the three corners only, because no mismatch row uses it.
 
@@ -575,6 +575,10 @@ Each bench prints the CPU time of its parts, and the CPU table in the results gi
      - 2724
      - 215
      - the run of the results, beside four vco bench runs at the crossings; over the allowance on that load
+   * - cb5b266
+     - 2459
+     - 214
+     - the same code as 2788949, with no other work of this project on the machine; outbuf, window and flow, whose simulations this tree did not change, took 38 to 47% more CPU time than in the run of 87265f5, so the machine itself was loaded; over the allowance on that load
 
 The machine is shared with other work, and the CPU time of the same bench varies by up to a third from run to run with the load beside it. The quiet run of 87265f5 stayed within the 180 CPU-minutes that a machine of 2 cores allows, with 13 CPU-minutes to spare, and the run of the results did not, on a machine that also carried four crossing runs; the failed runs of a249439 and c692397 were over the allowance on their own. The rest of each run is the set-up, the bank's own configuration, the unit tests and the four faults, two of which rerun the model bench at every corner.
 
