@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from txpll.waveform import WaveformError, crossings
+from txpll.waveform import WaveformError, checked, crossings
 
 EDGE_WINDOW = 0.25
 STRETCH_TOLERANCE = 0.1
@@ -22,20 +22,9 @@ class Bracket:
     runs: list = field(default_factory=list)
 
 
-def _waveform(time, value):
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise WaveformError("time and value must be equal-length vectors of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise WaveformError("waveform holds values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("waveform has a time axis that does not rise")
-    return time, value
-
-
 def edge_offset(time, ref, level, period, start, stop):
     # median lead of the rising edges from start to stop past the period's grid, within half a period
-    time, ref = _waveform(time, ref)
+    time, ref = checked(time, ref)
     if not period > 0:
         raise WaveformError(f"period {period} is not usable")
     edges = crossings(time, ref, level, "rise")
@@ -48,7 +37,7 @@ def edge_offset(time, ref, level, period, start, stop):
 def stretched_period(time, ref, level, start, period, expected):
     # interval from the rising edge at start to the next one, in periods; it must match the stretch that
     # the source applied, so an extra edge inside the gap or a lost edge after it fails
-    time, ref = _waveform(time, ref)
+    time, ref = checked(time, ref)
     if not (period > 0 and np.isfinite(start) and np.isfinite(expected) and expected >= 1):
         raise WaveformError(f"period {period}, start {start} or stretch {expected} is not usable")
     edges = crossings(time, ref, level, "rise")
@@ -66,7 +55,7 @@ def stretched_period(time, ref, level, start, period, expected):
 
 def flag_high(time, value, at, vdd):
     # a level between the logic thresholds is a runt and fails
-    time, value = _waveform(time, value)
+    time, value = checked(time, value)
     if not time[0] <= at <= time[-1]:
         raise WaveformError(f"{at:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
     if not vdd > 0:
@@ -78,7 +67,7 @@ def flag_high(time, value, at, vdd):
 
 
 def stayed_low(time, value, start, stop, vdd):
-    time, value = _waveform(time, value)
+    time, value = checked(time, value)
     if not time[0] <= start < stop <= time[-1]:
         raise WaveformError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
     if not vdd > 0:

@@ -1,16 +1,10 @@
 import numpy as np
 
-from txpll.waveform import WaveformError, crossings
+from txpll.waveform import WaveformError, checked, crossings
 
 
 def edges(time, value, level):
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise WaveformError("time and value must be equal-length vectors of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise WaveformError("waveform holds values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time axis does not rise")
+    time, value = checked(time, value)
     return np.sort(np.concatenate((crossings(time, value, level, "rise"), crossings(time, value, level, "fall"))))
 
 

@@ -21,6 +21,17 @@ def read_wrdata(path, names):
     return {"time": time} | {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
+def checked(time, value):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise WaveformError("time and value must be equal-length vectors of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise WaveformError("waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("waveform has a time axis that does not rise")
+    return time, value
+
+
 def crossings(time, value, level, edge="rise"):
     if edge not in ("rise", "fall"):
         raise WaveformError(f"unknown edge {edge!r}")

@@ -342,6 +342,25 @@ module bench;
     end_case();
   endtask
 
+  // the search fails on its count check, and the loop must never close
+  task automatic failed_count(input real started, output int count);
+    logic [15:0] status;
+    bit closed = 1'b0;
+    while (!(lock || dut.cal_fail) && $realtime - started < 40 * Microsecond) begin
+      if (pfd_en) closed = 1'b1;
+      #100;
+    end
+    read_register(StatusAddress, status);
+    count = status[15:6];
+    check(dut.cal_fail === 1'b1 && lock === 1'b0 && !closed, "cal_fail from the count check, loop never closed");
+  endtask
+
+  task automatic failed_report(input string title, input real started, input int count);
+    check(park === 1'b1 && pfd_en === 1'b0, "parked");
+    $display("  %s: code %0d, count %0d, %0d windows, cal_fail after %0.2f us", title, code(), count, windows,
+             ($realtime - started) / Microsecond);
+  endtask
+
   task automatic gap_in_two_windows();
     real started;
     begin_case("gap_two_windows");
@@ -356,59 +375,39 @@ module bench;
   // the repeat of the second window is gapped as well, so code 8 reads no count, its bit is dropped
   // and the search ends on codes 7 and 8, far above 512
   task automatic gap_in_window_twice();
-    logic [15:0] status;
     real started;
     int count;
-    bit closed = 1'b0;
     begin_case("gap_same_window_twice");
     power_up("typ");
     started = $realtime;
     drop_in_window(2, 1);
     drop_in_window(3, 1);
-    while (!(lock || dut.cal_fail) && $realtime - started < 40 * Microsecond) begin
-      if (pfd_en) closed = 1'b1;
-      #100;
-    end
-    read_register(StatusAddress, status);
-    count = status[15:6];
-    check(dut.cal_fail === 1'b1 && lock === 1'b0 && !closed, "cal_fail from the count check, loop never closed");
+    failed_count(started, count);
     check(windows == 7 && window_codes[1] == 8 && window_codes[2] == 8 && window_codes[3] == 4,
           $sformatf("%0d windows, codes %0d %0d %0d", windows, window_codes[1], window_codes[2], window_codes[3]));
     check(gaps == 2 && losses == 0, $sformatf("%0d gap flags and %0d losses", gaps, losses));
     check(distance(count) > CountTolerance, $sformatf("final count %0d off target", count));
-    check(park === 1'b1 && pfd_en === 1'b0, "parked");
-    $display("  gap_same_window_twice: code %0d, count %0d, %0d windows, cal_fail after %0.2f us", code(), count, windows,
-             ($realtime - started) / Microsecond);
+    failed_report("gap_same_window_twice", started, count);
     end_case();
   endtask
 
   // cnt_clk held from reset until the sixth window, so five acknowledge timeouts walk the search to code 0,
   // where the partly counted window is repeated and the whole count of code 0 fails the count check
   task automatic late_count_clock();
-    logic [15:0] status;
     real started;
     int count;
-    bit closed = 1'b0;
     begin_case("count_clock_late_start");
     power_up("typ");
     loop.count_clock_stopped = 1'b1;
     started = $realtime;
     into_window(6);
     loop.count_clock_stopped = 1'b0;
-    while (!(lock || dut.cal_fail) && $realtime - started < 40 * Microsecond) begin
-      if (pfd_en) closed = 1'b1;
-      #100;
-    end
-    read_register(StatusAddress, status);
-    count = status[15:6];
-    check(dut.cal_fail === 1'b1 && lock === 1'b0 && !closed, "cal_fail from the count check, loop never closed");
+    failed_count(started, count);
     check(windows == 7 && window_codes[5] == 0 && window_codes[6] == 0,
           $sformatf("%0d windows, the last two of codes %0d and %0d", windows, window_codes[5], window_codes[6]));
     check(code() == 0 && count - loop.band_hz[0] * CountsPerHz < 1.0 && loop.band_hz[0] * CountsPerHz - count < 1.0,
           $sformatf("code %0d with the whole count %0d of band 0", code(), count));
-    check(park === 1'b1 && pfd_en === 1'b0, "parked");
-    $display("  count_clock_late_start: code %0d, count %0d, %0d windows, cal_fail after %0.2f us", code(), count, windows,
-             ($realtime - started) / Microsecond);
+    failed_report("count_clock_late_start", started, count);
     end_case();
   endtask
 
