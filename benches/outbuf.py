@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from txpll import bands, ngspice, waveform  # noqa: E402
-from txpll.pulses import edges, first_pulses, last_pulses, shortest_pulse  # noqa: E402
+from txpll.pulses import edges, first_pulses, last_pulses, shortest_pulse, steady_pulses  # noqa: E402
 from txpll.retiming import (event_phases, handoff_margin, place_event, refine_worst, settle_time,  # noqa: E402
                             subcircuit_nodes, swing_ratio)
 
@@ -78,6 +78,8 @@ class PulseRun:
     enable_widths: np.ndarray
     disable_widths: np.ndarray
     shortest: float
+    steady_high: np.ndarray
+    steady_low: np.ndarray
     enable_latency: float
     disable_latency: float
     enable_delay: float
@@ -227,6 +229,7 @@ def pulse_run(corner, name, band, highest, warm, clock, slots, delays, stages, p
     # first and last pulses, and the shortest pulse anywhere in each slot
     out = data["outp"] - data["outn"]
     first, last, enable_latency, disable_latency, on, off, shortest = zip(*output_slots(time, out, unit, en_rises, en_falls, time[-1]))
+    steady_high, steady_low = steady_pulses(time, out, 0.0, on)
 
     # hand-off from the 4 GHz synchroniser into the 8 GHz latch
     sync = data["sync_p"] - data["sync_n"]
@@ -241,6 +244,7 @@ def pulse_run(corner, name, band, highest, warm, clock, slots, delays, stages, p
     return PulseRun(
         period=unit, rises=tank_rises(data, time[0]), enable_phases=enable_phases, disable_phases=disable_phases,
         enable_widths=np.array(first) / unit, disable_widths=np.array(last) / unit, shortest=min(shortest) / unit,
+        steady_high=steady_high / unit, steady_low=steady_low / unit,
         enable_latency=max(enable_latency), disable_latency=max(disable_latency),
         enable_delay=float(np.mean(en_rises - [source for source, _ in sources])),
         disable_delay=float(np.mean(en_falls - [source for _, source in sources])),
@@ -322,6 +326,11 @@ def main():
     print(f"min_pulse_ui = {min(run.shortest for run in runs):.4f}")
     print(f"min_enable_pulse_ui = {worst_enable[1]:.4f}")
     print(f"min_disable_pulse_ui = {worst_disable[1]:.4f}")
+    steady = np.concatenate([pulses for run in runs for pulses in (run.steady_high, run.steady_low)])
+    print(f"steady_shortest_ui = {steady.min():.4f}")
+    print(f"steady_longest_ui = {steady.max():.4f}")
+    print(f"steady_high_ui = {np.median(np.concatenate([run.steady_high for run in runs])):.4f}")
+    print(f"steady_low_ui = {np.median(np.concatenate([run.steady_low for run in runs])):.4f}")
     print(f"worst_enable_phase_ui = {worst_enable[0]:.4f}")
     print(f"worst_disable_phase_ui = {worst_disable[0]:.4f}")
     print(f"bisection_runs = {bisections}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from txpll.pulses import first_pulses, last_pulses, shortest_pulse
+from txpll.pulses import first_pulses, last_pulses, shortest_pulse, steady_pulses
 from txpll.waveform import WaveformError
 
 PERIOD = 125e-12
@@ -101,3 +101,37 @@ def test_last_pulses_fail(case):
         value[100] = np.nan
     with pytest.raises(WaveformError):
         last_pulses(time, value, 0.5, event, 400e-12, 2)
+
+
+def test_steady_pulses_split_high_from_low():
+    # 70 ps high and 55 ps low, so a swapped edge or a factor of two shows
+    edges = 100e-12 + np.cumsum([0.0] + [70e-12, 55e-12] * 6)
+    time, value = square(edges, 1000e-12)
+    highs, lows = steady_pulses(time, value, 0.5, [(50e-12, 950e-12)])
+    assert highs == pytest.approx([70e-12] * 6, abs=0.05e-12)
+    assert lows == pytest.approx([55e-12] * 6, abs=0.05e-12)
+
+
+def test_steady_pulses_keep_only_whole_pulses_in_each_window():
+    edges = 100e-12 + np.cumsum([0.0] + [60e-12, 65e-12] * 8)
+    time, value = square(edges, 1200e-12)
+    # the first window starts inside a high pulse, the second inside a low one
+    highs, lows = steady_pulses(time, value, 0.5, [(130e-12, 480e-12), (560e-12, 1000e-12)])
+    assert np.all(np.abs(highs - 60e-12) < 0.05e-12) and np.all(np.abs(lows - 65e-12) < 0.05e-12)
+    assert highs.size + lows.size == 5 + 6
+
+
+@pytest.mark.parametrize("case", ["no_windows", "window_outside", "one_edge", "nan"])
+def test_steady_pulses_bad_input_raises(case):
+    time, value = square(100e-12 + np.arange(6) * 62.5e-12, 600e-12)
+    windows = [(0.0, 600e-12)]
+    if case == "no_windows":
+        windows = []
+    elif case == "window_outside":
+        windows = [(0.0, 2e-9)]
+    elif case == "one_edge":
+        windows = [(50e-12, 150e-12)]
+    elif case == "nan":
+        value[100] = np.nan
+    with pytest.raises(WaveformError):
+        steady_pulses(time, value, 0.5, windows)

@@ -39,3 +39,26 @@ def last_pulses(time, value, level, event, latency, count):
     if found.size < count + 1:
         raise WaveformError(f"only {found.size - 1} pulses before the output stopped after {event:g} s, expected {count}")
     return np.diff(found[-count - 1:]), float(found[-1] - event)
+
+
+def steady_pulses(time, value, level, windows):
+    # widths of the high and the low pulses whose two edges both lie inside one of the windows
+    time, value = checked(time, value)
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if len(windows) == 0:
+        raise WaveformError("need at least one window")
+    highs, lows = [], []
+    for start, stop in windows:
+        if not time[0] <= start < stop <= time[-1]:
+            raise WaveformError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+        up = rises[(rises >= start) & (rises <= stop)]
+        down = falls[(falls >= start) & (falls <= stop)]
+        found = np.sort(np.concatenate((up, down)))
+        rising = np.isin(found, up)
+        if found.size < 3 or np.any(rising[1:] == rising[:-1]):
+            raise WaveformError(f"the window {start:g} to {stop:g} s holds no whole high and low pulse, or its edges do not alternate")
+        widths = np.diff(found)
+        highs.extend(widths[rising[:-1]])
+        lows.extend(widths[~rising[:-1]])
+    return np.array(highs), np.array(lows)
