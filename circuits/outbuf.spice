@@ -9,7 +9,8 @@ xmr4 clock4_bias clock4_bias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=
 xmb8 clock8_bias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr8 clock8_bias clock8_bias vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ an 8 ghz clock device scaled down 20 times, as div2_cml biases its own
 xmb9 gate_bias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr9 gate_bias gate_bias vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ near threshold, so each clock device of the gate conducts only in its own half
+xmr9 gate_bias gate_bias gate_bias_low vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ the gate's clock device scaled down ten times, at its density where the clock crosses
+xrr9 gate_bias_low vss vss rppd w=0.5u l=14.5u b=0 $ about 7.5 kohm, which lifts the clock pair's source 0.3 v for the select pair and tail below it
 
 * 8 ghz clock onto the clock devices
 * the tank drives them through capacitors, as it drives div2_cml, and clock8_p follows tankn so that the 4 ghz data
@@ -18,9 +19,12 @@ xck8p inn clock8_p cap_cmim w=10u l=10u $ 150 ff, as div2_cml takes the tank
 xck8n inp clock8_n cap_cmim w=10u l=10u
 xrk8p clock8_p clock8_bias vss rhigh w=0.5u l=7u b=0 $ about 23 kohm, corner near 50 mhz
 xrk8n clock8_n clock8_bias vss rhigh w=0.5u l=7u b=0
-* the gate's clock devices sit near threshold, so the disabled gate rests no further from zero than its 8 ghz swing
-xck9p inn gate_clock_p cap_cmim w=10u l=10u $ 150 ff, eight times the gate's clock devices
-xck9n inp gate_clock_n cap_cmim w=10u l=10u
+* the gate's clock pair stands on the select pair, so its clock rides near 1 v; the coupling and the capacitance to ground
+* take the swing down to about two thirds of the tank's, which keeps its peak at 1.36 v or below over the corners
+xck9p inn gate_clock_p cap_cmim w=7.1u l=7.1u $ 75 ff
+xck9n inp gate_clock_n cap_cmim w=7.1u l=7.1u
+xcs9p gate_clock_p vss cap_cmim w=4u l=4u $ 24 ff
+xcs9n gate_clock_n vss cap_cmim w=4u l=4u
 xrk9p gate_clock_p gate_bias vss rhigh w=0.5u l=7u b=0
 xrk9n gate_clock_n gate_bias vss rhigh w=0.5u l=7u b=0
 
@@ -85,13 +89,19 @@ xrlp vdd gate_p vss rppd w=1u l=1.85u b=0 $ about 550 ohm, 0.55 v swing
 xrln vdd gate_n vss rppd w=1u l=1.85u b=0
 
 * enable gate
-* built as the latch, clock devices as tails; the enable pair steers only while clock8_p is high, and the dummy gives both halves the same stack
-xmgh gate_high gate_clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.88p ps=17.76u pd=17.76u $ twice the latch's, since each conducts only in its half
-xmgl gate_low gate_clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.88p ps=17.76u pd=17.76u
-xmge1 drive_n gate_p gate_high vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ enabled, follows the clock
-xmge2 drive_p gate_n gate_high vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ disabled, holds drive_p low
-xmgd drive_p vdd gate_low vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ dummy
-xmgo drive_n vss gate_low vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ off, evens the drain load of drive_n
+* a cml multiplexer whose select pair steers the tail into the clock pair while enabled and into the constant pair while
+* disabled, so both halves of the clock pair carry the same tail; the latch changes while clock8_n is high, when both
+* branches pull drive_p, so the switch-over makes no runt
+xmgt gate_tail ibias vss vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 0.8 ma, forty times xmb
+xmgs1 gate_clocked gate_p gate_tail vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ wide for a low steering voltage, the latch swings only 0.3 v at slow
+xmgs2 gate_constant gate_n gate_tail vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xmgc1 drive_n gate_clock_p gate_clocked vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ a wider pair pulls the gate's clock off its centre and shortens the high half
+xmgc2 drive_p gate_clock_n gate_clocked vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* at slow the select pair leaks part of the tail, and the constant pair splits the leak between drive_p and drive_n
+* while enabled, so that the leak and the latch's ripple on it do not tip one half
+xmgk1 drive_p gate_n gate_constant vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ holds drive_p low while disabled
+xmgk2 drive_p gate_p gate_constant vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmgk3 drive_n gate_p gate_constant vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ 1 um wider than xmgk2, which evens the halves at the hot slow corners, where the select leaks most
 xrgp vdd drive_p vss rppd w=1u l=1.27u b=0 $ about 400 ohm
 xrgn vdd drive_n vss rppd w=1u l=1.27u b=0
 
@@ -115,6 +125,7 @@ xcw_clock8_n clock8_n vss cparasitic c=5f
 xcw_gate_clock_p gate_clock_p vss cparasitic c=5f
 xcw_gate_clock_n gate_clock_n vss cparasitic c=5f
 xcw_gate_bias gate_bias vss cparasitic c=2f
+xcw_gate_bias_low gate_bias_low vss cparasitic c=1f
 xcw_enable_n enable_n vss cparasitic c=1f
 xcw_sync_p sync_p vss cparasitic c=3f
 xcw_sync_n sync_n vss cparasitic c=3f
@@ -140,8 +151,9 @@ xcw_latch_track latch_track vss cparasitic c=1f
 xcw_latch_hold latch_hold vss cparasitic c=1f
 xcw_gate_p gate_p vss cparasitic c=3f
 xcw_gate_n gate_n vss cparasitic c=3f
-xcw_gate_high gate_high vss cparasitic c=1f
-xcw_gate_low gate_low vss cparasitic c=1f
+xcw_gate_tail gate_tail vss cparasitic c=1f
+xcw_gate_clocked gate_clocked vss cparasitic c=1f
+xcw_gate_constant gate_constant vss cparasitic c=1f
 xcw_drive_p drive_p vss cparasitic c=8f
 xcw_drive_n drive_n vss cparasitic c=8f
 xcw_drive_tail drive_tail vss cparasitic c=5f

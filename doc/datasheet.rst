@@ -467,15 +467,15 @@ outbuf resolves the asynchronous enable at 4 GHz before the 8 GHz clock sees it,
    en --> two flops at 4 GHz (four latches, clocked through 150 fF) ---+--> sync
                  |
                  +-- 150 fF --> clock8: the one 8 GHz latch (sync to gate) --> gate --> driver --> txclkp/txclkn
-                 +-- 150 fF --> clock of the gate, near threshold
+                 +-- 75 fF --> clock pair of the gate
 
-div2_buffer sits beside div2_cml and turns its outputs into a rail-to-rail 4 GHz clock, one chain an output so that div2_cml sees equal loads: a 2 um pair with a current-mirror load, an inverter held at its trip point behind its own capacitor, and a driver. The divider bench carries it with the flops' clock input as its load. The four latches of the two flops, the 8 GHz latch and the gate are built as div2_cml's latches are: the clock devices are the tails, AC-coupled and biased from a scaled replica, so that two devices stand under each load at 1.14 V. The 8 GHz latch tracks while clock8_p is low and holds while it is high, and the gate steers its enable pair only while clock8_p is high, so the gate changes only in the clock's low half. clock8_p follows tankn. The gate's clock devices sit near threshold, so that each half conducts only while its clock is high and the disabled gate rests no further from its zero than the gate swings at 8 GHz. The driver is a 2 mA pair into 150 Ohm and the transmitter load.
+div2_buffer sits beside div2_cml and turns its outputs into a rail-to-rail 4 GHz clock, one chain an output so that div2_cml sees equal loads: a 2 um pair with a current-mirror load, an inverter held at its trip point behind its own capacitor, and a driver. The divider bench carries it with the flops' clock input as its load. The four latches of the two flops and the 8 GHz latch are built as div2_cml's latches are: the clock devices are the tails, AC-coupled and biased from a scaled replica, so that two devices stand under each load at 1.14 V. The 8 GHz latch tracks while clock8_p is low and holds while it is high. clock8_p follows tankn. The enable gate is a CML multiplexer on a 0.8 mA tail. Its select pair, on the latch's outputs, steers the tail into a clock pair while enabled and into a constant pair that pulls drive_p while disabled, so the output's two halves carry the same current. The latch changes only in the clock's low half, when both branches pull drive_p, so the gate makes no runt. The clock pair takes the tank through 75 fF with 24 fF to ground, on a bias near 1 V from a replica of its devices. The driver is a 2 mA pair into 150 Ohm and the transmitter load.
 
 The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and div2_cml from the same tank into div2_buffer, which drives divp and divn, and into cml2cmos loaded as div16_tspc loads it. The enable comes through the logic's two output inverters. A run of the chosen band measures the tank's settling, period and edges, and every later run starts from the same operating point, so its tank follows the same edges until its first event. The first event waits until the tank has settled and 2.5 ns more, and 5 ns at least. A grid run places 12 enable and 12 disable events over one period, and each event's phase is measured in its own run, at en against the tank's last rising zero crossing. The worst enable and the worst disable phases are then refined by bisection, one run a step of 5.2, 2.6 and 1.3 ps. The figures are the shortest of the first three pulses after each enable and of the last three before each disable, and the shortest pulse anywhere in a slot, in periods of the tank measured in the same run. The hand-off margin is the time from each zero crossing of the 4 GHz data (sync) at the 8 GHz latch to the latch's next closing edge (setup) and from its last closing edge (hold), the least over all events. The swing ratio of a stage is its peak-to-peak swing while enabled and settled over twice its level while disabled and settled. The bench checks that the output toggles while enabled and stands still while disabled.
 
-The outbuf bench's figures at the three corners are in the results above (Output buffer). In the CI run of the results, output_pulse is 0.470 UI at typ, 0.287 UI at slow and 0.491 UI at fast against at least 0.45. The 4 GHz data reaches the 8 GHz latch 35.4 ps before its closing edge at typ and 72.3 ps at fast, while at slow it arrives within 5.6 ps of it: the 4 GHz path takes some 78 ps longer against the tank at slow than at fast, and at slow a data edge just after the closing edge still leaks through the latch, so the last pulse before disable and the first after enable are cut there (design notes, outbuf). The gate swings 0.85 of its DC level at 8 GHz at slow and the driver 0.72, against the 0.8 that the project's row outbuf_driver_swing asks of the driver; outbuf takes 7.78, 5.11 and 10.61 mW at typ, slow and fast, within its 12 mW budget (the row outbuf_power).
+The outbuf bench's figures at the three corners are in the results above (Output buffer). In the CI run of the results, output_pulse is 0.470 UI at typ, 0.287 UI at slow and 0.491 UI at fast against at least 0.45. The 4 GHz data reaches the 8 GHz latch 35.4 ps before its closing edge at typ and 72.3 ps at fast, while at slow it arrives within 5.6 ps of it: the 4 GHz path takes some 78 ps longer against the tank at slow than at fast, and at slow a data edge just after the closing edge still leaks through the latch, so the last pulse before disable and the first after enable are cut there (design notes, outbuf). The gate swings 0.85 of its DC level at 8 GHz at slow and the driver 0.72, against the 0.8 that the project's row outbuf_driver_swing asks of the driver; outbuf takes 7.78, 5.11 and 10.61 mW at typ, slow and fast, within its 12 mW budget (the row outbuf_power). With the multiplexer gate of this tree the outbuf bench, outside CI, reads output_pulse 0.488, 0.319 and 0.494 UI at typ, slow and fast, the enabled output's steady pulses within 0.487 and 0.512 UI at the three corners and the four crossings, out_swing_ratio 1.10 at slow, and 7.67, 5.11 and 10.29 mW (design notes, outbuf).
 
-The crossings below come from ``scripts/crossings.py --benches outbuf`` on commit c692397, whose circuits in the outbuf bench are those of this tree, outside CI, at the four crossings of sweeps/crossings.toml. output_pulse is met at the fast crossings and missed at the slow ones, and the hand-off figures of the same runs are these:
+The crossings below come from ``scripts/crossings.py --benches outbuf`` on commit c692397, whose circuits in the outbuf bench were those of this tree before the multiplexer gate, outside CI, at the four crossings of sweeps/crossings.toml. output_pulse is met at the fast crossings and missed at the slow ones, and the hand-off figures of the same runs are these:
 
 .. list-table:: Hand-off into the 8 GHz latch at the crossings (outbuf bench, schematic, bank extracted)
    :header-rows: 1

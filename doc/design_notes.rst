@@ -184,6 +184,18 @@ The retiming below resolves the enable at 4 GHz first and keeps one latch at 8 G
 - At slow a data edge 4 ps after the closing edge still leaks through the latch, whose track device conducts for some 10 ps after the clock crossing, and the last pulse before disable is cut to 0.33 UI; 8.5 ps after it gives 0.40 UI. Typical needs the edge at least about 30 ps before the closing edge for 0.46 UI, and the two needs are some 15 ps further apart than the corners' spread allows, so no placement of the edge serves both. The last latch of the synchroniser sets the placement: with the lighter buffer, 0.9 kOhm loads give 0.472 UI at typical, 0.301 at slow and 0.494 at fast, 1.2 kOhm 0.467, 0.229 and 0.492, 1.6 kOhm 0.453, 0.109 and 0.491, and 2 kOhm 0.420 at typical. Lower replica currents on the latch's clock devices made typical and slow worse.
 - A master latch at 8 GHz before the one latch, which turns the hand-off into a flop's, gave 0.481 UI at typical, 0.430 at slow and 0.484 at fast, but it is a second latch at 8 GHz and takes the fast corner to 12.5 mW, over the budget, so it was not kept. The row stands open.
 
+The enable gate was then rebuilt for the enabled output's duty cycle, which the rows outbuf_duty_short and outbuf_duty_long hold to 0.48 to 0.52 UI. These runs used a steady enabled run of the outbuf bench's deck, with the median high pulse in periods; the gate kept was then run in the outbuf bench.
+
+- At slow the 8 GHz latch swings only 0.3 V (gate_p 0.90 to 1.09 V, gate_n 0.64 to 0.72 V), 0.22 V at ss, 125 °C and bcs passives and 0.62 V at typical, since its track pair sees only the synchroniser's 0.13 V. The old gate's 6 um enable pair, under a clock tail that conducts in pulses, does not steer on that swing. Its disabled side leaked into drive_p, and the dummy, gated at vdd, pulled harder than the enable pair at 0.98 V, so the high pulses were 0.424 UI at slow.
+- A replica of the 8 GHz latch, clocked in antiphase and held in one state by a track pair of 6 and 3 um on vdd, gated the dummy half, its high output into drive_p and its low output into drive_n. It gave 0.490 UI at slow but 0.532 at typical and 0.468 at ss, 125 °C and bcs passives, and with a 4.5 um track device 0.584 at slow. The latch's levels follow the synchroniser at its input, which a held replica does not see, and with pairs that do not steer, 80 mV on the dummy's gate moved the pulses by 0.09 UI. At full size it also took about 1.2 mW at slow. It was not kept.
+- Enable and dummy pairs of 12 um in the old gate gave 0.438 UI at slow.
+- A CML multiplexer, a select pair on gate_p and gate_n under a clock pair and a constant pair on a DC tail of 0.8 mA, gave 0.437 to 0.462 UI at slow with select pairs of 6 and 12 um. At slow a 12 um device carries 0.8 mA only at 0.78 V of gate drive, so the select's source sits near 0.2 V, and its disabled side, at 0.68 V, leaks through the constant pair into drive_p. With the select's gates on vdd and ground the same run gave 0.500 UI, so the clock pair itself splits the halves evenly. A limiting buffer between the latch and the select (0.4 mA, 12 um, 1 kOhm) took the swing to 0.41 V but still left the select in triode, and gave 0.477 UI.
+- The gate kept is that multiplexer with its constant pair steered by the latch. Two devices on gate_p take the select's leak into drive_p and drive_n alike while enabled, and one on gate_n holds drive_p low while disabled. With the select's gates on fixed levels at the latch's means it gave 0.501 UI at slow, and with the latch's own ripple 0.485. The latch's common mode rises in the clock's high half, and the device on drive_n is 1 um wider than its twin on drive_p, which brings slow and ss, 125 °C and bcs passives to 0.493 and 0.500 UI in the outbuf bench.
+- The gate's clock pair stands on the select pair, so its clock sits near 1 V. A 12 um clock pair pulled the gate's clock off its centre and gave 0.496 UI at fast, and 8 um gives 0.498. Biased from a divider at 0.79 of vdd, the pair's source fell to 0.22 V at ss and -40 °C, the select went into triode and the pulses read 0.488 UI. A replica of the clock device over 7.5 kOhm raises the bias there by 70 mV (0.491 UI) and keeps the clock's peak at 1.36 V or less at every corner, at fast with the pair's source at 0.36 V. The clock comes through 75 fF with 24 fF to ground, about two thirds of the tank's swing. Through 50 fF with 60 fF to ground the clock pair no longer steers the whole tail, and the driver swung 0.79 of its DC level at slow.
+- With the DC tail the clock pair carries the gate's whole current in each half, so the gate's swing at 8 GHz reaches its disabled level. At slow, where the select does not steer fully while disabled either, the disabled output rests 0.14 V from zero against 0.31 V of swing, and out_swing_ratio is 1.10. It is 0.87 at typical and 0.89 at fast, where the latch steers fully, and 0.78 at ff, 1.26 V, -40 °C and wcs passives, where the wcs loads slow the drive nodes.
+- The new gate's clock loads the tank more than the old one: with the whole outbuf the tank runs 16 MHz lower at typical and 24 MHz lower at slow in the same band. The tank benches' stand-in carries the new coupling, its capacitance to ground and the 8 um pair on a source held near 0.3 V, with 0.5 fF more a side, and the tank then runs within 0.9 MHz of its frequency with the whole outbuf at typical and slow.
+- In the outbuf bench, outside CI, the enabled output's steady pulses lie within 0.4925 to 0.5074 UI at typical, 0.4907 to 0.5102 at slow and 0.4944 to 0.5064 at fast, and within 0.4876 to 0.5116 UI over the four crossings, the widest at ss and -40 °C. output_pulse reads 0.488 UI at typical and 0.494 at fast, and 0.319 at slow with the hand-off margin at 24.9 ps. outbuf takes 7.67, 5.11 and 10.29 mW at typical, slow and fast.
+
 The outbuf bench:
 
 - Short decks that each started the tank read the start-up in their first slot: the tank's common mode rises by about 55 mV as it starts, the nodes it drives through 150 fF and 23 kOhm settle with a 3.5 ns time constant, and at slow a single 100 ps kick left the tank at 40% of its swing after 1.5 ns, so the bisection followed slot order. The tank now starts at its oscillating common mode with a train of four kicks, and the first event waits until it has settled and 2.5 ns more.

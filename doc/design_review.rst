@@ -331,7 +331,7 @@ The plan as changed by G1 to G8 was read against the specification, the locked l
    * - S3
      - The first pulse after enable stays short whatever the latch does, because the disabled driver rests at its full DC level while it swings 398 mV at typical and 337 mV at slow at 8 GHz.
      - serious
-     - Partly built: the gate's clock devices sit near threshold, so each half conducts only while its clock is high, and the gate swings 0.85 of its DC level at 8 GHz at slow. The driver swings 0.72 there, short of 0.8, and the own row stands open.
+     - Built: the enable gate is a CML multiplexer whose clock pair carries the gate's whole DC tail, so the gate's swing at 8 GHz reaches its disabled level. In the outbuf bench outside CI the driver swings 1.10 of its DC level at slow, and the disabled output rests 0.14 V from zero against 0.31 V of swing there.
      - own rows outbuf_driver_swing and outbuf_power; outbuf bench figures drive_swing_ratio and out_swing_ratio
    * - S4
      - Repeating a window without bound breaks the failure path and the lock time, and the loss detector on fb cannot see a gap of one edge.
