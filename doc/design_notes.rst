@@ -196,6 +196,13 @@ The enable gate was then rebuilt for the enabled output's duty cycle, which the 
 - The new gate's clock loads the tank more than the old one: with the whole outbuf the tank runs 16 MHz lower at typical and 24 MHz lower at slow in the same band. The tank benches' stand-in carries the new coupling, its capacitance to ground and the 8 um pair on a source held near 0.3 V, with 0.5 fF more a side, and the tank then runs within 0.9 MHz of its frequency with the whole outbuf at typical and slow.
 - In the outbuf bench, outside CI, the enabled output's steady pulses lie within 0.4925 to 0.5074 UI at typical, 0.4907 to 0.5102 at slow and 0.4944 to 0.5064 at fast, and within 0.4876 to 0.5116 UI over the four crossings, the widest at ss and -40 °C. output_pulse reads 0.488 UI at typical and 0.494 at fast, and 0.319 at slow with the hand-off margin at 24.9 ps. outbuf takes 7.67, 5.11 and 10.29 mW at typical, slow and fast.
 
+A slow duty-cycle restore was built beside the multiplexer on the old gate, and it was not kept. Its figures are from the outbuf bench outside CI unless a note says otherwise.
+
+- The restore senses an always-enabled copy of the old gate at an eighth of its size, on the gate's own clocks, rather than the output, because the disabled output rests on one side on purpose and an integrator on it would need a hold capacitor behind an open switch, which has no operating point. The copy's enable pair takes the latch's high and low levels from two cross-coupled 1 um pairs. A two-stage integrator with an open-loop gain of about 250 drives the gate of the old gate's off device, which then pulls drive_n in the dummy's half. In a steady run a fixed 0.9 V on that gate gave 0.503 UI at slow.
+- The level pickers start at the operating point's levels and are kicked as the tank starts, so at slow the restore settles about 12 ns after the tank does, while the bench's first event comes at 5.3 ns. The steady pulses read 0.465 to 0.535 UI at slow and 0.469 to 0.522 at ss, 125 C and bcs passives, against 0.494 to 0.507 at typical and 0.496 to 0.504 at fast. A bench that waited 15 ns for the first event would show the settled figure at about 45% more CPU time a corner.
+- Copies with each half on its own loads, halves sorted by switches under the latch's outputs, level pickers behind 150 fF or a 23 kOhm filter, and 2 um pickers read 0.464 to 0.518 UI at slow or typical in steady runs, and the 2 um pickers loaded the latch enough to take output_pulse at typical to 0.459.
+- The restore and a 240 uA pull that holds drive_n while disabled took outbuf to 11.47 mW at fast, against 10.29 mW for the multiplexer, and added about 3 um of gate to each latch output.
+
 The outbuf bench:
 
 - Short decks that each started the tank read the start-up in their first slot: the tank's common mode rises by about 55 mV as it starts, the nodes it drives through 150 fF and 23 kOhm settle with a 3.5 ns time constant, and at slow a single 100 ps kick left the tank at 40% of its swing after 1.5 ns, so the bisection followed slot order. The tank now starts at its oscillating common mode with a train of four kicks, and the first event waits until it has settled and 2.5 ns more.
