@@ -39,7 +39,7 @@ STEP_MARGIN = 1.1
 LEAD = 0.3e-9
 
 OFFSETS = 12
-# the enable resolves at 4 GHz through two flops, so the output follows en within about 0.75 ns
+# the enable resolves at 4 GHz through two flops and a flop at 8 GHz, so the output follows en within about 0.9 ns
 LATENCY = 1.0e-9
 ENABLED = 1.0e-9
 DISABLED = 1.25e-9
@@ -54,7 +54,8 @@ SAME_START = 1e-12
 
 STAGES = (("drive", "drive_p", "drive_n"), ("predrive", "predrive_p", "predrive_n"), ("out", "outp", "outn"))
 REQUIRED_STAGES = ("drive", "out")
-HANDOFF = (("sync", "sync_p", "sync_n"), ("clock8", "clock8_p", "clock8_n"))
+# the master of the 8 GHz flop tracks while clock8_p is high, so it closes where clock8_n - clock8_p rises
+HANDOFF = (("sync", "sync_p", "sync_n"), ("master_closing", "clock8_n", "clock8_p"))
 TANK_PROBES = (("tankp", "v(tankp)"), ("tankn", "v(tankn)"))
 
 
@@ -231,9 +232,10 @@ def pulse_run(corner, name, band, highest, warm, clock, slots, delays, stages, p
     first, last, enable_latency, disable_latency, on, off, shortest = zip(*output_slots(time, out, unit, en_rises, en_falls, time[-1]))
     steady_high, steady_low = steady_pulses(time, out, 0.0, on)
 
-    # hand-off from the 4 GHz synchroniser into the 8 GHz latch
-    sync = data["sync_p"] - data["sync_n"]
-    setup, hold, count = handoff_margin(time, sync, data["clock8_p"] - data["clock8_n"], en_rises[0], time[-1])
+    # hand-off from the 4 GHz synchroniser into the master of the 8 GHz flop
+    (_, data_plus, data_minus), (_, clock_plus, clock_minus) = HANDOFF
+    setup, hold, count = handoff_margin(time, data[data_plus] - data[data_minus], data[clock_plus] - data[clock_minus],
+                                        en_rises[0], time[-1])
     if count < 2 * len(slots):
         raise BenchError(f"{name}: the synchroniser's output changed {count} times for {2 * len(slots)} events")
 
