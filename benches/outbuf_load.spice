@@ -17,20 +17,22 @@ xrb9 vdd gate_bias vss rppd w=0.5u l=11u b=0 $ about 35 ua into the gate's clock
 xmr9 gate_bias gate_bias gate_bias_low vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xrr9 gate_bias_low vss vss rppd w=0.5u l=14.5u b=0
 
-* the clock devices of the 8 ghz latch and the gate, their drains on a quiet node; the gate's clock pair stands on the
+* the clock devices of the 8 ghz flop and the gate, their drains on a quiet node; the gate's clock pair stands on the
 * select pair in outbuf, and a resistor holds its source near the 0.3 v it sits at there
-xmlt drains clock8_n vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=8.88u pd=8.88u
-xmlh drains clock8_p vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=8.88u pd=8.88u
+xmmt drains clock8_p vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 as=0.612p ad=0.342p ps=4.96u pd=2.56u
+xmmh drains clock8_n vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 as=0.612p ad=0.342p ps=4.96u pd=2.56u
+xmlt drains clock8_n vss vss sg13_lv_nmos w=3.8u l=0.13u ng=4 as=0.912p ad=0.912p ps=5.62u pd=5.62u
+xmlh drains clock8_p vss vss sg13_lv_nmos w=3.8u l=0.13u ng=4 as=0.912p ad=0.912p ps=5.62u pd=5.62u
 xmgc1 drains gate_clock_p sources vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmgc2 drains gate_clock_n sources vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xrsr sources vss vss rppd w=2u l=2.6u b=0 $ about 370 ohm, 0.8 ma at 0.3 v
 xrdr vdd drains vss rppd w=2u l=1u b=0
 xcdr drains vss cap_cmim w=20u l=20u
 
-* wire loads, with 0.5 fF more a side, fitted so that the tank runs within about 1 MHz of its frequency with the whole
+* wire loads, with 0.65 fF more a side, fitted so that the tank runs within about 1 MHz of its frequency with the whole
 * outbuf at typ and slow
-xcw_inp inp vss cparasitic c=3.5f
-xcw_inn inn vss cparasitic c=3.5f
+xcw_inp inp vss cparasitic c=3.65f
+xcw_inn inn vss cparasitic c=3.65f
 xcw_clock8_p clock8_p vss cparasitic c=5f
 xcw_clock8_n clock8_n vss cparasitic c=5f
 xcw_gate_clock_p gate_clock_p vss cparasitic c=5f
