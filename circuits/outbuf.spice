@@ -112,15 +112,15 @@ xrln vdd gate_n vss rppd w=0.5u l=1.65u b=0
 * disabled, so both halves of the clock pair carry the same tail; the latch changes while clock8_n is high, when both
 * branches pull drive_p, so the switch-over makes no runt
 xmgt gate_tail ibias vss vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 0.8 ma, forty times xmb
-xmgs1 gate_clocked gate_p gate_tail vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ wide for a low steering voltage, the latch swings only 0.3 v at slow
-xmgs2 gate_constant gate_n gate_tail vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xmgs1 gate_clocked gate_p gate_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ steers the tail on the flop's 0.6 v; at 12 um the slave's output crossed after the half in which it may change, at slow
+xmgs2 gate_constant gate_n gate_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xmgc1 drive_n gate_clock_p gate_clocked vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ a wider pair pulls the gate's clock off its centre and shortens the high half
 xmgc2 drive_p gate_clock_n gate_clocked vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * at slow the select pair leaks part of the tail, and the constant pair splits the leak between drive_p and drive_n
 * while enabled, so that the leak and the latch's ripple on it do not tip one half
-xmgk1 drive_p gate_n gate_constant vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ holds drive_p low while disabled
-xmgk2 drive_p gate_p gate_constant vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmgk3 drive_n gate_p gate_constant vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ 1 um wider than xmgk2, which evens the halves at the hot slow corners, where the select leaks most
+xmgk1 drive_p gate_n gate_constant vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ holds drive_p low while disabled; the three are small, as they load the slave too
+xmgk2 drive_p gate_p gate_constant vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmgk3 drive_n gate_p gate_constant vss sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ 0.5 um wider than xmgk2, which evens the halves at the hot slow corners, where the select leaks most
 xrgp vdd drive_p vss rppd w=1u l=1.27u b=0 $ about 400 ohm
 xrgn vdd drive_n vss rppd w=1u l=1.27u b=0
 
