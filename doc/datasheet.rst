@@ -367,7 +367,7 @@ Every row of the specification and of the project's own configuration is in the 
 Power by block
 ~~~~~~~~~~~~~~
 
-``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, with the circuits of commit 675ba8f (``signoff sim sweeps/whole_loop.toml power --corner typ``, the command of ``make power``). The blocks add up to the supply's own 17.53 mW, against the specification's 32 mW, and outbuf takes 7.80 mW of its 12 mW budget. The transmitter load is supplied apart and is not counted.
+``make power`` runs the loop's transistor deck at the typical corner, started in lock, with each block's supply pin reaching vdd through an ammeter of its own (benches/power.py), and averages each block's power over the last four reference periods. The run was made outside CI on the schematic with the bank extracted, on commit cd4534b (``signoff sim sweeps/whole_loop.toml power --corner typ``, the command of ``make power``), which locked in band 15 at 0.618 V. The blocks add up to the supply's own 16.57 mW, against the specification's 32 mW, and outbuf, enabled throughout, takes 6.86 mW of its 12 mW budget. The transmitter load is supplied apart and is not counted. The run took 250 CPU seconds.
 
 .. list-table:: Power by block at typ, in lock (make power)
    :header-rows: 1
@@ -375,7 +375,7 @@ Power by block
    * - Block
      - Power (mW)
    * - outbuf
-     - 7.80
+     - 6.86
    * - vco_core
      - 3.00
    * - div2_cml
@@ -399,7 +399,7 @@ Power by block
    * - div2_tspc, clk_logic and cnt_clk
      - 0.01
    * - total
-     - 17.53
+     - 16.57
 
 Loop
 ----
@@ -435,7 +435,7 @@ The settling run has refbuf, pfd, cpump, loop_filter and bias_cgm on transistors
 Oscillator and bank
 -------------------
 
-The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml with cml2cmos and div2_buffer's input pairs, by outbuf's tank input (benches/outbuf_load.spice: the gate's and the 8 GHz latch's couplings, bias and devices, whose retiming the tank does not see), and by tank_wire, the analog top's own 10 fF of wiring on each tank node. It searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q, by a bisection over the bands at the top of the control range. Each chain run starts its tank 0.2 V either side of the common mode of its own operating point, and a run whose tank swing moves by more than 2% between the halves of the window fails. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The bench also measures the pump, the filter and the charge per unit phase error at its own lock point, as the model bench does, and gives the model's bandwidth at the lowest and highest Kvco of the sweep. These are figures only, because the search, the splits and the drift cases leave the loop well inside the swept range. The plot below is drawn from the sweep at the three corners.
+The vco bench runs every band at 0.25 V and vdd - 0.25 V through the loop filter, with the tank loaded by div2_cml with cml2cmos and div2_buffer's input pairs, by outbuf's tank input (benches/outbuf_load.spice: the couplings, biases and clock devices of the gate and the 8 GHz flop, whose retiming the tank does not see), and by tank_wire, the analog top's own 10 fF of wiring on each tank node. It searches the divider chain's highest working input with a tank whose coil is 0.78 of the inductance at the same Q, by a bisection over the bands at the top of the control range. Each chain run starts its tank 0.2 V either side of the common mode of its own operating point, and a run whose tank swing moves by more than 2% between the halves of the window fails. Each band run starts the tank with 0.2 V on each side of its common mode and lasts 2.4 ns. It counts when the frequency changes by less than 0.1% and the swing by less than 2% between the halves of its last 0.9 ns, and it is repeated at twice and then four times the length otherwise. Band overlap is the top of the lower band less the bottom of the upper band, over the larger of the two spans. The off bank cells hold their plates at 0.8 vdd, so that no thin oxide sees more than the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections on the NMOS and PMOS devices) over a cycle. The coil's pi model has a Q of 11.0 at 8 GHz and 0.55 nH. Each band whose frequency reaches 8.000 GHz between 0.35 V and vdd - 0.35 V is also run on a 50 mV grid, and Kvco is the slope over +-25 mV at each midpoint, against the control voltage measured in the run. The bench also measures the pump, the filter and the charge per unit phase error at its own lock point, as the model bench does, and gives the model's bandwidth at the lowest and highest Kvco of the sweep. These are figures only, because the search, the splits and the drift cases leave the loop well inside the swept range. The plot below is drawn from the sweep at the three corners.
 
 .. image:: plots/tuning_curves.png
 
@@ -457,7 +457,7 @@ The PFD resets through a NAND of buffered copies of its flip-flop outputs and th
 Output buffer
 -------------
 
-outbuf resolves the asynchronous enable at 4 GHz before the 8 GHz clock sees it, and one latch alone runs at 8 GHz.
+outbuf resolves the asynchronous enable at 4 GHz and hands it to a flop at 8 GHz, whose slave steers a CML multiplexer.
 
 .. code-block:: text
 
@@ -466,45 +466,55 @@ outbuf resolves the asynchronous enable at 4 GHz before the 8 GHz clock sees it,
                  |                                                     | 150 fF
    en --> two flops at 4 GHz (four latches, clocked through 150 fF) ---+--> sync
                  |
-                 +-- 150 fF --> clock8: the one 8 GHz latch (sync to gate) --> gate --> driver --> txclkp/txclkn
-                 +-- 75 fF --> clock pair of the gate
+                 +-- 150 fF --> clock8: flop at 8 GHz (master, then slave) --> select of the gate
+                 +-- 75 fF --> clock pair of the gate --> gate --> driver --> txclkp/txclkn
 
-div2_buffer sits beside div2_cml and turns its outputs into a rail-to-rail 4 GHz clock, one chain an output so that div2_cml sees equal loads: a 2 um pair with a current-mirror load, an inverter held at its trip point behind its own capacitor, and a driver. The divider bench carries it with the flops' clock input as its load. The four latches of the two flops and the 8 GHz latch are built as div2_cml's latches are: the clock devices are the tails, AC-coupled and biased from a scaled replica, so that two devices stand under each load at 1.14 V. The 8 GHz latch tracks while clock8_p is low and holds while it is high. clock8_p follows tankn. The enable gate is a CML multiplexer on a 0.8 mA tail. Its select pair, on the latch's outputs, steers the tail into a clock pair while enabled and into a constant pair that pulls drive_p while disabled, so the output's two halves carry the same current. The latch changes only in the clock's low half, when both branches pull drive_p, so the gate makes no runt. The clock pair takes the tank through 75 fF with 24 fF to ground, on a bias near 1 V from a replica of its devices. The driver is a 2 mA pair into 150 Ohm and the transmitter load.
+div2_buffer sits beside div2_cml and turns its outputs into a rail-to-rail 4 GHz clock, one chain an output so that div2_cml sees equal loads: a 2 um pair with a current-mirror load, an inverter held at its trip point behind its own capacitor, and a driver. The divider bench carries it with the flops' clock input as its load. The four latches of the two 4 GHz flops and the two latches of the 8 GHz flop are built as div2_cml's latches are: the clock devices are the tails, AC-coupled and biased from a scaled replica, so that two devices stand under each load at 1.14 V. The 4 GHz latches run on 2 um track devices with hold devices twice as wide, and the last is clocked through two RC sections of 1.2 kOhm, about 22 ps at fast. The 8 GHz flop's master tracks while clock8_p is high and closes as it falls, when the slave opens; clock8_p follows tankn. Master (1.8 um clock devices, 1.6 kOhm) and slave (3.8 um, 1 kOhm) share the clock gate area that the tank allowed one latch. The enable gate is a CML multiplexer on a 0.8 mA tail. Its 6 um select pair, on the slave's outputs, steers the tail into a clock pair while enabled and into a constant pair of 3 to 3.5 um devices while disabled, which pulls drive_p, so the output's two halves carry the same current. The slave changes only in the clock's low half, when both branches pull drive_p, so the gate makes no runt when the slave settles within that half. The clock pair takes the tank through 75 fF with 24 fF to ground, on a bias near 1 V from a replica of its devices. The driver is a 2 mA pair into 150 Ohm and the transmitter load.
 
-The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and div2_cml from the same tank into div2_buffer, which drives divp and divn, and into cml2cmos loaded as div16_tspc loads it. The enable comes through the logic's two output inverters. A run of the chosen band measures the tank's settling, period and edges, and every later run starts from the same operating point, so its tank follows the same edges until its first event. The first event waits until the tank has settled and 2.5 ns more, and 5 ns at least. A grid run places 12 enable and 12 disable events over one period, and each event's phase is measured in its own run, at en against the tank's last rising zero crossing. The worst enable and the worst disable phases are then refined by bisection, one run a step of 5.2, 2.6 and 1.3 ps. The figures are the shortest of the first three pulses after each enable and of the last three before each disable, and the shortest pulse anywhere in a slot, in periods of the tank measured in the same run. The hand-off margin is the time from each zero crossing of the 4 GHz data (sync) at the 8 GHz latch to the latch's next closing edge (setup) and from its last closing edge (hold), the least over all events. The swing ratio of a stage is its peak-to-peak swing while enabled and settled over twice its level while disabled and settled. The bench checks that the output toggles while enabled and stands still while disabled.
+The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and div2_cml from the same tank into div2_buffer, which drives divp and divn, and into cml2cmos loaded as div16_tspc loads it. The enable comes through the logic's two output inverters. A run of the chosen band measures the tank's settling, period and edges, and every later run starts from the same operating point, so its tank follows the same edges until its first event. The first event waits until the tank has settled and 2.5 ns more, and 5 ns at least. A grid run places 12 enable and 12 disable events over one period, and each event's phase is measured in its own run, at en against the tank's last rising zero crossing. The worst enable and the worst disable phases are then refined by bisection, one run a step of 5.2, 2.6 and 1.3 ps. The figures are the shortest of the first three pulses after each enable and of the last three before each disable, and the shortest pulse anywhere in a slot, in periods of the tank measured in the same run. The hand-off margin is the time from each zero crossing of the 4 GHz data (sync) at the 8 GHz flop's master to the master's next closing edge (setup) and from its last closing edge (hold), the least over all events. The swing ratio of a stage is its peak-to-peak swing while enabled and settled over twice its level while disabled and settled. The bench checks that the output toggles while enabled and stands still while disabled.
 
 The outbuf bench's figures at the three corners are in the results above (Output buffer). In the CI run of the results, output_pulse is 0.470 UI at typ, 0.287 UI at slow and 0.491 UI at fast against at least 0.45. The 4 GHz data reaches the 8 GHz latch 35.4 ps before its closing edge at typ and 72.3 ps at fast, while at slow it arrives within 5.6 ps of it: the 4 GHz path takes some 78 ps longer against the tank at slow than at fast, and at slow a data edge just after the closing edge still leaks through the latch, so the last pulse before disable and the first after enable are cut there (design notes, outbuf). The gate swings 0.85 of its DC level at 8 GHz at slow and the driver 0.72, against the 0.8 that the project's row outbuf_driver_swing asks of the driver; outbuf takes 7.78, 5.11 and 10.61 mW at typ, slow and fast, within its 12 mW budget (the row outbuf_power). With the multiplexer gate of this tree the outbuf bench, outside CI, reads output_pulse 0.488, 0.319 and 0.494 UI at typ, slow and fast, the enabled output's steady pulses within 0.487 and 0.512 UI at the three corners and the four crossings, out_swing_ratio 1.10 at slow, and 7.67, 5.11 and 10.29 mW (design notes, outbuf).
 
-The crossings below come from ``scripts/crossings.py --benches outbuf`` on commit c692397, whose circuits in the outbuf bench were those of this tree before the multiplexer gate, outside CI, at the four crossings of sweeps/crossings.toml. output_pulse is met at the fast crossings and missed at the slow ones, and the hand-off figures of the same runs are these:
+The crossings below come from ``scripts/crossings.py --benches outbuf`` on commit cd4534b, whose outbuf is that of this tree, outside CI, at the four crossings of sweeps/crossings.toml, on a machine shared with ``make power`` and three single-corner outbuf runs. output_pulse is met at three crossings and missed at ss and -40 C (slow_cold) with 0.200 UI on disable and 0.332 UI on enable. There the 4 GHz data crosses 18.4 ps before the master closes with an edge of about 140 ps, the master is still near zero when it closes and regenerates little in its hold half, and the gate crosses up to 116 ps after the slave opens, past the half in which it may change (design notes, outbuf). The row stands in signoff/pending under its own key, since the crossings are not run in CI. The enabled output's steady pulses lie within 0.4918 and 0.5087 UI at all four. The hand-off and swing figures of the same runs are these:
 
-.. list-table:: Hand-off into the 8 GHz latch at the crossings (outbuf bench, schematic, bank extracted)
+.. list-table:: Hand-off into the 8 GHz flop's master at the crossings (outbuf bench, schematic, bank extracted, commit cd4534b)
    :header-rows: 1
 
    * - Crossing
-     - data edge before the latch closes (ps)
-     - data edge after the latch closes (ps)
+     - data edge before the master closes (ps)
+     - data edge after the master closes (ps)
      - gate's swing at 8 GHz over DC
      - driver's swing at 8 GHz over DC
+     - shortest pulse on enable (UI)
+     - shortest pulse on disable (UI)
    * - slow_cold
-     - 9.5
-     - 15.7
-     - 0.852
-     - 0.774
+     - 18.4
+     - 97.4
+     - 1.129
+     - 0.968
+     - 0.3318
+     - 0.1999
    * - fast_hot_low
-     - 65.5
-     - 58.1
-     - 0.928
-     - 0.864
+     - 97.8
+     - 27.2
+     - 1.250
+     - 1.138
+     - 0.4952
+     - 0.4963
    * - slow_fast_passives
-     - 0.0
-     - 10.2
-     - 0.913
-     - 0.832
+     - 85.3
+     - 37.8
+     - 1.453
+     - 1.309
+     - 0.4970
+     - 0.4978
    * - fast_slow_passives
-     - 48.3
-     - 76.1
-     - 0.953
-     - 0.871
+     - 79.0
+     - 45.4
+     - 0.885
+     - 0.830
+     - 0.4936
+     - 0.4943
 
 .. include:: crossings_outbuf.rst
 

@@ -203,6 +203,14 @@ A slow duty-cycle restore was built beside the multiplexer on the old gate, and 
 - Copies with each half on its own loads, halves sorted by switches under the latch's outputs, level pickers behind 150 fF or a 23 kOhm filter, and 2 um pickers read 0.464 to 0.518 UI at slow or typical in steady runs, and the 2 um pickers loaded the latch enough to take output_pulse at typical to 0.459.
 - The restore and a 240 uA pull that holds drive_n while disabled took outbuf to 11.47 mW at fast, against 10.29 mW for the multiplexer, and added about 3 um of gate to each latch output.
 
+The hand-off then went to a flop at 8 GHz: a master latch before the gate's latch, which becomes the slave. These runs are of the outbuf bench outside CI, schematic with the bank extracted, on working copies of the tree with the sizes named.
+
+- The master tracks while clock8_p is high and closes as it falls, when the slave opens, so the 4 GHz data has only to miss the master's closing edge, not to reach the gate's latch within half a period. The master (1.8 um clock devices, 1.6 kOhm) and the slave (3.8 um, 1 kOhm) share the 5.6 um of clock gate a phase that the tank allowed the one latch. The four 4 GHz latches moved to 2 um track devices with hold devices twice as wide, which pays for the master: outbuf took 8.87 mW at fast against 10.29 mW before.
+- div2_buffer gives only 0.35 V peak to peak on divp at slow and 0.23 V at ss and -40 C, and the 4 GHz data still moves by about 89 ps of the 125 ps period over the corners and crossings. At slow the master passed a data edge short from about 35 ps before its closing edge to 10 ps after it. A master and a slave at 6 um and 551 Ohm narrowed that to about 30 ps but added 8.9 fF a side to the tank, and were not kept. The last 4 GHz latch is clocked through two 1.2 kOhm sections, about 22 ps at fast, where its data edge otherwise reached the master as it closed.
+- On the merged tree the slave carried the select pair of 12 um and constant devices of 6, 6 and 7 um, 25 um of gate on gate_p and 18 um on gate_n. At slow its output crossed about 70 ps after it opened, past the 62.5 ps half in which the gate may change, and output_pulse read 0.321 UI at slow (0.403 on enable) against 0.4945 at typical and 0.4943 at fast, with out_swing_ratio 0.786 at slow. The slave swings about 0.6 V, not the 0.3 V that the one latch gave, so a 6 um select pair steers the tail. With the constant devices at 3, 3 and 3.5 um too, output_pulse reads 0.4935, 0.470 and 0.4939 UI at typical, slow and fast, the steady pulses lie within 0.4937 to 0.5069 UI, and the disabled output rests nearer zero, so out_swing_ratio is 0.997, 1.041 and 0.984; outbuf takes 6.77, 5.10 and 8.77 mW. This gate is kept. The 6 um select pair with the old constant devices gave 0.441 UI and 0.798 at slow, and an 8 um select pair with the small constant devices 0.222 UI on disable at slow.
+- At ss and -40 C the kept gate gives 0.200 UI on disable, and 0.492 to 0.497 UI at the other three crossings. There the 4 GHz data crosses only 18.4 ps before the master closes, with an edge of about 140 ps; the master is still within 0.12 V of zero when it closes and regenerates little in its hold half, and the gate crosses 60 to 116 ps after the slave opens. A 1.5 kOhm resistor in series with the gate's clock, which delays the half in which the gate may change by about 15 ps, gave 0.158 UI there; the same with the last 4 GHz latch's second section cut to 0.5 um gave 0.149 UI at 22.7 ps of setup; the same with master loads of 2.2 kOhm gave 0.057 UI. Master and slave hold devices wider than their track devices at the same gate a phase (master 1.2 and 2.4 um, slave 3.2 and 4.4 um) gave 0.323 UI at slow and no output edge within 1 ns of an enable at ss and -40 C. None was kept, and the crossing stands in signoff/pending with its figure. A master that regenerates faster, which costs tank load, or a 4 GHz path whose delay follows the tank, is the next step.
+- The tank benches' stand-in, unchanged by the smaller select and constant devices, runs the tank within 0.65 MHz of its frequency with the whole outbuf at typical and 1.05 MHz at slow, in the outbuf bench's chosen band with the stand-in put in place of outbuf in a copy of the bench's warm-up deck.
+
 The outbuf bench:
 
 - Short decks that each started the tank read the start-up in their first slot: the tank's common mode rises by about 55 mV as it starts, the nodes it drives through 150 fF and 23 kOhm settle with a 3.5 ns time constant, and at slow a single 100 ps kick left the tank at 40% of its swing after 1.5 ns, so the bisection followed slot order. The tank now starts at its oscillating common mode with a train of four kicks, and the first event waits until it has settled and 2.5 ns more.

@@ -343,3 +343,83 @@ The plan as changed by G1 to G8 was read against the specification, the locked l
      - moderate
      - Built: div2_buffer beside div2_cml, about 0.8 mA, turns its outputs into a rail-to-rail 4 GHz clock, one chain an output, and the divider bench carries it. Its first cut with 4 um pairs cut the divider margin at slow to 4.8%, and its pairs are now 2 um. The outbuf bench prints the hand-off margin at every corner and crossing.
      - row divider_margin; outbuf bench figures handoff_setup_ps and handoff_hold_ps
+
+Review of the tree with the gap flag
+------------------------------------
+
+The tree with the PFD's reset delay, the gap flag, the repeated window and the enable resolved at 4 GHz was run from a clean clone on a quiet machine, every figure of its README was compared with that run, and cases were run at the kit's process skews and on a changed copy that no bench of the project holds. No limit was eased. Findings T1, T2 and T4 are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - CI took 193 CPU-minutes on a quiet machine of 8 cores (loop 46, vco 42, model 17 with 31 more in the two faults that rerun it, pfdcp 30 with its ten samples, outbuf 9 with 8 more in its fault), over the 180 that a machine of 2 cores finishes within CI's 120 minutes.
+     - serious
+     - Open: the benches are to be brought to at most 150 CPU-minutes before the fractional mode adds its own, with no row, corner, sample or fault dropped and no fewer steps a cycle, and each fault aimed at the shortest bench that shows its row.
+     - CPU time printed by each bench; the datasheet's run-time table
+   * - T2
+     - At sf, 1.26 V, -40 C, bcs passives, the pfdcp bench's locked deck and the loop bench's settling deck find no operating point, and every node of refbuf reads NaN. The detector decks were mended for the same failure at ss and -40 C by a shunt on every node.
+     - serious
+     - Open: refbuf's held and timer nodes, and every other node without a DC path, are to be given a defined state at the operating point, so that every deck that carries refbuf converges at fs and sf at both supply and temperature ends without shunts.
+     - one operating point of each deck at fs and sf, 1.14 V and 125 C and 1.26 V and -40 C, outside CI, recorded in the datasheet
+   * - T3
+     - The pump is on for 540 to 1080 ps at lock, and it gives 0.40, 0.56 and 0.27 ps of the 0.42, 0.58 and 0.32 ps of jitter at typical, slow and fast. With the reset delay's gate loads at minimum size the pulses are 295 and 328 ps at typical, pd_gain 1.035 and the spur -57.5 dBc.
+     - moderate
+     - Open: the reset delay is to be cut to the shortest that holds pd_gain within 0.95 to 1.05 at every corner and over phase errors of -350 to +350 ps.
+     - rows pd_gain, jitter and ref_spur; pfdcp bench charge against phase error at each corner
+   * - T4
+     - At slow the enabled output's high pulses are 0.424 UI in steady state (the lows 0.579), because it swings about a zero 30 mV above its centre, and 0.390 UI at ss, 125 C, bcs passives. The hand-off into the one 8 GHz latch has 0.4 ps of margin at ss, -40 C and none at ss, 125 C, bcs passives, where the first pulse after enable falls to 0.10 and 0.08 UI. The disabled output rests at -0.2 V, further from zero than its 0.145 V of swing at 8 GHz.
+     - serious
+     - Built: the enable gate is a CML multiplexer whose select pair steers one DC tail into the clock pair or into a constant pair, so both halves of the output carry the same current, and a flop at 8 GHz takes the hand-off, its master closing where the slave opens. In the crossings run of cd4534b and the outbuf bench runs of the same circuits the steady pulses lie within 0.4918 and 0.5087 UI, the driver swings at least 0.83 of its DC level, and the disabled output rests nearer zero than its swing at 8 GHz; output_pulse reads 0.470 UI or more at the three corners and three crossings. Open: at ss and -40 C the data crosses 18.4 ps before the master closes and output_pulse reads 0.200 UI (signoff/pending).
+     - rows output_pulse, outbuf_duty_short, outbuf_duty_long and outbuf_driver_swing at every corner; the outbuf crossings table in the datasheet
+   * - T5
+     - The README's paragraph on the open rows gave the slow and cold crossing's band step as 50.0 MHz in signoff/pending, while the datasheet gave 47.82 MHz with the row off the list.
+     - minor
+     - Built: the paragraph is written from this tree's own figures and pending list.
+     - README
+
+Review of the plan for the fractional mode and the enable's re-plan
+-------------------------------------------------------------------
+
+The plan's section on the fractional mode and the re-planned outbuf row were read with the circuits, the logic and the design notes, and worked with NumPy models of the loop, the modulator and the jitter that reproduce the plan's typical figures. No limit was eased. A finding marked open is built by later work, and the row, case or run named is the one that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - An offset of 0.11 Icp holds a mean phase error of 440 ps, while the lengthened window's short end was set at the excursion plus 200 ps (535 ps). The phase error then runs from about 190 to 690 ps, the wide flag sets in 30 to 32% of logic cycles, and only 4 to 55% of lock timeouts hold 32 clean cycles.
+     - serious
+     - Open: the fractional window's short end is to exceed the mean phase error plus the excursion about the mean plus 200 ps (500 ps without an offset, about 950 ps with 0.11 Icp), and matched currents without an offset are preferred.
+     - fractional lock time; window rows at each corner in fractional mode
+   * - F2
+     - A third pole of 1 kOhm and 2 pF hangs C3 on vctrl in the loop's band, so the phase margin falls to 48.6 to 49.5 degrees over loop gains of 0.75 to 1.28.
+     - serious
+     - Open: R3 10 kOhm and C3 0.2 pF give the same 80 MHz pole with at least 55.7 degrees, and the loop-gain window, 0.73 to 1.23 with the pole, is re-centred in the model.
+     - bandwidth and phase margin rows in both modes
+   * - F3
+     - Phases from TSPC stages on div2_cml's master and slave outputs are 0, 62.5, 250 and 312.5 ps, not 125 ps apart, which adds about 31 ps rms of unshaped error. The ratio with 125 ps steps is N + F / 65536, and the final check at 512 plus or minus 3 rejects 8.20 GHz (525 counts).
+     - serious
+     - Open: the four phases are to come from one master-slave divider on the converter's 4 GHz output with no further load on div2_cml, and the search and the final check are to use the target 16 (N + F / 65536).
+     - divider bench; logic bench cases at 7.80, 7.90 and 8.20 GHz
+   * - F4
+     - Both outbuf options of the re-plan were already measured short: the flop on the 8 GHz clock gave 0.481, 0.430 and 0.484 period and 12.5 mW at fast, and a tank-following CML 4 GHz clock gave 0.22 period at typical. The flop's 0.430 at slow is the enabled output's own duty cycle (T4).
+     - serious
+     - Built: the master latch at 8 GHz stands before the gate's latch within the clock gate area that the tank allowed the one latch, and the four 4 GHz latches run on 2 um tails, so outbuf takes 8.77 mW at fast in the outbuf bench. The tank-following CML clock was not used, and div2_cml carries no further load. The duty cycle is T4's.
+     - rows output_pulse and outbuf_power; outbuf bench figures handoff_setup_ps and handoff_hold_ps at every corner and crossing; fault outbuf_last_latch_phase
+   * - F5
+     - The modulator's own sequence shows every ratio only after 2,541 to 19,295 fb cycles, and at 1/256 the +4 offset never appears in 40,000, so counting it on transistors takes at least 420 CPU-minutes a corner. The flow's 250 MHz constraint checks 4 ns, while the shortest fb period is 3.4 ns.
+     - serious
+     - Open: the divider bench is to start the modulator from a state whose sequence holds all nine ratios within about ten fb cycles and count 12 fb cycles after warm-up, and the flow is to constrain fb at 3.4 ns.
+     - divider bench; flow rows for the fb domain
