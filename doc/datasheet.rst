@@ -473,7 +473,7 @@ div2_buffer sits beside div2_cml and turns its outputs into a rail-to-rail 4 GHz
 
 The outbuf bench drives outbuf from the tank in the band nearest 8 GHz, and div2_cml from the same tank into div2_buffer, which drives divp and divn, and into cml2cmos loaded as div16_tspc loads it. The enable comes through the logic's two output inverters. A run of the chosen band measures the tank's settling, period and edges, and every later run starts from the same operating point, so its tank follows the same edges until its first event. The first event waits until the tank has settled and 2.5 ns more, and 5 ns at least. A grid run places 12 enable and 12 disable events over one period, and each event's phase is measured in its own run, at en against the tank's last rising zero crossing. The worst enable and the worst disable phases are then refined by bisection, one run a step of 5.2, 2.6 and 1.3 ps. The figures are the shortest of the first three pulses after each enable and of the last three before each disable, and the shortest pulse anywhere in a slot, in periods of the tank measured in the same run. The hand-off margin is the time from each zero crossing of the 4 GHz data (sync) at the 8 GHz flop's master to the master's next closing edge (setup) and from its last closing edge (hold), the least over all events. The swing ratio of a stage is its peak-to-peak swing while enabled and settled over twice its level while disabled and settled. The bench checks that the output toggles while enabled and stands still while disabled.
 
-The outbuf bench's figures at the three corners are in the results above (Output buffer). In the CI run of the results, output_pulse is 0.470 UI at typ, 0.287 UI at slow and 0.491 UI at fast against at least 0.45. The 4 GHz data reaches the 8 GHz latch 35.4 ps before its closing edge at typ and 72.3 ps at fast, while at slow it arrives within 5.6 ps of it: the 4 GHz path takes some 78 ps longer against the tank at slow than at fast, and at slow a data edge just after the closing edge still leaks through the latch, so the last pulse before disable and the first after enable are cut there (design notes, outbuf). The gate swings 0.85 of its DC level at 8 GHz at slow and the driver 0.72, against the 0.8 that the project's row outbuf_driver_swing asks of the driver; outbuf takes 7.78, 5.11 and 10.61 mW at typ, slow and fast, within its 12 mW budget (the row outbuf_power). With the multiplexer gate of this tree the outbuf bench, outside CI, reads output_pulse 0.488, 0.319 and 0.494 UI at typ, slow and fast, the enabled output's steady pulses within 0.487 and 0.512 UI at the three corners and the four crossings, out_swing_ratio 1.10 at slow, and 7.67, 5.11 and 10.29 mW (design notes, outbuf).
+The outbuf bench's figures at the three corners are in the results above (Output buffer). In the CI run of the results, output_pulse is 0.4935 UI at typ, 0.4700 UI at slow and 0.4939 UI at fast against at least 0.45, the shortest pulse at slow being the first after enable. The 4 GHz data crosses 69.2 ps before the master closes at typ and 39.8 ps at slow, and 16.6 ps after it closes at fast, so the data edge moves by about 86 ps over the three corners and the flop takes it at every one. The enabled output's steady pulses lie within 0.4937 and 0.5069 UI (rows outbuf_duty_short and outbuf_duty_long). The driver swings 0.997, 1.041 and 0.984 of its DC level at 8 GHz (row outbuf_driver_swing), and outbuf takes 6.77, 5.10 and 8.77 mW, within its 12 mW budget (row outbuf_power).
 
 The crossings below come from ``scripts/crossings.py --benches outbuf`` on commit cd4534b, whose outbuf is that of this tree, outside CI, at the four crossings of sweeps/crossings.toml, on a machine shared with ``make power`` and three single-corner outbuf runs. output_pulse is met at three crossings and missed at ss and -40 C (slow_cold) with 0.200 UI on disable and 0.332 UI on enable. There the 4 GHz data crosses 18.4 ps before the master closes with an edge of about 140 ps, the master is still near zero when it closes and regenerates little in its hold half, and the gate crosses up to 116 ps after the slave opens, past the half in which it may change (design notes, outbuf). The row stands in signoff/pending under its own key, since the crossings are not run in CI. The enabled output's steady pulses lie within 0.4918 and 0.5087 UI at all four. The hand-off and swing figures of the same runs are these:
 
@@ -595,6 +595,6 @@ The machine is shared with other work, and the CPU time of the same bench varies
 Open items
 ----------
 
-One row of the specification is not met, and one row of the project's own is missed at slow. output_pulse, the shortest pulse at txclkp and txclkn on enable or disable, is 0.470 UI at typ, 0.287 UI at slow and 0.491 UI at fast against at least 0.45, in the CI run above, and 0.186 and 0.080 UI at the two slow crossings (Output buffer). outbuf resolves the enable at 4 GHz and runs one latch at 8 GHz, which has to be passed its 4 GHz data at least about 30 ps before it closes at typical and at least about 20 ps after it closes at slow, while the 4 GHz path's delay moves by about 78 ps over the corners against the tank. Three retiming structures of this kind and eight placements of the data edge were run, the best at slow a second 8 GHz latch at 0.430 UI, which was not kept because it runs two latches at 8 GHz and takes outbuf over 12 mW at fast (design notes, outbuf). The row stands in signoff/pending as unmet with these figures. The fault planted in the last latch's clock phase is judged on this row, so it can catch nothing while the row misses, though under it output_pulse falls from 0.470 to 0.375 UI at typ and from 0.287 to 0.215 UI at slow, and it stands in signoff/pending too. The project's own row outbuf_driver_swing reads 0.72 of the driver's DC level at 8 GHz at slow against 0.8 and stands in signoff/pending. The largest band step at the slow and cold crossing, 50.0 MHz against the project's 49 MHz on an earlier tree, reads 47.82 MHz with the 3.25 um plate (Crossings), and its row has left signoff/pending.
+Every row of the specification and of the project is met at the three corners in the CI run above. output_pulse reads 0.4935, 0.4700 and 0.4939 UI at typ, slow and fast against at least 0.45, the enabled output's steady pulses lie within 0.4937 and 0.5069 UI, the driver swings 0.997, 1.041 and 0.984 of its DC level at 8 GHz, and outbuf takes 6.77, 5.10 and 8.77 mW. The fault planted in the slave's clock phases is caught at slow, where output_pulse falls to 0.343 UI, while typ and fast read 0.497 and 0.494 UI under it. One figure of the project's own list stays open: at the ss, -40 C crossing, outside CI, output_pulse reads 0.200 UI on disable (Output buffer). The 4 GHz data crosses only 18.4 ps before the 8 GHz master closes there, and five changes run at that crossing did no better than the kept gate (design notes, outbuf). It stands in signoff/pending under its own key with those figures. The largest band step at the slow and cold crossing reads 47.82 MHz against the project's 49 MHz (Crossings).
 
 Of the rows that are met, lock_time_one_repeat reads 18.64 to 18.70 us against 20 us, and bank_ratio at slow_fast_passives 2.509 against 2.5 (Crossings). loop_gain_fit now reads 0.955, 0.975 and 0.904 at typ, slow and fast, against 0.876, 0.929 and 0.863 before: with the half-size dummy switches each pump source's node jumped by a switch drop whenever it was steered, and the transistor loop delivered 0.85 to 0.92 of the detector bench's charge per unit phase error; dummy switches as large as the output switches cure it (design notes, Loop bench). The same change moved the static phase error from 8 to 35 ps to 47 to 51 ps at the three corners, and to 31 to 66 ps over the mismatch samples, against 100 ps, and the lock row's error with it, from 13 to 39 ps to 45 to 47 ps; the cause of that shift was not measured.

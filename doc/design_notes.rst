@@ -147,6 +147,7 @@ refbuf
 
 - A self-bias of 200 kOhm and 2.4 pF (480 ns) let a square input settle the input at the inverter's trip point, which gave a 35% duty cycle. The self-bias is 10 kOhm with 0.6 pF.
 - The gap flag's timer compares a ramp of five capacitor units against the held end of a ramp of four that runs over each reference period, both through equal rppd resistors, so the threshold is set by their ratio rather than by the resistor, the capacitor or the supply. The refbuf bench found it at 1.501, 1.553 and 1.444 reference periods at typ, slow and fast, in runs outside CI, and refbuf takes 0.18 mW at typ.
+- The held node and the comparator's mirror have no DC path while the reference stands still, so the operating point depended on the solver's path. In the CI run of 787d2ab the pfdcp bench's locked deck found no operating point at typ in mismatch sample 8 (gmin and source stepping failed at ref_in), with outbuf's old netlist too. Bleeds of a few nA from a long, narrow copy of the comparator's bias now pull held and the mirror to ground, so the operating point starts with held below the timer and the flag set, and held droops by well under a millivolt a period. The same deck then converges, and the gap threshold at typ reads 1.496 periods (refbuf bench, outside CI).
 
 Control logic, repeated window
 ------------------------------
