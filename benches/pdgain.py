@@ -23,15 +23,22 @@ MEAN_UNTIL = 0.4e-9
 # phase errors at the pfd pins, fb less ref, swept upward in equal steps so that every point follows the same
 # step; the run starts one step below the first point
 ERRORS = np.arange(-50e-12, 51e-12, 25e-12)
-WARM_CYCLES = 2
 SETTLE_CYCLES = 1
 DELAY_CYCLES = 2
+
+# the excursion of a fractional mode, run on its own so that its coarser step leaves the points near zero alone
+SPAN = np.arange(-350e-12, 351e-12, 50e-12)
+
+# the replica amplifier on the pump's dummy node rings for some ten cycles after the pfd is enabled; with two warm
+# cycles the ringing read pd_gain 0.005 to 0.009 high at typ and fast and moved the first points of the span by up to
+# 2 fC
+WARM_CYCLES = 10
 
 # trtol=1 lets the simulator place its own steps on the edges, so the largest step can stay at 40 ps
 STEP = 40e-12
 
-# the swept points must reach this far either side of zero at the pins
-REACH = 40e-12
+# the swept points must reach this close to the sweep's ends at the pins
+SLACK = 10e-12
 # up and down with the switch held on, against each other
 MATCH = 0.2
 
@@ -141,11 +148,11 @@ def held_current(label, up, down):
     return mean
 
 
-def schedule(delay):
+def schedule(delay, errors=ERRORS):
     # source edges of ref and fb for the warm-up and the points, and the reference edges of the averaged cycles
-    offsets = [ERRORS[0] - (ERRORS[1] - ERRORS[0])] * WARM_CYCLES
+    offsets = [errors[0] - (errors[1] - errors[0])] * WARM_CYCLES
     measured = []
-    for error in ERRORS:
+    for error in errors:
         offsets += [error] * SETTLE_CYCLES
         measured.append(len(offsets))
         offsets.append(error)
@@ -154,9 +161,9 @@ def schedule(delay):
     return ref, fb, ref[measured]
 
 
-def transient_run(corner, folder, cases, delay):
+def transient_run(corner, folder, cases, delay, errors=ERRORS):
     vdd = corner.vdd
-    ref, fb, measured = schedule(delay)
+    ref, fb, measured = schedule(delay, errors)
     stop = ref[-1] + PERIOD
     control = []
     for index, case in enumerate(cases):
@@ -174,24 +181,24 @@ def transient_run(corner, folder, cases, delay):
         time = wave["time"]
         ref_pins = crossings(time, wave["ref"], vdd / 2, "rise")
         fb_pins = crossings(time, wave["fb"], vdd / 2, "rise")
-        errors, currents = phase_points(time, wave["current"], ref_pins, fb_pins, measured, PERIOD)
-        if errors.min() > -REACH or errors.max() < REACH:
-            raise WaveformError(f"{case[0]}: the points span only {errors.min() * 1e12:.1f} to "
-                                f"{errors.max() * 1e12:.1f} ps at the pins")
-        points[case[0]] = (errors, currents)
+        pins, currents = phase_points(time, wave["current"], ref_pins, fb_pins, measured, PERIOD)
+        if pins.min() > errors[0] + SLACK or pins.max() < errors[-1] - SLACK:
+            raise WaveformError(f"{case[0]}: the points span only {pins.min() * 1e12:.1f} to "
+                                f"{pins.max() * 1e12:.1f} ps at the pins")
+        points[case[0]] = (pins, currents)
     return points
 
 
-def measure_cases(corner, folder, cases):
+def measure_cases(corner, folder, cases, errors=ERRORS):
     """Charge per unit phase error over Icp for each case (label, vctrl, trim code, extra control lines), from one
-    DC run and one transient run for all cases together."""
+    DC run and one transient run for all cases together, at the phase errors given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ordered = check_cases(cases, corner.vdd)
 
     before = ngspice.cpu_seconds()
     delay, icp = dc_run(corner, folder, ordered)
-    points = transient_run(corner, folder, ordered, delay)
+    points = transient_run(corner, folder, ordered, delay, np.asarray(errors, float))
     # the runs are shared, so each case carries an equal part of their time
     share = (ngspice.cpu_seconds() - before) / len(ordered)
 

@@ -10,8 +10,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from model.calibration import trim_search  # noqa: E402
 from txpll import ngspice  # noqa: E402
 from txpll.ngspice import Corner, SimulationError, run  # noqa: E402
-from txpll.pump import (cycle_average, loop_gain, median_pulse, park_error_mv, records, spur_dbc,  # noqa: E402
-                        tone_amplitude, worst_mismatch_pct, zero_crossing)
+from txpll.pump import (cycle_average, detector_span, error_label, loop_gain, median_pulse,  # noqa: E402
+                        park_error_mv, records, spur_dbc, tone_amplitude, worst_mismatch_pct, zero_crossing)
 from txpll.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from lockpoint import lock_point  # noqa: E402
 import pdgain  # noqa: E402
@@ -172,6 +172,15 @@ def main():
     gain = pdgain.measure_cases(corner, corner.folder / "pdgain", [("lock", lock.vctrl, 4, [])])["lock"]
     cpu["pd_gain"] = ngspice.cpu_seconds() - before
     figures |= {"pd_gain": gain.ratio, "icp_effective_ua": gain.icp_effective * 1e6}
+
+    before = ngspice.cpu_seconds()
+    span = pdgain.measure_cases(corner, corner.folder / "pdgain_span", [("lock", lock.vctrl, 4, [])], pdgain.SPAN)["lock"]
+    cpu["pd_gain_span"] = ngspice.cpu_seconds() - before
+    whole, least, greatest = detector_span(span.errors, span.currents, span.icp_dc, PERIOD)
+    figures |= {"pd_gain_span": whole, "pd_gain_span_local_min": least, "pd_gain_span_local_max": greatest,
+                "pd_span_pin_offset_ps": float(np.max(np.abs(span.errors - pdgain.SPAN))) * 1e12}
+    for nominal, current in zip(pdgain.SPAN, span.currents):
+        figures[f"charge_fc_at_{error_label(float(nominal))}"] = current * PERIOD * 1e15
 
     before = ngspice.cpu_seconds()
     figures |= dc_figures(corner)

@@ -294,3 +294,74 @@ def test_held_current_is_the_mean_of_a_matched_pair():
 def test_held_current_refuses_a_pair_that_no_pump_gives(up, down):
     with pytest.raises(pdgain.SimulationError):
         pdgain.held_current("corner", up, down)
+
+
+SPAN_CASES = Path(__file__).resolve().parent / "cases" / "span"
+
+
+def test_detector_span_of_a_straight_line_with_one_kink():
+    errors = np.arange(-350e-12, 351e-12, 50e-12)
+    icp = 250e-6
+    currents = 0.98 * icp * errors / 4e-9
+    # one step carries 10% more charge than its neighbours, and every point after it keeps the extra
+    currents[8:] += 0.1 * 0.98 * icp * 50e-12 / 4e-9
+    gain, least, greatest = pump.detector_span(errors, currents, icp, 4e-9)
+    assert least == pytest.approx(0.98, rel=1e-9)
+    assert greatest == pytest.approx(1.078, rel=1e-9)
+    assert 0.98 < gain < 1.0
+
+
+def test_detector_span_sorts_the_points():
+    errors = np.array([50e-12, -50e-12, 0.0, 100e-12, -100e-12])
+    currents = errors * 250e-6 / 4e-9
+    gain, least, greatest = pump.detector_span(errors, currents, 250e-6, 4e-9)
+    assert (gain, least, greatest) == pytest.approx((1.0, 1.0, 1.0), rel=1e-9)
+
+
+def test_detector_span_of_a_recorded_sweep():
+    errors, currents = np.loadtxt(SPAN_CASES / "typ.txt", unpack=True)
+    gain, least, greatest = pump.detector_span(errors, currents, 242.8395e-6, 4e-9)
+    assert gain == pytest.approx(1.0016, abs=1e-4)
+    assert least == pytest.approx(0.9680, abs=1e-4)
+    assert greatest == pytest.approx(1.0232, abs=1e-4)
+
+
+@pytest.mark.parametrize("change", ["repeat", "nan", "icp", "period", "short"])
+def test_detector_span_refuses_garbled_input(change):
+    errors, currents = np.loadtxt(SPAN_CASES / "typ.txt", unpack=True)
+    icp, period = 242.8395e-6, 4e-9
+    if change == "repeat":
+        errors[3] = errors[4]
+    elif change == "nan":
+        currents[2] = np.nan
+    elif change == "icp":
+        icp = 0.0
+    elif change == "period":
+        period = float("nan")
+    else:
+        errors, currents = errors[:4], currents[:4]
+    with pytest.raises(ValueError):
+        pump.detector_span(errors, currents, icp, period)
+
+
+@pytest.mark.parametrize("error, label", [(-350e-12, "m350ps"), (0.0, "0ps"), (50e-12, "p50ps"), (-0.0, "0ps"),
+                                          (np.float64(-25e-12), "m25ps")])
+def test_error_label(error, label):
+    assert pump.error_label(error) == label
+
+
+@pytest.mark.parametrize("error", [12.5e-12, float("nan"), "50ps"])
+def test_error_label_refuses_what_names_no_whole_picosecond(error):
+    with pytest.raises(ValueError):
+        pump.error_label(error)
+
+
+def test_pdgain_span_reaches_the_fractional_excursion():
+    assert pdgain.SPAN[0] == pytest.approx(-350e-12) and pdgain.SPAN[-1] == pytest.approx(350e-12)
+    assert np.allclose(np.diff(pdgain.SPAN), 50e-12)
+    ref, fb, measured = pdgain.schedule(150e-12, pdgain.SPAN)
+    offsets = fb - ref - 150e-12
+    at = np.searchsorted(ref, measured)
+    assert offsets[at] == pytest.approx(pdgain.SPAN, abs=1e-15)
+    assert offsets[:pdgain.WARM_CYCLES] == pytest.approx(np.full(pdgain.WARM_CYCLES, -400e-12), abs=1e-15)
+    assert at[0] == pdgain.WARM_CYCLES + pdgain.SETTLE_CYCLES

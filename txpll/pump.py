@@ -59,6 +59,33 @@ def detector_slope(errors, currents, least_points=5):
     return float(slope)
 
 
+def detector_span(errors, currents, icp, period):
+    """Least-squares charge per unit phase error over Icp, and the least and greatest of the same between
+    neighbouring points."""
+    errors, currents = np.asarray(errors, float), np.asarray(currents, float)
+    if not (isinstance(icp, (int, float)) and math.isfinite(icp) and icp > 0):
+        raise ValueError(f"icp must be a positive number, got {icp!r}")
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise ValueError(f"period must be a positive number, got {period!r}")
+    gain = detector_slope(errors, currents) * period / icp
+    if np.unique(errors).size != errors.size:
+        raise ValueError("two points share a phase error")
+    order = np.argsort(errors)
+    local = np.diff(currents[order]) / np.diff(errors[order]) * period / icp
+    return gain, float(local.min()), float(local.max())
+
+
+def error_label(error):
+    # a phase error as part of a figure's name: m350ps, 0ps, p50ps
+    if not (isinstance(error, (int, float)) and math.isfinite(error)):
+        raise ValueError(f"phase error must be a finite number, got {error!r}")
+    picoseconds = round(error * 1e12)
+    if abs(error * 1e12 - picoseconds) > 1e-3:
+        raise ValueError(f"phase error {error!r} s is not a whole number of picoseconds")
+    sign = "m" if picoseconds < 0 else "p" if picoseconds > 0 else ""
+    return f"{sign}{abs(picoseconds)}ps"
+
+
 def median_pulse(time, value, level, start, least):
     # median width of the high pulses that rise after start and fall within the run
     time, value = np.asarray(time, float), np.asarray(value, float)
