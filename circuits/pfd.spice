@@ -34,10 +34,10 @@ xmrsna rsn ur mrs_s vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xmrsnb mrs_s dr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand, series pair at the pmos strength
 xmrd1p rd1 rsn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay stage, minimum drive into its gate load
 xmrd1n rd1 rsn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay stage, minimum drive into its gate load
-xcrd1 vss rd1 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate load, with the next one makes the pump pulses at lock long enough to settle
+xcrd1 vss rd1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate load, with the next one the shortest reset that holds the detector's gain at fast
 xmrd2p rd2 rd1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay stage, minimum drive into its gate load
 xmrd2n rd2 rd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay stage, minimum drive into its gate load
-xcrd2 vss rd2 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate load, a transistor so the delay follows the pump's speed over the corners
+xcrd2 vss rd2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate load, a transistor so the delay follows the pump's speed over the corners
 xmrd3p rst rd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ squares the delayed edge into both reset devices
 xmrd3n rst rd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ squares the delayed edge into both reset devices
 

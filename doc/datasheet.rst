@@ -452,7 +452,7 @@ Phase detector and pump
 
 refbuf squares the AC-coupled reference and flags a missing reference edge with a timer that does not use the oscillator. At each rising edge of ref a sample pulse copies a period ramp (four 13 fF cap_cmim units charged through 170 kOhm of rppd) onto a held capacitor of four units, and a restart pulse then empties the period ramp and a timer ramp of five units charged through an equal resistor. A two-stage comparator sets a sticky latch on gap when the timer passes the held voltage, and clear_gap holds the latch and the timer reset. Both ramps run the same curve through the same voltages, so the threshold is their capacitance ratio in reference periods, with the restart and the comparator's delay, whatever the resistor corner, supply and temperature. The refbuf bench drives ref_in with a 250 MHz source through 50 Ohm with one period stretched, and bisects the threshold in ten runs to 0.01 period (row gap_threshold, in the results); in runs outside CI it read 1.44 to 1.56 periods at the four crossings. gap comes up high from power-up, and the logic clears it before each window. The held voltage needs about 12 reference periods after the reference starts or returns before the threshold is under 1.8 periods. refbuf takes 0.183 mW at typ in the refbuf bench, of which the timer takes about 0.057 mW, and 0.18 mW in the power by block above. Mismatch was not run on the timer.
 
-The PFD resets through a NAND of buffered copies of its flip-flop outputs and three inverters, the first two loaded by nmos gates, so that the reset outlasts the pump's settling at every corner and follows the pump's speed. Both pump pulses then last 540 to 1080 ps at lock over the corners, and the charge per unit phase error is Icp within 5%. The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. For pd_gain it holds vctrl at the corner's lock voltage with a source, steps fb from -50 to +50 ps at the pfd's pins in 25 ps steps, and divides the least-squares slope of the cycle-average current, times the 4 ns period, by the mean of the up and down currents with each switch held on. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The window bench runs the wide flag with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it with fb leading and with fb lagging. The project's rows wide_window_lead and wide_window_lag hold each to 300 to 500 ps, the 400 ps of the design within a quarter either way. The same bench gives the settling of bias_cgm and of the pump current after enable. It runs at the three corners only, because no mismatch row uses it.
+The PFD resets through a NAND of buffered copies of its flip-flop outputs and three inverters, the first two loaded by small nmos gates, so that the reset outlasts the pump's settling at every corner and follows the pump's speed. Both pump pulses then last 230 to 500 ps at lock over the corners, and the charge per unit phase error is Icp within 5%. The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. For pd_gain it holds vctrl at the corner's lock voltage with a source, steps fb from -50 to +50 ps at the pfd's pins in 25 ps steps, and divides the least-squares slope of the cycle-average current, times the 4 ns period, by the mean of the up and down currents with each switch held on. For pd_gain_span a second run steps fb from -350 to +350 ps in 50 ps steps, the excursion of a fractional mode, and the bench also prints the charge of each step and the least and greatest slope between neighbouring steps. Both runs begin with ten cycles one step below their first point, because the replica amplifier on the pump's dummy node rings for that long after the pfd is enabled. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The window bench runs the wide flag with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it with fb leading and with fb lagging. The project's rows wide_window_lead and wide_window_lag hold each to 300 to 500 ps, the 400 ps of the design within a quarter either way. The same bench gives the settling of bias_cgm and of the pump current after enable. It runs at the three corners only, because no mismatch row uses it.
 
 Output buffer
 -------------
