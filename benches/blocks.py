@@ -13,14 +13,13 @@ from model.calibration import trim_search  # noqa: E402
 from model.loop import LoopParameters  # noqa: E402
 from txpll import ngspice, waveform  # noqa: E402
 import lockpoint  # noqa: E402
+import tank_runs  # noqa: E402
 import pdgain  # noqa: E402
-import vco  # noqa: E402
 
 MARGIN = 0.25
 SWEEP_STEP = 0.01
 FIT_BAND = (1e4, 2e8)
 FIT_LIMIT = 0.02
-TARGET = 8.0e9
 
 # sheet resistances of the kit's resistor corners, in ohms a square
 SPLITS = {
@@ -187,8 +186,8 @@ def pump_currents(corner, folder, trims, conditions=None):
 
 # lock point
 
-def lock(corner, name, vctrl, temp=None, supply=None):
-    point = lockpoint.lock_point(corner, name, temp=temp, supply=supply, vctrl=vctrl)
+def lock(session, name, vctrl):
+    point = lockpoint.locate(session, vctrl=vctrl)
     for attribute in ("vctrl", "kvco"):
         value = getattr(point, attribute)
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
@@ -196,33 +195,6 @@ def lock(corner, name, vctrl, temp=None, supply=None):
     if point.kvco <= 0:
         raise BlockError(f"lock point {name} gave a gain of {point.kvco:g} Hz/V")
     return point
-
-
-@dataclass
-class Gain:
-    code: int
-    vctrl: float
-    kvco: float
-    frequency: float
-
-
-def gain_at_lock(session, code, estimate, target=TARGET):
-    """The pair +-25 mV about the estimate, then about its crossing again if that lies more than 12.5 mV away. A
-    crossing beyond the control range is extrapolated from the pair at the range's end, so that the headroom shows it."""
-    lowest = lockpoint.EDGE + lockpoint.OFFSET
-    highest = session.supply - lockpoint.EDGE - lockpoint.OFFSET
-    clamp = lambda voltage: min(max(voltage, lowest), highest)
-    centre = clamp(estimate)
-    for _ in range(lockpoint.TRIES):
-        low, high = (session.oscillate(code, centre + sign * lockpoint.OFFSET) for sign in (-1, 1))
-        points = (low.vctrl, low.frequency), (high.vctrl, high.frequency)
-        gain = lockpoint.slope(*points)
-        voltage = lockpoint.crossing(*points, target)
-        if abs(clamp(voltage) - centre) <= lockpoint.OFFSET / 2:
-            return Gain(code, voltage, gain, target)
-        centre = clamp(voltage)
-    raise BlockError(f"band {code}: the lock voltage moved by more than {lockpoint.OFFSET / 2 * 1e3:.1f} mV "
-                     f"in {lockpoint.TRIES} tries")
 
 
 def parameters(corner, point, trim, pump, filter_, pd_gain=1.0, temp=None, vdd=None):
@@ -238,7 +210,9 @@ def loop_parameters(corner, folder, point=None):
     folder = Path(folder)
     park, high, filters = park_trim_filter(corner, folder, cases=("corner",))
     trim, _ = trim_search(high["corner"])
-    point = lock(corner, "lock", park["corner"]) if point is None else point
+    if point is None:
+        with tank_runs.Session(corner, corner.folder / "lock", "lock") as session:
+            point = lock(session, "lock", park["corner"])
     pumps = pump_currents(corner, folder, {"corner": trim})
     gain = pdgain.measure_cases(corner, folder / "pd_gain", [("corner", point.vctrl, trim, [])])["corner"]
     return parameters(corner, point, trim, pumps["corner"], filters["corner"], gain.ratio)

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from txpll import bands, ngspice  # noqa: E402
-import vco  # noqa: E402
+import tank_runs  # noqa: E402
 
 TARGET = 8.0e9
 OFFSET = 0.025
@@ -100,6 +100,36 @@ def inside(voltage, supply):
     return voltage
 
 
+@dataclass
+class Gain:
+    code: int
+    vctrl: float
+    kvco: float
+    frequency: float
+
+
+def pair_at_lock(session, code, centre, target, place):
+    """The pair +-25 mV about centre, then about its crossing again while that lies more than 12.5 mV from the
+    pair's centre; place turns a crossing into the next centre, or fails it."""
+    for _ in range(TRIES):
+        low, high = (session.oscillate(code, centre + sign * OFFSET) for sign in (-1, 1))
+        points = (low.vctrl, low.frequency), (high.vctrl, high.frequency)
+        gain, voltage = slope(*points), crossing(*points, target)
+        if abs(place(voltage) - centre) <= OFFSET / 2:
+            return voltage, gain, low, high
+        centre = place(voltage)
+    raise LockError(f"band {code}: the lock voltage moved by more than {OFFSET / 2 * 1e3:.1f} mV in {TRIES} tries")
+
+
+def gain_at_lock(session, code, estimate, target=TARGET):
+    """Lock voltage and gain from the pair about the estimate. A crossing beyond the control range is extrapolated
+    from the pair at the range's end, so that the headroom shows it."""
+    lowest, highest = EDGE + OFFSET, session.supply - EDGE - OFFSET
+    clamp = lambda voltage: min(max(voltage, lowest), highest)
+    voltage, gain, _, _ = pair_at_lock(session, code, clamp(estimate), target, clamp)
+    return Gain(code, voltage, gain, target)
+
+
 def locate(session, target=TARGET, vctrl=None):
     start, count = session.cpu_seconds(), session.count
     search = session.supply / 2 if vctrl is None else float(vctrl)
@@ -116,16 +146,7 @@ def locate(session, target=TARGET, vctrl=None):
     guess = inside(found.vctrl + (target - found.frequency) / KVCO_GUESS, session.supply)
     first = session.oscillate(code, guess)
     centre = inside(crossing((found.vctrl, found.frequency), (first.vctrl, first.frequency), target), session.supply)
-    for _ in range(TRIES):
-        low, high = (session.oscillate(code, centre + sign * OFFSET) for sign in (-1, 1))
-        points = (low.vctrl, low.frequency), (high.vctrl, high.frequency)
-        gain = slope(*points)
-        lock = inside(crossing(*points, target), session.supply)
-        if abs(lock - centre) <= OFFSET / 2:
-            break
-        centre = lock
-    else:
-        raise LockError(f"band {code}: the lock voltage moved by more than {OFFSET / 2 * 1e3:.1f} mV in {TRIES} tries")
+    lock, gain, low, high = pair_at_lock(session, code, centre, target, lambda voltage: inside(voltage, session.supply))
 
     weight = (lock - low.vctrl) / (high.vctrl - low.vctrl)
     mean = lambda name: float((1 - weight) * getattr(low, name) + weight * getattr(high, name))
@@ -136,7 +157,7 @@ def locate(session, target=TARGET, vctrl=None):
 
 def lock_point(corner, name="lock", temp=None, supply=None, target=TARGET, vctrl=None):
     start = ngspice.cpu_seconds()
-    with vco.Session(corner, corner.folder / name, name, temp, supply) as session:
+    with tank_runs.Session(corner, corner.folder / name, name, temp, supply) as session:
         found = locate(session, target, vctrl)
     found.cpu_s = ngspice.cpu_seconds() - start
     return found

@@ -12,8 +12,10 @@ from model import calibration, logic_timing  # noqa: E402
 from model.calibration import MissingBand, Oscillator, headroom, search_outcomes, trim_search  # noqa: E402
 from txpll import ngspice  # noqa: E402
 import blocks  # noqa: E402
+import lockpoint  # noqa: E402
+import noise  # noqa: E402
+import tank_runs  # noqa: E402
 import pdgain  # noqa: E402
-import vco  # noqa: E402
 
 TARGET = 8.0e9
 COLD = (-40.0, 1.14)
@@ -22,74 +24,79 @@ PHASES = 16
 THETAS = 8
 EXTRA_BANDS = 4
 BANDWIDTH = (3.0, 5.0)
+LABELS = {COLD: "cold", HOT: "hot"}
 
 
 class ModelError(RuntimeError):
     pass
 
 
-def complete(corner, name, oscillator, use, temp=None, supply=None):
+class Sessions:
+    """One tank session for each temperature and supply, opened at its first use and kept, so that each condition's
+    common mode and models load once. An end at the corner's own temperature and supply is the corner."""
+
+    def __init__(self, corner, stack):
+        self.corner, self.stack, self.opened = corner, stack, {}
+
+    def key(self, end):
+        if end is None or (math.isclose(self.corner.temp, end[0]) and math.isclose(self.corner.vdd, end[1])):
+            return None
+        return end
+
+    def at(self, name, end=None):
+        key = self.key(end)
+        if key not in self.opened:
+            self.opened[key] = self.stack.enter_context(
+                tank_runs.Session(self.corner, self.corner.folder / name, name, *(key or (None, None))))
+        return self.opened[key]
+
+
+def complete(oscillator, use, measure):
     # the counted search may read a band that the simulated search passed by when a count lands on an edge, so such
-    # a band is simulated at the park voltage and the model runs again
-    with contextlib.ExitStack() as stack:
-        session = None
-        for attempt in range(EXTRA_BANDS + 1):
-            try:
-                return use(oscillator), oscillator
-            except MissingBand as missing:
-                if attempt == EXTRA_BANDS:
-                    raise
-                if session is None:
-                    session = stack.enter_context(vco.Session(corner, corner.folder / name, name, temp, supply))
-                frequency = session.oscillate(missing.code, oscillator.park).frequency
-                oscillator = Oscillator(oscillator.frequencies | {missing.code: frequency}, oscillator.kvco, oscillator.park)
+    # a band is simulated at the park voltage and the search runs again
+    for attempt in range(EXTRA_BANDS + 1):
+        try:
+            return use(oscillator), oscillator
+        except MissingBand as missing:
+            if attempt == EXTRA_BANDS:
+                raise ModelError(f"the search still reads unmeasured bands after {EXTRA_BANDS} more: {missing}") from None
+            frequencies = oscillator.frequencies | {missing.code: measure(missing.code, oscillator.park)}
+            oscillator = Oscillator(frequencies, oscillator.kvco, oscillator.park)
 
 
-def drift_locks(corner, timing, calibrated, park_calibrated, end_calibrated, other, park_other, end_other, name):
+def frequency_of(session):
+    return lambda code, park: session.oscillate(code, park).frequency
+
+
+def drift_locks(timing, calibrated, park_calibrated, calibrating, other, park_other, running):
     """Lock voltage and gain at the other temperature end of every code that the search at the calibrating end can
-    leave."""
+    leave, each end's runs in its own session."""
     oscillator = Oscillator(dict(calibrated.frequencies), calibrated.kvco, park_calibrated)
-    outcomes, _ = complete(corner, f"{name}_search", oscillator, lambda oscillator: search_outcomes(oscillator, timing),
-                           *end_calibrated)
+    outcomes, _ = complete(oscillator, lambda searched: search_outcomes(searched, timing), frequency_of(calibrating))
     locks = {}
     codes = sorted({code for code, _ in outcomes})
     if other.code in codes:
-        locks[other.code] = blocks.Gain(other.code, other.vctrl, other.kvco, TARGET)
-    if set(codes) - set(locks):
-        with vco.Session(corner, corner.folder / name, name, *end_other) as session:
-            for code in sorted(set(codes) - set(locks)):
-                if code in other.frequencies:
-                    frequency = other.frequencies[code]
-                else:
-                    frequency = session.oscillate(code, park_other).frequency
-                estimate = park_other + (TARGET - frequency) / other.kvco
-                locks[code] = blocks.gain_at_lock(session, code, estimate)
+        locks[other.code] = lockpoint.Gain(other.code, other.vctrl, other.kvco, TARGET)
+    for code in sorted(set(codes) - set(locks)):
+        frequency = other.frequencies[code] if code in other.frequencies else running.oscillate(code, park_other).frequency
+        estimate = park_other + (TARGET - frequency) / other.kvco
+        locks[code] = lockpoint.gain_at_lock(running, code, estimate)
     return locks
 
 
-def split_locks(corner, timing, oscillator, code, name):
+def split_locks(session, timing, oscillator, code):
     """Lock voltage and gain of every code that the search can leave with each split's resistors. A split moves
     bias_cgm's rsil and with it the oscillator's tail current, and so every band by about the same offset, which is
-    measured on the corner's band at the park voltage."""
+    measured on the corner's band at the park voltage. The splits' resistors hold to the end of the session."""
     found = {}
-    with vco.Session(corner, corner.folder / name, name) as session:
-        for case in blocks.SPLITS:
-            session.send(blocks.resistor_lines(case) + [f"save v(outp) v(outn) i(vvco) {vco.TAIL} v(vctrl)"])
-            measured = {}
-            offset = session.oscillate(code, oscillator.park).frequency - oscillator.at_park(code)
-            measured[code] = oscillator.at_park(code) + offset
-            for _ in range(EXTRA_BANDS + 1):
-                frequencies = {band: value + offset for band, value in oscillator.frequencies.items()} | measured
-                split = Oscillator(frequencies, oscillator.kvco, oscillator.park)
-                try:
-                    outcomes = search_outcomes(split, timing)
-                    break
-                except MissingBand as missing:
-                    measured[missing.code] = session.oscillate(missing.code, oscillator.park).frequency
-            else:
-                raise ModelError(f"{case}: the search still reads unmeasured bands")
-            found[case] = {kept: blocks.gain_at_lock(session, kept, split.lock_voltage(kept, TARGET))
-                           for kept in sorted({kept for kept, _ in outcomes})}
+    for case in blocks.SPLITS:
+        session.send(blocks.resistor_lines(case) + [f"save v(outp) v(outn) i(vvco) {tank_runs.TAIL} v(vctrl)"])
+        offset = session.oscillate(code, oscillator.park).frequency - oscillator.at_park(code)
+        frequencies = {band: value + offset for band, value in oscillator.frequencies.items()}
+        split = Oscillator(frequencies, oscillator.kvco, oscillator.park)
+        outcomes, split = complete(split, lambda searched: search_outcomes(searched, timing), frequency_of(session))
+        found[case] = {kept: lockpoint.gain_at_lock(session, kept, split.lock_voltage(kept, TARGET))
+                       for kept in sorted({kept for kept, _ in outcomes})}
     return found
 
 
@@ -110,46 +117,40 @@ def main():
     start_children, start_self = ngspice.cpu_seconds(), ngspice.python_seconds()
 
     # blocks at the corner, then the two temperature ends at the lowest supply
-    park, high, filters = blocks.park_trim_filter(corner, folder / "blocks", ends=(COLD, HOT))
-    trims = {case: trim_search(high[case])[0] for case in blocks.RESISTORS}
-    point = blocks.lock(corner, "lock", park["corner"])
-
-    # an end that is the corner's own temperature and supply reuses the corner's lock point
-    ends = {}
-    for label, end in (("cold", COLD), ("hot", HOT)):
-        if math.isclose(corner.temp, end[0]) and math.isclose(corner.vdd, end[1]):
-            ends[end] = point
-        else:
-            ends[end] = blocks.lock(corner, f"lock_{label}", park[end], *end)
-
-    # drift with the code and the trim frozen at the calibrating end
+    park, high, filters = blocks.park_trim_filter(corner, folder / "blocks", ends=(COLD, HOT), cases=("corner",))
+    trims = {"corner": trim_search(high["corner"])[0]}
     drifts = {"drift_cold_hot": (COLD, HOT), "drift_hot_cold": (HOT, COLD)}
-    locks = {name: drift_locks(corner, timing, ends[calibrating], park[calibrating], calibrating, ends[other],
-                               park[other], other, name)
-             for name, (calibrating, other) in drifts.items()}
+    with contextlib.ExitStack() as stack:
+        sessions = Sessions(corner, stack)
+        at = lambda end: sessions.at(f"lock_{LABELS[end]}", end)
+        point = blocks.lock(sessions.at("lock"), "lock", park["corner"])
+        vcm = sessions.at("lock").vcm
+        ends = {end: point if sessions.key(end) is None else blocks.lock(at(end), f"lock_{LABELS[end]}", park[end])
+                for end in (COLD, HOT)}
+
+        # drift with the code and the trim frozen at the calibrating end
+        locks = {name: drift_locks(timing, ends[calibrating], park[calibrating], at(calibrating), ends[other],
+                                   park[other], at(other))
+                 for name, (calibrating, other) in drifts.items()}
+
+        # bands the counted search can read at the corner
+        oscillator = Oscillator(dict(point.frequencies), point.kvco, park["corner"])
+        outcomes, oscillator = complete(oscillator, lambda searched: search_outcomes(searched, timing),
+                                        frequency_of(sessions.at("lock")))
+
     drift_trims = {name: trim_search(high[calibrating])[0] for name, (calibrating, _) in drifts.items()}
     pumps = blocks.pump_currents(corner, folder / "blocks", drift_trims | trims,
                                  conditions={name: other for name, (_, other) in drifts.items()})
 
-    # bands the counted search can read at the corner, and with each split's resistors
-    oscillator = Oscillator(dict(point.frequencies), point.kvco, park["corner"])
-    outcomes, oscillator = complete(corner, "lock_extra", oscillator, lambda oscillator: search_outcomes(oscillator, timing))
-    splits = split_locks(corner, timing, oscillator, point.code, "lock_splits")
-
-    # charge per unit phase error at the lock voltage; the splits move Icp but not the pump's timing, so they share
-    # the corner's ratio to the dc current
+    # charge per unit phase error at the lock voltage
     detector = pdgain.measure_cases(corner, folder / "pd_gain", [("corner", point.vctrl, trims["corner"], [])])["corner"]
     parameters = blocks.parameters(corner, point, trims["corner"], pumps["corner"], filters["corner"], detector.ratio)
 
     cpu_measure = ngspice.cpu_seconds() - start_children + ngspice.python_seconds() - start_self
 
-    # loop at the corner, at the splits and at every lock voltage of the drift cases
+    # loop at the corner and at every lock voltage of the drift cases
     model_start = ngspice.python_seconds()
     loop = parameters.loop()
-    split_loops = {case: {code: blocks.parameters(corner, gain, trims[case], pumps[case], filters[case],
-                                                  detector.ratio).loop()
-                          for code, gain in found.items()}
-                   for case, found in splits.items()}
     # a lock voltage outside the pump's range leaves no loop there, and its headroom row fails
     drift_loops = {}
     for name, (_, other) in drifts.items():
@@ -216,10 +217,6 @@ def main():
             print(f"lock_us_window_{label} = {lock_times[window] * 1e6:.3f}")
         if math.isfinite(relocks[window]):
             print(f"relock_us_window_{label} = {relocks[window] * 1e6:.3f}")
-    for case, loops in split_loops.items():
-        bandwidth, margin = worst_loop(loops.values())
-        print(f"{case}_bandwidth_mhz = {bandwidth / 1e6:.3f}")
-        print(f"{case}_phase_margin_deg = {margin:.2f}")
     for name in drifts:
         print(f"{name}_headroom_v = {drift_headroom[name]:.4f}")
         cases_of = {code: figures for (case, code), figures in drift_loops.items() if case == name}
@@ -244,14 +241,6 @@ def main():
     print(f"band_code = {parameters.code}")
     print(f"loop_gain = {loop.loop_gain():.3f}")
     print(f"peaking_db = {loop.peaking_db():.2f}")
-    for case in blocks.SPLITS:
-        print(f"{case}_trim_code = {trims[case]}")
-        print(f"{case}_r_filter_kohm = {filters[case].r / 1e3:.4f}")
-        for code, gain in splits[case].items():
-            print(f"{case}_vctrl_v_{code:02d} = {gain.vctrl:.4f}")
-            print(f"{case}_kvco_mhz_per_v_{code:02d} = {gain.kvco / 1e6:.1f}")
-            print(f"{case}_icp_ua_{code:02d} = {np.mean(pumps[case].at(gain.vctrl)) * 1e6:.2f}")
-            print(f"{case}_bandwidth_mhz_{code:02d} = {split_loops[case][code].bandwidth_hz() / 1e6:.3f}")
     for label, end in (("cold", COLD), ("hot", HOT)):
         print(f"park_{label}_v = {park[end]:.4f}")
         print(f"band_code_{label} = {ends[end].code}")
@@ -267,9 +256,8 @@ def main():
                 print(f"{name}_bandwidth_mhz_{code:02d} = {bandwidth / 1e6:.3f}")
                 print(f"{name}_phase_margin_deg_{code:02d} = {margin:.2f}")
 
-    import noise
     noise_start = ngspice.cpu_seconds() + ngspice.python_seconds()
-    for name, value in noise.figures(corner, folder, parameters).items():
+    for name, value in noise.figures(corner, folder, parameters, vcm).items():
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise ModelError(f"the noise budget gave {name} = {value!r}")
         print(f"{name} = {value:.4g}")
@@ -285,6 +273,51 @@ def main():
         raise ModelError(f"calibration fails in the model: {failed[0]}")
     if not all(math.isfinite(value) for value in relocks.values()):
         raise ModelError("the loop does not relock within the lock timeout in the model")
+    return 0
+
+
+def splits():
+    """Bandwidth and phase margin after the trim search with each split's resistors, at every code that the search
+    can leave with them."""
+    corner = ngspice.Corner()
+    folder = corner.folder
+    timing = logic_timing.read()
+    start_children, start_self = ngspice.cpu_seconds(), ngspice.python_seconds()
+
+    park, high, filters = blocks.park_trim_filter(corner, folder / "blocks")
+    trims = {case: trim_search(high[case])[0] for case in blocks.RESISTORS}
+    with tank_runs.Session(corner, folder / "lock", "lock") as session:
+        point = blocks.lock(session, "lock", park["corner"])
+        oscillator = Oscillator(dict(point.frequencies), point.kvco, park["corner"])
+        _, oscillator = complete(oscillator, lambda searched: search_outcomes(searched, timing), frequency_of(session))
+        found = split_locks(session, timing, oscillator, point.code)
+    pumps = blocks.pump_currents(corner, folder / "blocks", trims)
+
+    # the splits move Icp but not the pump's timing, so they share the corner's ratio to the dc current
+    detector = pdgain.measure_cases(corner, folder / "pd_gain", [("corner", point.vctrl, trims["corner"], [])])["corner"]
+    cpu_measure = ngspice.cpu_seconds() - start_children + ngspice.python_seconds() - start_self
+
+    loops = {case: {code: blocks.parameters(corner, gain, trims[case], pumps[case], filters[case], detector.ratio).loop()
+                    for code, gain in gains.items()}
+             for case, gains in found.items()}
+    for case, kept in loops.items():
+        bandwidth, margin = worst_loop(kept.values())
+        print(f"{case}_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+        print(f"{case}_phase_margin_deg = {margin:.2f}")
+    print(f"band_code = {point.code}")
+    print(f"trim_code = {trims['corner']}")
+    print(f"pd_gain = {detector.ratio:.4f}")
+    for case in blocks.SPLITS:
+        print(f"{case}_trim_code = {trims[case]}")
+        print(f"{case}_r_filter_kohm = {filters[case].r / 1e3:.4f}")
+        for code, gain in found[case].items():
+            print(f"{case}_vctrl_v_{code:02d} = {gain.vctrl:.4f}")
+            print(f"{case}_kvco_mhz_per_v_{code:02d} = {gain.kvco / 1e6:.1f}")
+            print(f"{case}_icp_ua_{code:02d} = {np.mean(pumps[case].at(gain.vctrl)) * 1e6:.2f}")
+            print(f"{case}_bandwidth_mhz_{code:02d} = {loops[case][code].bandwidth_hz() / 1e6:.3f}")
+    print(f"cpu_pd_gain_s = {detector.cpu_s:.1f}")
+    print(f"cpu_measure_s = {cpu_measure:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds() - start_children + ngspice.python_seconds() - start_self:.1f}")
     return 0
 
 

@@ -9,7 +9,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from model import noise as model  # noqa: E402
 from txpll import ngspice, waveform  # noqa: E402
-import vco  # noqa: E402
+from tank_runs import code_levels, highest_frequency, deck as tank_deck  # noqa: E402
 
 BENCHES = ROOT / "benches"
 FREF = 250e6
@@ -151,9 +151,9 @@ def filter_noise(corner, folder, parameters):
 # oscillator
 
 def oscillator_deck(corner, parameters, vcm, inserted, control):
-    levels = vco.code_levels(parameters.code, corner.vdd) | {"vctl": parameters.vctrl}
+    levels = code_levels(parameters.code, corner.vdd) | {"vctl": parameters.vctrl}
     lines = [f"alter {source} dc = {level:.4f}" for source, level in levels.items()] + control
-    text = vco.deck(corner, "noise", corner.vdd, vcm, "\n".join(lines))
+    text = tank_deck(corner, "noise", corner.vdd, vcm, "\n".join(lines))
     if "\n.control\n" not in text:
         raise BenchError("the oscillator deck has no control section to insert before")
     return text.replace("\n.control\n", f"\n{inserted}\n.control\n", 1)
@@ -204,9 +204,10 @@ def kicked_oscillator(corner, folder, parameters, vcm):
     period = 1 / (DIVIDE * FREF)
     times, signs = kick_times(period)
     stop = times[-1] + KICK_SPACING_CYCLES * period + 0.2e-9
-    step = 1 / (STEPS_PER_CYCLE * vco.highest_frequency(parameters.code, parameters.vctrl))
+    step = 1 / (STEPS_PER_CYCLE * highest_frequency(parameters.code, parameters.vctrl))
     names = list(dict.fromkeys(["outp", "outn"] + probes({"div2_cml", "cml2cmos", "div16_tspc"})))
-    control = [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata kicks.txt {' '.join(f'v({name})' for name in names)}"]
+    vectors = " ".join(f"v({name})" for name in names)
+    control = [f"save {vectors}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata kicks.txt {vectors}"]
     inserted = fill("noise_kicks.sp", kicks=kick_source(times, signs))
     ngspice.run(oscillator_deck(corner, parameters, vcm, inserted, control), folder, "kicks")
     data = waveform.read_wrdata(folder / "kicks.txt", names)
@@ -268,8 +269,7 @@ def tank_noise(corner, folder, parameters, data, frequency):
     return white, slow_frequency, flicker
 
 
-def oscillator(corner, folder, parameters, frequency_grid):
-    vcm = vco.common_mode(corner, folder)
+def oscillator(corner, folder, parameters, frequency_grid, vcm):
     data, times, signs = kicked_oscillator(corner, folder, parameters, vcm)
     phase, gain, carrier, fit_error = sensitivity(data, times, signs)
     white, slow_frequency, flicker = tank_noise(corner, folder, parameters, data, carrier)
@@ -426,7 +426,8 @@ def edge_timing(spectra, runs, frequency_grid):
     return sampled, per_edge, stages
 
 
-def figures(corner, folder, parameters):
+def figures(corner, folder, parameters, vcm):
+    """The noise budget at the lock point; vcm is the tank's common mode at the corner, where the kicked run starts."""
     folder = Path(folder)
     work = folder / "noise"
     work.mkdir(parents=True, exist_ok=True)
@@ -448,7 +449,7 @@ def figures(corner, folder, parameters):
     filter_frequency, control = filter_noise(corner, work, parameters)
     spent("filter")
 
-    free, oscillator_run, details = oscillator(corner, work, parameters, grid)
+    free, oscillator_run, details = oscillator(corner, work, parameters, grid, vcm)
     spent("oscillator")
 
     levels = {"high": corner.vdd, "tank": float(np.mean(oscillator_run["outp"] + oscillator_run["outn"]) / 2),

@@ -1,6 +1,5 @@
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -63,35 +62,3 @@ def test_splits_move_rsil_and_rppd_apart():
     assert a["rsh_rppd"] > 260.0 > b["rsh_rppd"]
     assert blocks.resistor_lines("corner") == []
     assert blocks.resistor_lines("split_a")[-1] == "reset"
-
-
-class LineSession:
-    """A tank whose frequency is a straight line in vctrl, with its runs counted."""
-
-    def __init__(self, frequency_at_zero, gain, supply=1.2):
-        self.frequency_at_zero, self.gain, self.supply, self.runs = frequency_at_zero, gain, supply, []
-
-    def oscillate(self, code, vctrl):
-        self.runs.append(vctrl)
-        return SimpleNamespace(vctrl=vctrl, frequency=self.frequency_at_zero + self.gain * vctrl)
-
-
-@pytest.mark.parametrize("estimate", [0.52, 0.70])
-def test_gain_at_lock_finds_the_crossing_and_its_slope(estimate):
-    session = LineSession(8e9 - 300e6 * 0.61, 300e6)
-    gain = blocks.gain_at_lock(session, 17, estimate)
-    assert gain.vctrl == pytest.approx(0.61, abs=1e-6)
-    assert gain.kvco == pytest.approx(300e6, rel=1e-6)
-    assert abs(session.runs[-1] + session.runs[-2] - 2 * 0.61) <= 0.025
-
-
-def test_a_crossing_beyond_the_range_is_extrapolated_from_its_end():
-    session = LineSession(8e9 - 300e6 * 1.30, 300e6)
-    gain = blocks.gain_at_lock(session, 17, 0.9)
-    assert gain.vctrl == pytest.approx(1.30, abs=1e-6)
-    assert max(session.runs) <= session.supply - blocks.lockpoint.EDGE + 1e-9
-
-
-def test_a_falling_tuning_curve_fails():
-    with pytest.raises(blocks.lockpoint.LockError):
-        blocks.gain_at_lock(LineSession(8.2e9, -300e6), 17, 0.6)

@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -102,3 +103,87 @@ def test_lock_voltage_outside_the_range_fails(voltage):
     with pytest.raises(lockpoint.LockError):
         lockpoint.inside(voltage, 1.2)
     assert lockpoint.inside(0.6, 1.2) == 0.6
+
+
+class LineSession:
+    """A tank whose frequency is a straight line in vctrl, with its runs counted."""
+
+    def __init__(self, frequency_at_zero, gain, supply=1.2):
+        self.frequency_at_zero, self.gain, self.supply, self.runs = frequency_at_zero, gain, supply, []
+
+    def oscillate(self, code, vctrl):
+        self.runs.append(vctrl)
+        return SimpleNamespace(vctrl=vctrl, frequency=self.frequency_at_zero + self.gain * vctrl)
+
+
+@pytest.mark.parametrize("estimate", [0.52, 0.70])
+def test_gain_at_lock_finds_the_crossing_and_its_slope(estimate):
+    session = LineSession(8e9 - 300e6 * 0.61, 300e6)
+    gain = lockpoint.gain_at_lock(session, 17, estimate)
+    assert gain.vctrl == pytest.approx(0.61, abs=1e-6)
+    assert gain.kvco == pytest.approx(300e6, rel=1e-6)
+    assert abs(session.runs[-1] + session.runs[-2] - 2 * 0.61) <= 0.025
+
+
+def test_a_crossing_beyond_the_range_is_extrapolated_from_its_end():
+    session = LineSession(8e9 - 300e6 * 1.30, 300e6)
+    gain = lockpoint.gain_at_lock(session, 17, 0.9)
+    assert gain.vctrl == pytest.approx(1.30, abs=1e-6)
+    assert max(session.runs) <= session.supply - lockpoint.EDGE + 1e-9
+
+
+def test_a_falling_tuning_curve_fails():
+    with pytest.raises(lockpoint.LockError):
+        lockpoint.gain_at_lock(LineSession(8.2e9, -300e6), 17, 0.6)
+
+
+class BankSession(LineSession):
+    """Bands 45 MHz apart at mid-range, each a straight line in vctrl."""
+
+    def oscillate(self, code, vctrl):
+        self.runs.append((code, vctrl))
+        frequency = 8.8e9 - 45e6 * code + self.gain * (vctrl - 0.6)
+        return SimpleNamespace(code=code, vctrl=vctrl, frequency=frequency, swing=0.9, supply_current=5e-3,
+                               tail_current=4e-3)
+
+    def cpu_seconds(self):
+        return 0.0
+
+    @property
+    def count(self):
+        return len(self.runs)
+
+
+def test_locate_searches_the_bands_then_places_one_pair_at_the_lock():
+    session = BankSession(0.0, 300e6)
+    point = lockpoint.locate(session, 8.0e9, vctrl=0.58)
+    # band 18 reads 10 MHz below the target at mid-range, so it locks 33 mV above
+    assert point.code == 18
+    assert point.vctrl == pytest.approx(0.6 + 10e6 / 300e6, abs=1e-6)
+    assert point.kvco == pytest.approx(300e6, rel=1e-6)
+    # five trials at the search voltage, one run at the estimate, one pair
+    assert point.runs == len(session.runs) == 8
+    assert all(vctrl == 0.58 for _, vctrl in session.runs[:5])
+    assert [vctrl for _, vctrl in session.runs[-2:]] == pytest.approx([point.vctrl - 0.025, point.vctrl + 0.025], abs=1e-6)
+
+
+def test_locate_fails_a_lock_outside_the_control_range():
+    session = BankSession(0.0, 10e6)
+    with pytest.raises(lockpoint.LockError):
+        lockpoint.locate(session, 8.0e9, vctrl=0.6)
+
+
+class MovingSession(LineSession):
+    """A tank whose crossing moves by 40 mV from each pair to the next."""
+
+    def oscillate(self, code, vctrl):
+        self.runs.append(vctrl)
+        shift = 0.04 * ((len(self.runs) + 1) // 2)
+        return SimpleNamespace(vctrl=vctrl, frequency=8e9 + self.gain * (vctrl - 0.5 - shift))
+
+
+def test_the_pair_gives_up_after_its_tries():
+    session = MovingSession(0.0, 300e6)
+    with pytest.raises(lockpoint.LockError, match="tries"):
+        lockpoint.pair_at_lock(session, 17, 0.5, 8e9, lambda voltage: voltage)
+    assert len(session.runs) == 2 * lockpoint.TRIES

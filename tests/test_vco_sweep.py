@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "scripts")]
 
 import plot_tuning  # noqa: E402
+import tank_runs  # noqa: E402
 import vco  # noqa: E402
 from txpll import bands  # noqa: E402
 
@@ -28,7 +29,7 @@ class Tank:
     def oscillate(self, code, setting):
         self.visits.append((code, setting))
         vctrl = setting + LIFT
-        return vco.Oscillation(self.frequency(code, vctrl), 0.8, 5e-3, 2e-3, vctrl, code, setting)
+        return tank_runs.Oscillation(self.frequency(code, vctrl), 0.8, 5e-3, 2e-3, vctrl, code, setting)
 
 
 def band_table(tank):
