@@ -25,18 +25,27 @@ def control_points(vdd):
 
 
 def kvco_sweep(session, table, ends):
-    # a band whose outer midpoints lie on one side of the target is not swept further, since its frequency rises with vctrl
+    # a band whose outer midpoints lie on one side of the target is not swept further, since its frequency rises with
+    # vctrl; the outer pair nearer the band's crossing in the table runs first, and alone ends a band that it puts
+    # beyond the target
     midpoints = bands.sweep_midpoints(session.supply)
     points = bands.sweep_points(midpoints)
     outer = bands.sweep_points(midpoints[[0, -1]])
     rows = []
     for code in bands.bands_reaching(table, ends, TARGET):
-        runs = [session.oscillate(code, value) for value in outer]
-        first = bands.band_slopes(code, *zip(*[(run.setting, run.vctrl, run.frequency) for run in runs]), midpoints[[0, -1]])
-        if not bands.reaches(first, TARGET):
-            continue
-        runs += [session.oscillate(code, value) for value in points if not np.any(np.isclose(outer, value))]
-        rows += [(code, run.setting, run.vctrl, run.frequency) for run in runs]
+        crossing = np.interp(TARGET, np.sort(table[code]), np.asarray(ends)[np.argsort(table[code])])
+        sides = [0, -1] if crossing - midpoints[0] <= midpoints[-1] - crossing else [-1, 0]
+        runs = []
+        for side in sides:
+            runs += [session.oscillate(code, value) for value in bands.sweep_points(midpoints[[side]])]
+            measured = bands.band_slopes(code, *zip(*[(run.setting, run.vctrl, run.frequency) for run in runs]),
+                                         np.sort(midpoints[sides[:len(runs) // 2]]))
+            beyond = measured.frequencies[0] > TARGET if side == 0 else measured.frequencies[-1] < TARGET
+            if beyond:
+                break
+        else:
+            runs += [session.oscillate(code, value) for value in points if not np.any(np.isclose(outer, value))]
+            rows += [(code, run.setting, run.vctrl, run.frequency) for run in runs]
     return bands.kvco_sweep(rows, midpoints, TARGET)
 
 

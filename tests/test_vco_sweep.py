@@ -47,10 +47,11 @@ def test_sweep_runs_only_the_bands_at_the_target(supply):
     at = lambda code, middle: np.mean([tank.frequency(code, middle + LIFT + side) for side in (-0.025, 0.025)])
     inside = [code for code in range(bands.BANDS) if at(code, midpoints[0]) <= 8e9 <= at(code, midpoints[-1])]
     assert sorted(sweep.bands) == inside
-    # a band checked at its outer pairs and dropped costs four runs, a swept band the whole grid
+    # a band dropped by the outer pair nearer its crossing costs two runs, a swept band the whole grid
     grid = bands.sweep_points(midpoints).size
     dropped = len(bands.bands_reaching(table, ends, 8e9)) - len(inside)
-    assert len(tank.visits) == grid * len(inside) + 4 * dropped
+    assert dropped > 0
+    assert len(tank.visits) == grid * len(inside) + 2 * dropped
     top, bottom = midpoints[-1] + LIFT, midpoints[0] + LIFT
     assert sweep.lowest[0] == pytest.approx(300e6 - 500e6 * (top - supply / 2))
     assert sweep.lowest[2] == pytest.approx(top)
