@@ -17,6 +17,7 @@ CONFIGS = {
     "pfdcp": "sweeps/crossings.toml",
     "outbuf": "sweeps/crossings.toml",
     "model": "sweeps/crossings.toml",
+    "splits": "sweeps/crossings.toml",
     "bank": "sweeps/bank_crossings.toml",
 }
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -196,7 +197,7 @@ def write_summary(rows, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="each block's shortest bench once at each crossing corner")
-    parser.add_argument("--benches", default="vco,pfdcp,outbuf,model,bank")
+    parser.add_argument("--benches", default="vco,pfdcp,outbuf,model,splits,bank")
     parser.add_argument("--corners", default="")
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/crossings")

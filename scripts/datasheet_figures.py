@@ -87,12 +87,6 @@ TABLES = {
         ("closed-loop bandwidth (MHz)", "bandwidth_mhz"),
         ("phase margin (deg)", "phase_margin_deg"),
         ("peaking (dB)", "peaking_db"),
-        ("bandwidth, split a (MHz)", "split_a_bandwidth_mhz"),
-        ("phase margin, split a (deg)", "split_a_phase_margin_deg"),
-        ("trim code, split a", "split_a_trim_code"),
-        ("bandwidth, split b (MHz)", "split_b_bandwidth_mhz"),
-        ("phase margin, split b (deg)", "split_b_phase_margin_deg"),
-        ("trim code, split b", "split_b_trim_code"),
         ("park voltage (V)", "park_v"),
         ("band code", "band_code"),
         ("lock voltage (V)", "vctrl_lock_v"),
@@ -106,6 +100,16 @@ TABLES = {
         ("lock time from reset, window 300 and 500 ps (us)", ("lock_us_window_300ps", "lock_us_window_500ps")),
         ("reference-loss flag (reference periods)", "refloss_periods"),
         ("relock after the reference returns, window 300 and 500 ps (us)", ("relock_us_window_300ps", "relock_us_window_500ps")),
+    ]),
+    "splits": ("Resistor splits after the trim search", [
+        ("bandwidth, split a (MHz)", "split_a_bandwidth_mhz"),
+        ("phase margin, split a (deg)", "split_a_phase_margin_deg"),
+        ("trim code, split a", "split_a_trim_code"),
+        ("R_filter, split a (kOhm)", "split_a_r_filter_kohm"),
+        ("bandwidth, split b (MHz)", "split_b_bandwidth_mhz"),
+        ("phase margin, split b (deg)", "split_b_phase_margin_deg"),
+        ("trim code, split b", "split_b_trim_code"),
+        ("R_filter, split b (kOhm)", "split_b_r_filter_kohm"),
     ]),
     "noise": ("Jitter estimate from simulated device noise, 10 kHz to 100 MHz", [
         ("charge pump (ps rms)", "jitter_pump_ps"),
@@ -169,12 +173,12 @@ DRAWN = [
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = (ROOT / "signoff" / "txpll.limits.toml", ROOT / "signoff" / "txpll.toml")
 BANK_CONFIGS = (ROOT / "signoff" / "cdac_bank.limits.toml", ROOT / "signoff" / "cdac_bank.toml")
-MODEL_BENCHES = ("model",)
+MODEL_BENCHES = ("model", "splits")
 # benches that run the whole tank, and so the extracted bank
 TANK_BENCHES = ("vco", "pfdcp", "outbuf")
 
-CPU = [("vco", "vco"), ("pfdcp", "pfdcp"), ("window", "window"), ("outbuf", "outbuf"), ("model", "model"), ("loop", "loop"),
-       ("logic", "logic"), ("flow", "flow")]
+CPU = [("vco", "vco"), ("pfdcp", "pfdcp"), ("window", "window"), ("outbuf", "outbuf"), ("model", "model"), ("splits", "splits"),
+       ("loop", "loop"), ("logic", "logic"), ("flow", "flow")]
 
 
 class FiguresError(RuntimeError):
