@@ -9,7 +9,7 @@ LOOP_RUN = build/signoff/txpll.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN = build/signoff/txpll.sim.model/spec/model/$(CORNER)
 VCO_RUN = build/signoff/txpll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: all setup tools unit layout extract test loop model vco pfdcp outbuf logic flow plots bringup crossings whole-loop power clean
+.PHONY: all setup tools unit layout extract test loop model splits vco pfdcp outbuf logic flow plots bringup crossings whole-loop power clean
 
 all: loop
 
@@ -55,7 +55,7 @@ plots: setup tools extract
 	$(PYTHON) scripts/plot_tuning.py $(foreach corner,typ slow fast,build/signoff/tuning/$(corner)/spec/vco/$(corner)) doc/plots/tuning_curves.png
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/cdac_bank.gds doc/plots/bank_layout.png
 
-pfdcp outbuf: setup tools extract
+pfdcp outbuf splits: setup tools extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: setup tools

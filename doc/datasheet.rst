@@ -415,7 +415,7 @@ With the design values (``python -m model.loop``, model) the loop has 2.56 MHz o
 Model bench
 -----------
 
-The model bench measures the pump's up and down currents by DC runs over the control range at the trim code that the on-die comparison and the logic's search choose, the filter by AC runs, the park voltage, the bands that the search visits at the park voltage and Kvco as the slope at the lock voltage +-25 mV. It measures the charge per unit phase error in its own detector run at the lock voltage, as the pfdcp bench does, and the loop takes that charge in place of the DC current, in the frequency domain and in the time-domain model alike. The resistor splits share the corner's ratio of that charge to the DC current, since they move Icp but not the pump's timing. The time-domain model then runs from reset through the start-up wait, the trim search, the six counting windows and the lock detector with the logic's own timing, read from rtl/txpll_pkg.sv, and gives the lock time, the reference-loss flag time and the relock time. The control-voltage headroom is the worst distance from either end of 0.25 V to vdd - 0.25 V that the counted search can leave, with the count's quantisation and the tie rule. The drift rows calibrate at one temperature end at 1.14 V and measure the lock voltage at the other with the same code, for every code that the counted search at the calibrating end can leave. Their bandwidth and phase margin take Kvco measured at that lock voltage, the trim code of the calibrating end, and the pump current and filter of the end where the loop runs. Each split runs the counted search on its own bands, each moved by the offset measured on the corner's band at the park voltage, and its rows take the code whose bandwidth lies nearest an edge of 3 to 5 MHz, with Kvco measured at that code's lock voltage. The lock time and the relock time are each the worse of two runs with the wide flag's window at 300 ps and at 500 ps, the ends of its rows' range.
+The model bench measures the pump's up and down currents by DC runs over the control range at the trim code that the on-die comparison and the logic's search choose, the filter by AC runs, the park voltage, the bands that the search visits at the park voltage and Kvco as the slope at the lock voltage +-25 mV. It measures the charge per unit phase error in its own detector run at the lock voltage, as the pfdcp bench does, and the loop takes that charge in place of the DC current, in the frequency domain and in the time-domain model alike. The resistor splits share the corner's ratio of that charge to the DC current, since they move Icp but not the pump's timing. The time-domain model then runs from reset through the start-up wait, the trim search, the six counting windows and the lock detector with the logic's own timing, read from rtl/txpll_pkg.sv, and gives the lock time, the reference-loss flag time and the relock time. The control-voltage headroom is the worst distance from either end of 0.25 V to vdd - 0.25 V that the counted search can leave, with the count's quantisation and the tie rule. The drift rows calibrate at one temperature end at 1.14 V and measure the lock voltage at the other with the same code, for every code that the counted search at the calibrating end can leave. Their bandwidth and phase margin take Kvco measured at that lock voltage, the trim code of the calibrating end, and the pump current and filter of the end where the loop runs. Each split runs the counted search on its own bands, each moved by the offset measured on the corner's band at the park voltage, and its rows take the code whose bandwidth lies nearest an edge of 3 to 5 MHz, with Kvco measured at that code's lock voltage. The splits run as a bench of their own, which measures the corner's lock point and detector ratio again, so that the two planted pump faults are judged on the split rows in about half the CPU time of a model bench run. The lock time and the relock time are each the worse of two runs with the wide flag's window at 300 ps and at 500 ps, the ends of its rows' range.
 
 The jitter is an estimate from simulated device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The pump, filter, reference buffer and dividers are taken from ``.noise`` at their bias points (each divider and buffer stage held at its switching point, its noise over its slew), and the oscillator from its impulse sensitivity, found from 20 small charge kicks in one transient, with its device noise from ``.noise`` at eight points along the cycle. Each source is shaped by the closed loop with the measured parameters and integrated from 10 kHz to 100 MHz. The reference's own noise is taken as a floor of -150 dBc/Hz and stated apart.
 

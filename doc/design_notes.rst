@@ -225,6 +225,11 @@ Run time
 - The wide flag's window and the settling of bias and pump ran inside the pfdcp bench, so the ten mismatch samples repeated them at 45 s each while no sampled row uses them. They now run as the window bench at the three corners alone.
 - After both changes a clean-clone CI run took 124 CPU-minutes (1738 s of wall time on 8 cores), the logic's flow not yet included.
 - With the detector bench, the Kvco sweeps and the model bench's drift and split loops, the benches of a clean-clone CI run printed 180.6 CPU-minutes in all (commit a249439), with the two pump faults rerunning the model bench at every corner for 46 of them. The model bench's own sweep of its band, about 65 s a run and nine runs, moved to the vco bench, which has the sweep already and measures the pump at its lock point in about 35 s. The pfdcp bench's locked runs step at 40 ps with trtol=1, against 10 ps, which moved the static phase error at typ by 0.4 ps. The loop bench's settling run was also cut to 0.8 us, 640 ns after the step, but that moved the fitted gain at fast from 0.853 to 0.8499 against its row's 0.85, which the bench's three printed decimals showed as 0.850, so the run is 1 us again and the fitted gain is printed to four decimals.
+- The two pump faults reran the whole model bench at every corner, about 31 of some 193 CPU-minutes of a clean-clone CI run. The split rows now come from a bench of their own, which measures the corner's lock point, the split trims, pumps and locks and the detector ratio and nothing else, in 104 to 130 CPU-seconds a corner against the model bench's 256 to 291 on a shared machine, and both faults are judged there. The model bench also keeps one tank session for each temperature and supply, where it opened a second one with its own operating point for the drift and extra bands.
+- The settling run spends 92% of its time evaluating devices. KLU in place of Sparse 1.3 took 415 CPU-seconds against 389, within the machine's noise. trtol of 2 and 3 moved the phase error by up to 1.7 and 6.8 ps within 200 ns against trtol=1, and the default by up to 29 ps, so trtol=1 stays.
+- A reference that rests at its mean level before its first edge starts refbuf's coupling with its steady charge, but the loop still drifts by a picosecond or so over the next 200 ns. With the step at 40 ns the lock error moved from 45.62 to 45.51 ps and the model's agreement from 2.46 to 2.83% at typ, so the run keeps 160 ns before its step.
+- Stopping a divider run after its first two fb periods would have spared the bands that fail, but at slow those bands divide their first periods and miscount later. A stop at a set time also adds a breakpoint that moves the later steps: band 7 at slow, which fails by a narrow margin, then divided, and the margin read 11.5% against 10.8%.
+- The kicked oscillator run saved every node of the tank deck, which cost about a tenth of its time. The noise decks now save only what they write.
 
 Crossings
 ---------

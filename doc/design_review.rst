@@ -94,7 +94,7 @@ The cases below were found by reading the plan and the specification, with nothi
      - Icp is set by rsil and the filter resistor is rppd. The corners move both together, so the spread cancels. With rppd 10% high, rsil 10% low and Kvco 10% high the loop gain is 1.34, above 1.28, and the opposite case gives 0.74.
      - serious
      - Rows with rsil and rppd at opposite corners, and a rule that sets the pump trim per die from a measured rsil-to-rppd ratio.
-     - own rows bandwidth_split_a, bandwidth_split_b, phase_margin_split_a and phase_margin_split_b of the model bench, with the trim set by the on-die comparison
+     - own rows bandwidth_split_a, bandwidth_split_b, phase_margin_split_a and phase_margin_split_b of the splits bench, with the trim set by the on-die comparison
    * - 14
      - A registered clear cannot rise and fall within one clk_logic cycle, so a level-sensitive clear either holds wide low for good or misses one reference cycle in two, and lock can be declared at any phase error.
      - serious
