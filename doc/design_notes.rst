@@ -229,7 +229,7 @@ Run time
 - The settling run spends 92% of its time evaluating devices. KLU in place of Sparse 1.3 took 415 CPU-seconds against 389, within the machine's noise. trtol of 2 and 3 moved the phase error by up to 1.7 and 6.8 ps within 200 ns against trtol=1, and the default by up to 29 ps, so trtol=1 stays.
 - A reference that rests at its mean level before its first edge starts refbuf's coupling with its steady charge, but the loop still drifts by a picosecond or so over the next 200 ns. With the step at 40 ns the lock error moved from 45.62 to 45.51 ps and the model's agreement from 2.46 to 2.83% at typ, so the run keeps 160 ns before its step.
 - Stopping a divider run after its first two fb periods would have spared the bands that fail, but at slow those bands divide their first periods and miscount later. A stop at a set time also adds a breakpoint that moves the later steps: band 7 at slow, which fails by a narrow margin, then divided, and the margin read 11.5% against 10.8%.
-- The kicked oscillator run saved every node of the tank deck, which cost about a tenth of its time. The noise decks now save only what they write.
+- Saving every node costs next to nothing here: the kicked oscillator run took 45.3 CPU-seconds with every node saved and 45.4 with only the vectors it writes, and the window run 55.1 and 57.6.
 
 Crossings
 ---------
