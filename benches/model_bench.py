@@ -14,8 +14,8 @@ from txpll import ngspice  # noqa: E402
 import blocks  # noqa: E402
 import lockpoint  # noqa: E402
 import noise  # noqa: E402
-import tank_runs  # noqa: E402
 import pdgain  # noqa: E402
+import tank_runs  # noqa: E402
 
 TARGET = 8.0e9
 COLD = (-40.0, 1.14)
