@@ -110,7 +110,7 @@ class Gain:
 
 def pair_at_lock(session, code, centre, target, place):
     """The pair +-25 mV about centre, then about its crossing again while that lies more than 12.5 mV from the
-    pair's centre; place turns a crossing into the next centre, or fails it."""
+    pair's centre. place turns a crossing into the next centre, or fails it."""
     for _ in range(TRIES):
         low, high = (session.oscillate(code, centre + sign * OFFSET) for sign in (-1, 1))
         points = (low.vctrl, low.frequency), (high.vctrl, high.frequency)

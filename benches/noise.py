@@ -427,7 +427,7 @@ def edge_timing(spectra, runs, frequency_grid):
 
 
 def figures(corner, folder, parameters, vcm):
-    """The noise budget at the lock point; vcm is the tank's common mode at the corner, where the kicked run starts."""
+    """The noise budget at the lock point. The kicked run starts from vcm, the tank's common mode at the corner."""
     folder = Path(folder)
     work = folder / "noise"
     work.mkdir(parents=True, exist_ok=True)

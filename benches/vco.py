@@ -26,8 +26,8 @@ def control_points(vdd):
 
 def kvco_sweep(session, table, ends):
     # a band whose outer midpoints lie on one side of the target is not swept further, since its frequency rises with
-    # vctrl; the outer pair nearer the band's crossing in the table runs first, and alone ends a band that it puts
-    # beyond the target
+    # vctrl. The outer pair nearer the band's crossing in the table runs first, and alone ends a band that it puts
+    # beyond the target.
     midpoints = bands.sweep_midpoints(session.supply)
     points = bands.sweep_points(midpoints)
     outer = bands.sweep_points(midpoints[[0, -1]])
