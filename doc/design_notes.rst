@@ -93,6 +93,9 @@ pfd and cpump
 - With the reset delay both sources run for 540 to 1080 ps a cycle at lock, against about 150 ps before, so the static phase error rose from about 14 ps to 35 to 49 ps and the spur from -59 to -64 dBc to -48 to -53 dBc, and the pump's share of the jitter rose from 0.16 to 0.40 ps at typ.
 - With the charge per unit phase error at Icp, the bandwidth over the corners, splits and drift cases ran from 2.9 to 4.3 MHz, low in the 3 to 5 MHz window, with its lowest case at slow, split a, on a band the search can leave at 0.73 V where Kvco is 262 MHz/V. The pump's sources now carry 57 base fingers against the comparison copy's 25, which lifts the trimmed Icp about 10% and puts those cases at 3.3 to 4.8 MHz.
 - outbuf's retiming loads the tank through four 150 fF couplings, which moved the band at 8 GHz down about one code. With 57 base fingers bandwidth_drift_cold_hot at slow then read 5.068 MHz against its 5 MHz limit in a clean-clone CI run (commit c692397). The sources now carry 53 base fingers, which takes Icp at trim code 4 down 5.5%. The model bench at typ, slow and fast then gave 3.29 to 4.77 MHz over the corners, splits and drift cases, with the least phase margin 56.8 degrees at fast in the hot-to-cold drift case.
+- The pump gave 0.40, 0.56 and 0.27 ps of the 0.42, 0.58 and 0.32 ps of jitter at typ, slow and fast with the reset delay's 4 by 1 um gate loads. At 0.15 by 0.13 um the pulses at fast were 204 to 234 ps and ended while the pump was still turning on, and pd_gain read 1.047 to 1.052. Loads of 2, 1 and 0.5 by 1 um gave 1.026, 1.033 and 1.034 at fast. The loads are now 0.3 by 1 um: the pulses at lock last 323 to 358 ps at typ, 456 to 501 ps at slow and 231 to 262 ps at fast, pd_gain reads 1.021, 1.002 and 1.028, the gain over -350 to +350 ps 1.005, 1.002 and 1.008, the spur -56.5, -53.8 and -58.4 dBc, and the jitter at slow 0.315 ps, of which the pump gives 0.286 ps (pfdcp and model benches outside CI, schematic with the bank extracted).
+- The detector sweeps began two cycles after the pfd was enabled, and the replica amplifier on the pump's dummy node was still ringing, which read pd_gain 0.005 to 0.009 high and the local slopes over +-350 ps at 0.90 to 1.21 at typ. The sweeps now warm for ten cycles. At slow, with fb leading by 350 to 400 ps, the dummy node still swings by about 10 mV with a period of about 26 ns, which moves the charge a cycle by about 2.5 fC, and the local slopes stay within 0.93 to 1.09.
+- The static phase error rose from 8 to 35 ps to 47 to 51 ps when the dummy switches grew to the output switches' size. The half-size dummies held each source's node a switch drop further out while it was steered to the dummy (the up source at 0.761 V against 0.748 V, the down cascode at 0.374 V against 0.393 V at typ), and that charge went onto vctrl as the main switch turned on, 16 fC a cycle for the down source and 11 fC for the up source. Their net 5 fC of extra down charge, about 20 ps at Icp, hid a fixed asymmetry that full-size dummies leave showing. dn follows fb 15.5 ps later than up follows ref, 14 ps of it at the flip-flop input, where the bench's fb edge takes 60 ps from 20 to 80% against refbuf's 21 ps. The down switch's current also lasts 26 ps less than dn's pulse, since the nmos switch reaches half its current only with its gate at 1.16 V in the slow top of its driver's rise, while the up switch's lasts 4 ps more. The DC up and down currents at lock agree within 0.01 uA. With the new delay the half-size dummies read 30.1, 45.2 and 25.1 ps against 48.7, 52.9 and 47.3 ps. Drivers of 5 um for the down switch cut the error to 37.8 to 40.1 ps but undo the equal switch slews, and were not kept; the error is within its 100 ps row.
 
 
 bias_cgm

@@ -371,8 +371,8 @@ The tree with the PFD's reset delay, the gap flag, the repeated window and the e
    * - T3
      - The pump is on for 540 to 1080 ps at lock, and it gives 0.40, 0.56 and 0.27 ps of the 0.42, 0.58 and 0.32 ps of jitter at typical, slow and fast. With the reset delay's gate loads at minimum size the pulses are 295 and 328 ps at typical, pd_gain 1.035 and the spur -57.5 dBc.
      - moderate
-     - Open: the reset delay is to be cut to the shortest that holds pd_gain within 0.95 to 1.05 at every corner and over phase errors of -350 to +350 ps.
-     - rows pd_gain, jitter and ref_spur; pfdcp bench charge against phase error at each corner
+     - Built: the reset delay's gate loads are 0.3 by 1 um, the shortest tried that holds pd_gain at fast. The pulses at lock last 231 to 501 ps over the corners, pd_gain reads 1.002 to 1.028 and the gain over -350 to +350 ps 1.002 to 1.008, and the jitter at slow falls to 0.315 ps in runs outside CI. The static phase error's cause is in the design notes.
+     - rows pd_gain, pd_gain_span, jitter and ref_spur; pfdcp bench charge against phase error at each corner
    * - T4
      - At slow the enabled output's high pulses are 0.424 UI in steady state (the lows 0.579), because it swings about a zero 30 mV above its centre, and 0.390 UI at ss, 125 C, bcs passives. The hand-off into the one 8 GHz latch has 0.4 ps of margin at ss, -40 C and none at ss, 125 C, bcs passives, where the first pulse after enable falls to 0.10 and 0.08 UI. The disabled output rests at -0.2 V, further from zero than its 0.145 V of swing at 8 GHz.
      - serious
