@@ -1,7 +1,6 @@
 pdgain phase detector and pump, charge per unit phase error
 {preamble}
-* the shunt lets the operating point of refbuf's timer converge at ss and -40 c
-.option method=trap trtol=1 rshunt=1e10
+.option method=trap trtol=1
 
 * supplies
 vref_supply supply_ref 0 {vdd}

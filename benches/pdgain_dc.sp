@@ -1,7 +1,6 @@
 pdgain reference buffer delay and pump currents
 {preamble}
-* the shunt lets the operating point of refbuf's timer converge at ss and -40 c
-.option method=trap rshunt=1e10
+.option method=trap
 
 * reference buffer and feedback with the loads of the phase detector run, the pfd held disabled
 vref_supply supply_ref 0 {vdd}

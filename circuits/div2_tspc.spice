@@ -18,6 +18,11 @@ xm_t8 q in tc vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u 
 xm_t9 tc ty vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xm_tr3 q rst vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ pulls q low while the clock is low
 
+* keeper
+* holds q while the clock stands still, so that the divider keeps its state when its clock stops and has one at dc
+xm_kp q ob vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak and long, the t8-t9 stack and xm_tr3 overcome it at once
+xm_kn q ob vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak and long, xm_t7 overcomes it at once
+
 * output driver for about 30 fF of logic
 xm_o1n ob q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_o1p ob q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

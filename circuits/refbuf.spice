@@ -79,6 +79,15 @@ xmcm2 compare mirror vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 xmcs decision compare vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the mirror's size, so it sits at the mirror's current when balanced
 xmcl decision bias_p vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the diode's size, 4 ua
 
+* bleeds
+* a few na pull held and the mirror to ground while the reference stands still, because nothing else sets them
+* at dc: the operating point then has held below the timer and the flag set, and held droops by less than a
+* millivolt in a period
+xmbr bleed bias_p vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long and narrow, 20 to 65 na from the comparator's bias
+xmbd bleed bleed vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ wide, so each copy is a small fraction
+xmbh held bleed vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 to 12 na over the corners, far above the gate leakage of xmc2
+xmbm mirror bleed vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xmbh, a few thousandths of the mirror's current
+
 * sticky flag
 xmls flag decision vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ overcomes the keeper at once
 xmlc flag clear_gap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ outruns xmls, so a clear wins
@@ -106,6 +115,7 @@ xcw_restart restart vss cparasitic c=4f
 xcw_period period vss cparasitic c=2f
 xcw_held held vss cparasitic c=2f
 xcw_timer timer vss cparasitic c=2f
+xcw_bleed bleed vss cparasitic c=1f
 xcw_compare compare vss cparasitic c=1f
 xcw_decision decision vss cparasitic c=1f
 xcw_flag flag vss cparasitic c=1f
