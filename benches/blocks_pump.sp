@@ -29,6 +29,7 @@ xcw_trim_high trim_high 0 cparasitic c=5f $ result line to the logic, as in the 
 vhold vctrl 0 {vhalf}
 
 .control
+set num_threads=1
 {control}
 .endc
 .end

@@ -32,6 +32,7 @@ iprobe 0 probe dc 0 ac 1
 xprobe probe 0 loop_filter
 
 .control
+set num_threads=1
 {control}
 .endc
 .end

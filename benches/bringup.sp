@@ -17,6 +17,7 @@ xfilter vctrl 0 loop_filter
 .option method=trap
 .tran 1n 1u
 .control
+set num_threads=1
 run
 wrdata bringup.txt v(phase) v(vctrl)
 .endc

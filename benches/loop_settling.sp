@@ -55,6 +55,7 @@ xcw_ibcp ibias_cp 0 cparasitic c=20f
 .option method=trap trtol=1
 .tran {step} {stop} 0 {step}
 .control
+set num_threads=1
 save v(ref) v(fb) v(vctrl) v(up) v(dn)
 run
 wrdata settling.txt v(ref) v(fb) v(vctrl) v(up) v(dn)

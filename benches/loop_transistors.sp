@@ -30,6 +30,7 @@ xtx txclkp txclkn vtx 0 txload
 .option method=trap rshunt=1e10
 .tran {step} {stop} 0 {step}
 .control
+set num_threads=1
 save v(xdut.ref) v(fb) v(xdut.tankp) v(xdut.tankn) v(vctrl) v(wide) v(clk_logic) i(vdd) v(xdut.xfilter.zero){probes}
 stop when time > {pause}
 run

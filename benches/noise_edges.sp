@@ -12,6 +12,7 @@ vsupply supply 0 {vdd}
 .option rshunt=1e9
 
 .control
+set num_threads=1
 {control}
 .endc
 .end

@@ -9,6 +9,7 @@ xfilter vctrl 0 loop_filter
 xcw_vctrl vctrl 0 cparasitic c=15f
 
 .control
+set num_threads=1
 noise v(vctrl) vbias dec {points} {start} {stop}
 setplot previous
 wrdata filter.txt onoise_spectrum

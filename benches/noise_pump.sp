@@ -39,6 +39,7 @@ vsense hold vctrl 0
 hsense sense 0 vsense 1
 
 .control
+set num_threads=1
 noise v(sense) vhold dec {points} {start} {stop}
 setplot previous
 wrdata pump_off.txt onoise_spectrum

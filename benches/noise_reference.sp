@@ -26,6 +26,7 @@ xclkdiv ref supply_logic clk_logic supply_logic 0 div2_tspc
 xcw_ref ref 0 cparasitic c=8f
 
 .control
+set num_threads=1
 save {probes}
 tran {step} {stop} 0 {step}
 wrdata reference.txt {probes}

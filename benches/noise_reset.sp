@@ -51,6 +51,7 @@ xcw_trim_high trim_high 0 cparasitic c=5f
 vhold vctrl 0 {vctrl}
 
 .control
+set num_threads=1
 save v(up) v(dn)
 tran {step} {stop} 0 {step}
 wrdata reset.txt v(up) v(dn)

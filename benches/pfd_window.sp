@@ -58,6 +58,7 @@ xlf vctrl 0 loop_filter
 .ic v(vctrl)={mid} v(xlf.zero)={mid}
 
 .control
+set num_threads=1
 tran {step} {stop} 0 {step}
 wrdata window.dat v(ref) v(fb) v(clear) v(wide)
 .endc

@@ -33,6 +33,7 @@ vpump ibias_cp ibias_pump 0
 vhold vctrl 0 {mid}
 
 .control
+set num_threads=1
 tran {step} {stop} 0 {step}
 wrdata bias.dat i(vpump) i(vvco) i(vcml) i(vbuf) i(vhold)
 .endc

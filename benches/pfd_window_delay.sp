@@ -17,6 +17,7 @@ rclear_gap clear_gap_src clear_gap 200 $ output of a small logic flop
 xcw_gap gap 0 cparasitic c=5f
 
 .control
+set num_threads=1
 tran {step} {stop} 0 {step}
 wrdata delay.dat v(ref)
 .endc

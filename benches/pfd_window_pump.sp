@@ -34,6 +34,7 @@ vf filter 0 dc 0 ac 1
 xlf filter 0 loop_filter
 
 .control
+set num_threads=1
 op
 let pump_up = i(vhold)
 print pump_up

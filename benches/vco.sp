@@ -51,6 +51,7 @@ xrdb tail_divbuf 0 0 rppd w=1u l=2.8u b=0
 {initial}
 .option method=trap
 .control
+set num_threads=1
 {control}
 .endc
 .end
