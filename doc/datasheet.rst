@@ -32,6 +32,59 @@ Corners
      - -40 C
      - bcs
 
+Every deck that carries refbuf was also brought to its operating point at the kit's skewed devices, outside CI, on commit 784d372 (sweeps/skews.toml: sf and fs at 1.26 V and -40 C and at 1.14 V and 125 C, passives bcs, and again with passives wcs). Each deck was cut to its first analysis, a 2 ps transient from the deck's own initial conditions, with a control voltage of vdd/2, trim code 4 and band 16 where a bench would measure its own. Before refbuf's bleeds and div2_tspc's keeper, on commit 787d2ab, the decks with refbuf found no operating point at the cold ends: gmin and source stepping failed and every node read NaN. None of the decks converges by plain Newton iteration. Most need gmin stepping, and the transistor-loop and power decks need source stepping at sf, 1.14 V, 125 C.
+
+.. list-table:: Operating points at the kit's skews (schematic, first analysis of each deck, before and after)
+   :header-rows: 1
+
+   * - Deck
+     - sf, 1.26 V, -40 C
+     - fs, 1.26 V, -40 C
+     - sf, 1.14 V, 125 C
+     - fs, 1.14 V, 125 C
+   * - pfdcp locked
+     - failed, converges
+     - failed, converges
+     - converges
+     - converges
+   * - loop settling
+     - failed, converges
+     - failed, converges
+     - converges
+     - converges
+   * - window and reset delay
+     - failed, converges
+     - failed, converges
+     - converges
+     - converges
+   * - reference and reset noise
+     - failed, converges
+     - failed, converges
+     - converges
+     - converges
+   * - refbuf gap
+     - transient fallback only, converges
+     - transient fallback only, converges
+     - converges
+     - converges
+   * - detector sweeps (shunt before, none after)
+     - converges
+     - converges
+     - converges
+     - converges
+   * - pump DC, window bias and pump (no refbuf)
+     - converges
+     - converges
+     - converges
+     - converges
+   * - transistor loop and power (with shunt)
+     - converges
+     - converges
+     - converges
+     - converges
+
+Three decks still carry a weak shunt on every node, because div16_tspc's and the converter's dynamic nodes have no DC path: the divider deck fails without it at every corner, typ included, the transistor-loop and power decks at fast, fs and at three crossings, and four of the noise bench's stage decks at the cold corners. They are open (signoff/pending, deck_shunts).
+
 Pins of the analog top
 ----------------------
 

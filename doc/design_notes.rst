@@ -151,6 +151,7 @@ refbuf
 - A self-bias of 200 kOhm and 2.4 pF (480 ns) let a square input settle the input at the inverter's trip point, which gave a 35% duty cycle. The self-bias is 10 kOhm with 0.6 pF.
 - The gap flag's timer compares a ramp of five capacitor units against the held end of a ramp of four that runs over each reference period, both through equal rppd resistors, so the threshold is set by their ratio rather than by the resistor, the capacitor or the supply. The refbuf bench found it at 1.501, 1.553 and 1.444 reference periods at typ, slow and fast, in runs outside CI, and refbuf takes 0.18 mW at typ.
 - The held node and the comparator's mirror have no DC path while the reference stands still, so the operating point depended on the solver's path. In the CI run of 787d2ab the pfdcp bench's locked deck found no operating point at typ in mismatch sample 8 (gmin and source stepping failed at ref_in), with outbuf's old netlist too. Bleeds of a few nA from a long, narrow copy of the comparator's bias now pull held and the mirror to ground, so the operating point starts with held below the timer and the flag set, and held droops by well under a millivolt a period. The same deck then converges, and the gap threshold at typ reads 1.496 periods (refbuf bench, outside CI).
+- At sf, 1.26 V and -40 C the pfdcp bench's locked deck and the loop bench's settling deck still found no operating point with the bleeds alone in 8 of 21 initial conditions of the control voltage (6 of 21 at ss and -40 C), while the same deck without refbuf found one in all 21. div2_tspc's q, which ref drives, floats while the clock is low, and at DC ref is low. A keeper of two 0.15 by 1 um devices from ob back to q fixes it, and the keeper alone with the old refbuf still failed 17 of 21. A shunt on held alone did not help, because the comparator's mirror diode is off at DC too while the timer sits at vdd. The kit's PSP model has no voltage limiting and only 1e-15 S of gmin, so nodes set by leakage alone are nearly singular at -40 C and the first Newton step throws the ramps to about 1e10 V before gmin stepping recovers them. With both changes every deck that carries refbuf converges at typ, slow, fast, the four crossings and the four skews, and the detector decks run without shunts. The gap threshold moved by 0.005 periods or less at typ and the skews.
 
 Control logic, repeated window
 ------------------------------
@@ -244,4 +245,4 @@ Crossings
 - At ss, 1.14 V and -40 C the divider search failed, so the vco bench printed no divider margin there. From its 100 ps kick the scaled tank in band 16 grew with a time constant of about 4 ns and reached full swing only near 15 ns, while the chain is judged from 5 ns, so fb miscounted; the bisection then went to band 24, whose tank does not start from rest at all, and to band 28. The divider bench's tank now starts 0.2 V either side of its operating point's common mode, and band 16 then divides at full swing.
 - That large start carried band 24's dying tank through the window, its swing falling from 0.6 to 0.22 V. The divider bench now fails a run whose swing moves by more than 2% between the window's halves; band 24 reads -23% and every band that starts under 0.7%.
 - Without the kick switches the divider's top band at typ reads 10.151 GHz against 10.119 GHz: about 15 MHz from the switches' capacitance, and the rest from the tail mirror's slow gate, which the old kick left 6 mV above ibias_vco and the new start 2 mV.
-- At the same crossing the detector bench's DC deck found no operating point once refbuf carried its gap timer: gmin stepping failed and refbuf's nodes went to NaN. The detector decks now shunt every node with 10 Gohm, as the divider deck does.
+- At the same crossing the detector bench's DC deck found no operating point once refbuf carried its gap timer: gmin stepping failed and refbuf's nodes went to NaN. The detector decks then shunted every node with 10 Gohm, as the divider deck does. The shunts are gone since refbuf's bleeds and div2_tspc's keeper (refbuf).
