@@ -366,7 +366,7 @@ The tree with the PFD's reset delay, the gap flag, the repeated window and the e
    * - T2
      - At sf, 1.26 V, -40 C, bcs passives, the pfdcp bench's locked deck and the loop bench's settling deck find no operating point, and every node of refbuf reads NaN. The detector decks were mended for the same failure at ss and -40 C by a shunt on every node.
      - serious
-     - Open: refbuf's held and timer nodes, and every other node without a DC path, are to be given a defined state at the operating point, so that every deck that carries refbuf converges at fs and sf at both supply and temperature ends without shunts.
+     - Built: refbuf bleeds a few nA from its held node and its comparator's mirror, and div2_tspc keeps q with a weak keeper, so every deck that carries refbuf converges at fs and sf at both ends, at the crossings and at the three corners without shunts, and the detector decks lost theirs. Open: the divider, transistor-loop and noise-stage decks keep a shunt for div16_tspc's and the converter's dynamic nodes (signoff/pending, deck_shunts).
      - one operating point of each deck at fs and sf, 1.14 V and 125 C and 1.26 V and -40 C, outside CI, recorded in the datasheet
    * - T3
      - The pump is on for 540 to 1080 ps at lock, and it gives 0.40, 0.56 and 0.27 ps of the 0.42, 0.58 and 0.32 ps of jitter at typical, slow and fast. With the reset delay's gate loads at minimum size the pulses are 295 and 328 ps at typical, pd_gain 1.035 and the spur -57.5 dBc.
