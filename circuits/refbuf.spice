@@ -81,9 +81,9 @@ xmcl decision bias_p vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.
 
 * bleeds
 * a few na pull held and the mirror to ground while the reference stands still, because nothing else sets them
-* at dc: the operating point then has held below the timer and the flag set, and held droops by well under a
-* millivolt over a period
-xmbr bleed bias_p vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long and narrow, 20 to 70 na from the comparator's bias
+* at dc: the operating point then has held below the timer and the flag set, and held droops by less than a
+* millivolt in a period
+xmbr bleed bias_p vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long and narrow, 20 to 65 na from the comparator's bias
 xmbd bleed bleed vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ wide, so each copy is a small fraction
 xmbh held bleed vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 to 12 na over the corners, far above the gate leakage of xmc2
 xmbm mirror bleed vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xmbh, a few thousandths of the mirror's current

@@ -32,6 +32,59 @@ Corners
      - -40 C
      - bcs
 
+Every deck that carries refbuf was also brought to its operating point at the kit's skewed devices, outside CI, on commit 784d372 (sweeps/skews.toml: sf and fs at 1.26 V and -40 C and at 1.14 V and 125 C, passives bcs, and again with passives wcs). Each deck was cut to its first analysis, a 2 ps transient from the deck's own initial conditions, with a control voltage of vdd/2, trim code 4 and band 16 where a bench would measure its own. Before refbuf's bleeds and div2_tspc's keeper, on commit 787d2ab, the decks with refbuf found no operating point at the cold ends: gmin and source stepping failed and every node read NaN. None of the decks converges by plain Newton iteration. Most need gmin stepping, and the transistor-loop and power decks need source stepping at sf, 1.14 V, 125 C.
+
+.. list-table:: Operating points at the kit's skews (schematic, first analysis of each deck, before and after)
+   :header-rows: 1
+
+   * - Deck
+     - sf, 1.26 V, -40 C
+     - fs, 1.26 V, -40 C
+     - sf, 1.14 V, 125 C
+     - fs, 1.14 V, 125 C
+   * - pfdcp locked
+     - failed, converges
+     - failed, converges
+     - converges
+     - converges
+   * - loop settling
+     - failed, converges
+     - failed, converges
+     - converges
+     - converges
+   * - window and reset delay
+     - failed, converges
+     - failed, converges
+     - converges
+     - converges
+   * - reference and reset noise
+     - failed, converges
+     - failed, converges
+     - converges
+     - converges
+   * - refbuf gap
+     - transient fallback only, converges
+     - transient fallback only, converges
+     - converges
+     - converges
+   * - detector sweeps (shunt before, none after)
+     - converges
+     - converges
+     - converges
+     - converges
+   * - pump DC, window bias and pump (no refbuf)
+     - converges
+     - converges
+     - converges
+     - converges
+   * - transistor loop and power (with shunt)
+     - converges
+     - converges
+     - converges
+     - converges
+
+Three decks still carry a weak shunt on every node, because div16_tspc's and the converter's dynamic nodes have no DC path: the divider deck fails without it at every corner, typ included, the transistor-loop and power decks at fast, fs and at three crossings, and four of the noise bench's stage decks at the cold corners. They are open (signoff/pending, deck_shunts).
+
 Pins of the analog top
 ----------------------
 
@@ -415,7 +468,7 @@ With the design values (``python -m model.loop``, model) the loop has 2.56 MHz o
 Model bench
 -----------
 
-The model bench measures the pump's up and down currents by DC runs over the control range at the trim code that the on-die comparison and the logic's search choose, the filter by AC runs, the park voltage, the bands that the search visits at the park voltage and Kvco as the slope at the lock voltage +-25 mV. It measures the charge per unit phase error in its own detector run at the lock voltage, as the pfdcp bench does, and the loop takes that charge in place of the DC current, in the frequency domain and in the time-domain model alike. The resistor splits share the corner's ratio of that charge to the DC current, since they move Icp but not the pump's timing. The time-domain model then runs from reset through the start-up wait, the trim search, the six counting windows and the lock detector with the logic's own timing, read from rtl/txpll_pkg.sv, and gives the lock time, the reference-loss flag time and the relock time. The control-voltage headroom is the worst distance from either end of 0.25 V to vdd - 0.25 V that the counted search can leave, with the count's quantisation and the tie rule. The drift rows calibrate at one temperature end at 1.14 V and measure the lock voltage at the other with the same code, for every code that the counted search at the calibrating end can leave. Their bandwidth and phase margin take Kvco measured at that lock voltage, the trim code of the calibrating end, and the pump current and filter of the end where the loop runs. Each split runs the counted search on its own bands, each moved by the offset measured on the corner's band at the park voltage, and its rows take the code whose bandwidth lies nearest an edge of 3 to 5 MHz, with Kvco measured at that code's lock voltage. The lock time and the relock time are each the worse of two runs with the wide flag's window at 300 ps and at 500 ps, the ends of its rows' range.
+The model bench measures the pump's up and down currents by DC runs over the control range at the trim code that the on-die comparison and the logic's search choose, the filter by AC runs, the park voltage, the bands that the search visits at the park voltage and Kvco as the slope at the lock voltage +-25 mV. It measures the charge per unit phase error in its own detector run at the lock voltage, as the pfdcp bench does, and the loop takes that charge in place of the DC current, in the frequency domain and in the time-domain model alike. The resistor splits share the corner's ratio of that charge to the DC current, since they move Icp but not the pump's timing. The time-domain model then runs from reset through the start-up wait, the trim search, the six counting windows and the lock detector with the logic's own timing, read from rtl/txpll_pkg.sv, and gives the lock time, the reference-loss flag time and the relock time. The control-voltage headroom is the worst distance from either end of 0.25 V to vdd - 0.25 V that the counted search can leave, with the count's quantisation and the tie rule. The drift rows calibrate at one temperature end at 1.14 V and measure the lock voltage at the other with the same code, for every code that the counted search at the calibrating end can leave. Their bandwidth and phase margin take Kvco measured at that lock voltage, the trim code of the calibrating end, and the pump current and filter of the end where the loop runs. Each split runs the counted search on its own bands, each moved by the offset measured on the corner's band at the park voltage, and its rows take the code whose bandwidth lies nearest an edge of 3 to 5 MHz, with Kvco measured at that code's lock voltage. The splits run as a bench of their own, which measures the corner's lock point and detector ratio again, so that the two planted pump faults are judged on the split rows in about half the CPU time of a model bench run. The lock time and the relock time are each the worse of two runs with the wide flag's window at 300 ps and at 500 ps, the ends of its rows' range.
 
 The jitter is an estimate from simulated device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The pump, filter, reference buffer and dividers are taken from ``.noise`` at their bias points (each divider and buffer stage held at its switching point, its noise over its slew), and the oscillator from its impulse sensitivity, found from 20 small charge kicks in one transient, with its device noise from ``.noise`` at eight points along the cycle. Each source is shaped by the closed loop with the measured parameters and integrated from 10 kHz to 100 MHz. The reference's own noise is taken as a floor of -150 dBc/Hz and stated apart.
 
@@ -452,7 +505,7 @@ Phase detector and pump
 
 refbuf squares the AC-coupled reference and flags a missing reference edge with a timer that does not use the oscillator. At each rising edge of ref a sample pulse copies a period ramp (four 13 fF cap_cmim units charged through 170 kOhm of rppd) onto a held capacitor of four units, and a restart pulse then empties the period ramp and a timer ramp of five units charged through an equal resistor. A two-stage comparator sets a sticky latch on gap when the timer passes the held voltage, and clear_gap holds the latch and the timer reset. Both ramps run the same curve through the same voltages, so the threshold is their capacitance ratio in reference periods, with the restart and the comparator's delay, whatever the resistor corner, supply and temperature. The refbuf bench drives ref_in with a 250 MHz source through 50 Ohm with one period stretched, and bisects the threshold in ten runs to 0.01 period (row gap_threshold, in the results); in runs outside CI it read 1.44 to 1.56 periods at the four crossings. gap comes up high from power-up, and the logic clears it before each window. The held voltage needs about 12 reference periods after the reference starts or returns before the threshold is under 1.8 periods. refbuf takes 0.183 mW at typ in the refbuf bench, of which the timer takes about 0.057 mW, and 0.18 mW in the power by block above. Mismatch was not run on the timer.
 
-The PFD resets through a NAND of buffered copies of its flip-flop outputs and three inverters, the first two loaded by nmos gates, so that the reset outlasts the pump's settling at every corner and follows the pump's speed. Both pump pulses then last 540 to 1080 ps at lock over the corners, and the charge per unit phase error is Icp within 5%. The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. For pd_gain it holds vctrl at the corner's lock voltage with a source, steps fb from -50 to +50 ps at the pfd's pins in 25 ps steps, and divides the least-squares slope of the cycle-average current, times the 4 ns period, by the mean of the up and down currents with each switch held on. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The window bench runs the wide flag with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it with fb leading and with fb lagging. The project's rows wide_window_lead and wide_window_lag hold each to 300 to 500 ps, the 400 ps of the design within a quarter either way. The same bench gives the settling of bias_cgm and of the pump current after enable. It runs at the three corners only, because no mismatch row uses it.
+The PFD resets through a NAND of buffered copies of its flip-flop outputs and three inverters, the first two loaded by small nmos gates, so that the reset outlasts the pump's settling at every corner and follows the pump's speed. Both pump pulses then last 230 to 500 ps at lock over the corners, and the charge per unit phase error is Icp within 5%. The pfdcp bench drives the pfd from refbuf, loaded by the logic clock divider, and a fb source through 50 Ohm with real edges, into the pump and the loop filter. For pd_gain it holds vctrl at the corner's lock voltage with a source, steps fb from -50 to +50 ps at the pfd's pins in 25 ps steps, and divides the least-squares slope of the cycle-average current, times the 4 ns period, by the mean of the up and down currents with each switch held on. For pd_gain_span a second run steps fb from -350 to +350 ps in 50 ps steps, the excursion of a fractional mode, and the bench also prints the charge of each step and the least and greatest slope between neighbouring steps. Both runs begin with ten cycles one step below their first point, because the replica amplifier on the pump's dummy node rings for that long after the pfd is enabled. The static phase error is the offset of fb from ref at zero average pump current, and the spur comes from the ripple on vctrl at 250 MHz with Kvco at the lock point of the same corner. The window bench runs the wide flag with clear toggled as the logic toggles it, and its window is the smallest phase error, in 20 ps steps, that sets it with fb leading and with fb lagging. The project's rows wide_window_lead and wide_window_lag hold each to 300 to 500 ps, the 400 ps of the design within a quarter either way. The same bench gives the settling of bias_cgm and of the pump current after enable. It runs at the three corners only, because no mismatch row uses it.
 
 Output buffer
 -------------

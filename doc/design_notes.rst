@@ -93,6 +93,9 @@ pfd and cpump
 - With the reset delay both sources run for 540 to 1080 ps a cycle at lock, against about 150 ps before, so the static phase error rose from about 14 ps to 35 to 49 ps and the spur from -59 to -64 dBc to -48 to -53 dBc, and the pump's share of the jitter rose from 0.16 to 0.40 ps at typ.
 - With the charge per unit phase error at Icp, the bandwidth over the corners, splits and drift cases ran from 2.9 to 4.3 MHz, low in the 3 to 5 MHz window, with its lowest case at slow, split a, on a band the search can leave at 0.73 V where Kvco is 262 MHz/V. The pump's sources now carry 57 base fingers against the comparison copy's 25, which lifts the trimmed Icp about 10% and puts those cases at 3.3 to 4.8 MHz.
 - outbuf's retiming loads the tank through four 150 fF couplings, which moved the band at 8 GHz down about one code. With 57 base fingers bandwidth_drift_cold_hot at slow then read 5.068 MHz against its 5 MHz limit in a clean-clone CI run (commit c692397). The sources now carry 53 base fingers, which takes Icp at trim code 4 down 5.5%. The model bench at typ, slow and fast then gave 3.29 to 4.77 MHz over the corners, splits and drift cases, with the least phase margin 56.8 degrees at fast in the hot-to-cold drift case.
+- The pump gave 0.40, 0.56 and 0.27 ps of the 0.42, 0.58 and 0.32 ps of jitter at typ, slow and fast with the reset delay's 4 by 1 um gate loads. At 0.15 by 0.13 um the pulses at fast were 204 to 234 ps and ended while the pump was still turning on, and pd_gain read 1.047 to 1.052. Loads of 2, 1 and 0.5 by 1 um gave 1.026, 1.033 and 1.034 at fast. The loads are now 0.3 by 1 um: the pulses at lock last 323 to 358 ps at typ, 456 to 501 ps at slow and 231 to 262 ps at fast, pd_gain reads 1.021, 1.002 and 1.028, the gain over -350 to +350 ps 1.005, 1.002 and 1.008, the spur -56.5, -53.8 and -58.4 dBc, and the jitter at slow 0.315 ps, of which the pump gives 0.286 ps (pfdcp and model benches outside CI, schematic with the bank extracted).
+- The detector sweeps began two cycles after the pfd was enabled, and the replica amplifier on the pump's dummy node was still ringing, which read pd_gain 0.005 to 0.009 high and the local slopes over +-350 ps at 0.90 to 1.21 at typ. The sweeps now warm for ten cycles. At slow, with fb leading by 350 to 400 ps, the dummy node still swings by about 10 mV with a period of about 26 ns, which moves the charge a cycle by about 2.5 fC, and the local slopes stay within 0.93 to 1.09.
+- The static phase error rose from 8 to 35 ps to 47 to 51 ps when the dummy switches grew to the output switches' size. The half-size dummies held each source's node a switch drop further out while it was steered to the dummy (the up source at 0.761 V against 0.748 V, the down cascode at 0.374 V against 0.393 V at typ), and that charge went onto vctrl as the main switch turned on, 16 fC a cycle for the down source and 11 fC for the up source. Their net 5 fC of extra down charge, about 20 ps at Icp, hid a fixed asymmetry that full-size dummies leave showing. dn follows fb 15.5 ps later than up follows ref, 14 ps of it at the flip-flop input, where the bench's fb edge takes 60 ps from 20 to 80% against refbuf's 21 ps. The down switch's current also lasts 26 ps less than dn's pulse, since the nmos switch reaches half its current only with its gate at 1.16 V in the slow top of its driver's rise, while the up switch's lasts 4 ps more. The DC up and down currents at lock agree within 0.01 uA. With the new delay the half-size dummies read 30.1, 45.2 and 25.1 ps against 48.7, 52.9 and 47.3 ps. Drivers of 5 um for the down switch cut the error to 37.8 to 40.1 ps but undo the equal switch slews, and were not kept; the error is within its 100 ps row.
 
 
 bias_cgm
@@ -148,6 +151,7 @@ refbuf
 - A self-bias of 200 kOhm and 2.4 pF (480 ns) let a square input settle the input at the inverter's trip point, which gave a 35% duty cycle. The self-bias is 10 kOhm with 0.6 pF.
 - The gap flag's timer compares a ramp of five capacitor units against the held end of a ramp of four that runs over each reference period, both through equal rppd resistors, so the threshold is set by their ratio rather than by the resistor, the capacitor or the supply. The refbuf bench found it at 1.501, 1.553 and 1.444 reference periods at typ, slow and fast, in runs outside CI, and refbuf takes 0.18 mW at typ.
 - The held node and the comparator's mirror have no DC path while the reference stands still, so the operating point depended on the solver's path. In the CI run of 787d2ab the pfdcp bench's locked deck found no operating point at typ in mismatch sample 8 (gmin and source stepping failed at ref_in), with outbuf's old netlist too. Bleeds of a few nA from a long, narrow copy of the comparator's bias now pull held and the mirror to ground, so the operating point starts with held below the timer and the flag set, and held droops by well under a millivolt a period. The same deck then converges, and the gap threshold at typ reads 1.496 periods (refbuf bench, outside CI).
+- At sf, 1.26 V and -40 C the pfdcp bench's locked deck and the loop bench's settling deck still found no operating point with the bleeds alone in 8 of 21 initial conditions of the control voltage (6 of 21 at ss and -40 C), while the same deck without refbuf found one in all 21. div2_tspc's q, which ref drives, floats while the clock is low, and at DC ref is low. A keeper of two 0.15 by 1 um devices from ob back to q fixes it, and the keeper alone with the old refbuf still failed 17 of 21. A shunt on held alone did not help, because the comparator's mirror diode is off at DC too while the timer sits at vdd. The kit's PSP model has no voltage limiting and only 1e-15 S of gmin, so nodes set by leakage alone are nearly singular at -40 C and the first Newton step throws the ramps to about 1e10 V before gmin stepping recovers them. With both changes every deck that carries refbuf converges at typ, slow, fast, the four crossings and the four skews, and the detector decks run without shunts. The gap threshold moved by 0.005 periods or less at typ and the skews.
 
 Control logic, repeated window
 ------------------------------
@@ -226,6 +230,11 @@ Run time
 - The wide flag's window and the settling of bias and pump ran inside the pfdcp bench, so the ten mismatch samples repeated them at 45 s each while no sampled row uses them. They now run as the window bench at the three corners alone.
 - After both changes a clean-clone CI run took 124 CPU-minutes (1738 s of wall time on 8 cores), the logic's flow not yet included.
 - With the detector bench, the Kvco sweeps and the model bench's drift and split loops, the benches of a clean-clone CI run printed 180.6 CPU-minutes in all (commit a249439), with the two pump faults rerunning the model bench at every corner for 46 of them. The model bench's own sweep of its band, about 65 s a run and nine runs, moved to the vco bench, which has the sweep already and measures the pump at its lock point in about 35 s. The pfdcp bench's locked runs step at 40 ps with trtol=1, against 10 ps, which moved the static phase error at typ by 0.4 ps. The loop bench's settling run was also cut to 0.8 us, 640 ns after the step, but that moved the fitted gain at fast from 0.853 to 0.8499 against its row's 0.85, which the bench's three printed decimals showed as 0.850, so the run is 1 us again and the fitted gain is printed to four decimals.
+- The two pump faults reran the whole model bench at every corner, about 31 of some 193 CPU-minutes of a clean-clone CI run. The split rows now come from a bench of their own, which measures the corner's lock point, the split trims, pumps and locks and the detector ratio and nothing else, in 104 to 130 CPU-seconds a corner against the model bench's 256 to 291 on a shared machine, and both faults are judged there. The model bench also keeps one tank session for each temperature and supply, where it opened a second one with its own operating point for the drift and extra bands.
+- The settling run spends 92% of its time evaluating devices. KLU in place of Sparse 1.3 took 415 CPU-seconds against 389, within the machine's noise. trtol of 2 and 3 moved the phase error by up to 1.7 and 6.8 ps within 200 ns against trtol=1, and the default by up to 29 ps, so trtol=1 stays.
+- A reference that rests at its mean level before its first edge starts refbuf's coupling with its steady charge, but the loop still drifts by a picosecond or so over the next 200 ns. With the step at 40 ns the lock error moved from 45.62 to 45.51 ps and the model's agreement from 2.46 to 2.83% at typ, so the run keeps 160 ns before its step.
+- Stopping a divider run after its first two fb periods would have spared the bands that fail, but at slow those bands divide their first periods and miscount later. A stop at a set time also adds a breakpoint that moves the later steps: band 7 at slow, which fails by a narrow margin, then divided, and the margin read 11.5% against 10.8%.
+- Saving every node costs next to nothing here: the kicked oscillator run took 45.3 CPU-seconds with every node saved and 45.4 with only the vectors it writes, and the window run 55.1 and 57.6.
 
 Crossings
 ---------
@@ -236,4 +245,4 @@ Crossings
 - At ss, 1.14 V and -40 C the divider search failed, so the vco bench printed no divider margin there. From its 100 ps kick the scaled tank in band 16 grew with a time constant of about 4 ns and reached full swing only near 15 ns, while the chain is judged from 5 ns, so fb miscounted; the bisection then went to band 24, whose tank does not start from rest at all, and to band 28. The divider bench's tank now starts 0.2 V either side of its operating point's common mode, and band 16 then divides at full swing.
 - That large start carried band 24's dying tank through the window, its swing falling from 0.6 to 0.22 V. The divider bench now fails a run whose swing moves by more than 2% between the window's halves; band 24 reads -23% and every band that starts under 0.7%.
 - Without the kick switches the divider's top band at typ reads 10.151 GHz against 10.119 GHz: about 15 MHz from the switches' capacitance, and the rest from the tail mirror's slow gate, which the old kick left 6 mV above ibias_vco and the new start 2 mV.
-- At the same crossing the detector bench's DC deck found no operating point once refbuf carried its gap timer: gmin stepping failed and refbuf's nodes went to NaN. The detector decks now shunt every node with 10 Gohm, as the divider deck does.
+- At the same crossing the detector bench's DC deck found no operating point once refbuf carried its gap timer: gmin stepping failed and refbuf's nodes went to NaN. The detector decks then shunted every node with 10 Gohm, as the divider deck does. The shunts are gone since refbuf's bleeds and div2_tspc's keeper (refbuf).

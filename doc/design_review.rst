@@ -94,7 +94,7 @@ The cases below were found by reading the plan and the specification, with nothi
      - Icp is set by rsil and the filter resistor is rppd. The corners move both together, so the spread cancels. With rppd 10% high, rsil 10% low and Kvco 10% high the loop gain is 1.34, above 1.28, and the opposite case gives 0.74.
      - serious
      - Rows with rsil and rppd at opposite corners, and a rule that sets the pump trim per die from a measured rsil-to-rppd ratio.
-     - own rows bandwidth_split_a, bandwidth_split_b, phase_margin_split_a and phase_margin_split_b of the model bench, with the trim set by the on-die comparison
+     - own rows bandwidth_split_a, bandwidth_split_b, phase_margin_split_a and phase_margin_split_b of the splits bench, with the trim set by the on-die comparison
    * - 14
      - A registered clear cannot rise and fall within one clk_logic cycle, so a level-sensitive clear either holds wide low for good or misses one reference cycle in two, and lock can be declared at any phase error.
      - serious
@@ -366,13 +366,13 @@ The tree with the PFD's reset delay, the gap flag, the repeated window and the e
    * - T2
      - At sf, 1.26 V, -40 C, bcs passives, the pfdcp bench's locked deck and the loop bench's settling deck find no operating point, and every node of refbuf reads NaN. The detector decks were mended for the same failure at ss and -40 C by a shunt on every node.
      - serious
-     - Open: refbuf's held and timer nodes, and every other node without a DC path, are to be given a defined state at the operating point, so that every deck that carries refbuf converges at fs and sf at both supply and temperature ends without shunts.
+     - Built: refbuf bleeds a few nA from its held node and its comparator's mirror, and div2_tspc keeps q with a weak keeper, so every deck that carries refbuf converges at fs and sf at both ends, at the crossings and at the three corners without shunts, and the detector decks lost theirs. Open: the divider, transistor-loop and noise-stage decks keep a shunt for div16_tspc's and the converter's dynamic nodes (signoff/pending, deck_shunts).
      - one operating point of each deck at fs and sf, 1.14 V and 125 C and 1.26 V and -40 C, outside CI, recorded in the datasheet
    * - T3
      - The pump is on for 540 to 1080 ps at lock, and it gives 0.40, 0.56 and 0.27 ps of the 0.42, 0.58 and 0.32 ps of jitter at typical, slow and fast. With the reset delay's gate loads at minimum size the pulses are 295 and 328 ps at typical, pd_gain 1.035 and the spur -57.5 dBc.
      - moderate
-     - Open: the reset delay is to be cut to the shortest that holds pd_gain within 0.95 to 1.05 at every corner and over phase errors of -350 to +350 ps.
-     - rows pd_gain, jitter and ref_spur; pfdcp bench charge against phase error at each corner
+     - Built: the reset delay's gate loads are 0.3 by 1 um, the shortest tried that holds pd_gain at fast. The pulses at lock last 231 to 501 ps over the corners, pd_gain reads 1.002 to 1.028 and the gain over -350 to +350 ps 1.002 to 1.008, and the jitter at slow falls to 0.315 ps in runs outside CI. The static phase error's cause is in the design notes.
+     - rows pd_gain, pd_gain_span, jitter and ref_spur; pfdcp bench charge against phase error at each corner
    * - T4
      - At slow the enabled output's high pulses are 0.424 UI in steady state (the lows 0.579), because it swings about a zero 30 mV above its centre, and 0.390 UI at ss, 125 C, bcs passives. The hand-off into the one 8 GHz latch has 0.4 ps of margin at ss, -40 C and none at ss, 125 C, bcs passives, where the first pulse after enable falls to 0.10 and 0.08 UI. The disabled output rests at -0.2 V, further from zero than its 0.145 V of swing at 8 GHz.
      - serious
