@@ -3,7 +3,7 @@ TX PLL datasheet
 
 The PLL multiplies a 250 MHz reference by 32 to give the 8.000 GHz clock of a half-rate 16 Gb/s transmitter lane on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump loop around a complementary LC oscillator, tuned coarsely by a 5-bit segmented switched-capacitor bank (seven thermometer cells of 4C and binary cells of 2C and C) and finely by a segmented MOS varactor. At start-up the control logic parks the control voltage, trims the pump current against an on-die replica of the filter resistor, picks the bank code by a binary band search that counts divided oscillator cycles, and then closes the loop.
 
-Every figure on this page comes from one ``.ci/run`` on a clean clone of commit a71d889 on 24 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
+Every figure on this page comes from one ``.ci/run`` on a clean clone of commit 72ceea5 on 24 December 2026, which ran ``signoff run`` on signoff/txpll.toml and signoff/cdac_bank.toml, unless it names another run, and the tables say whether each comes from the model, the schematic or the extracted layout. The bank is the one drawn block, and its own figures come from its extracted layout. Every bench that runs the tank simulates the extracted bank with the other blocks as schematics with estimated wire loads, and the model's rows come from the phase-domain model with parameters that the same bench measured that way at the same corner. The crossings run, the whole transistor loop and the power by block were made outside CI by the make targets that their sections name.
 
 Corners
 -------
@@ -585,7 +585,7 @@ The first pass at slow_cold read a 99 MHz step, because tanks that were still st
 Run time
 --------
 
-Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each bench runs as one process and the flow on two threads. In this tree the vco, window, loop and noise decks do not set ngspice to one thread, so their runs may take more than one core. The run of the results, on commit a71d889, took 201 CPU-minutes on a shared machine (table below), over the 180 that a machine of 2 cores allows. The run of commit 2788949 shared the machine with four vco bench runs at the crossings, and every bench, changed or not, took a quarter to a third more CPU time than in the run of 87265f5 on a quiet machine the hour before, whose simulations differ only in the divider bench's tank start and the detector decks' shunt: the benches took 169.9 CPU-minutes by their own figures against 132.5 (vco 46.4 against 36.7, pfdcp 30.9 against 26.2 with three corners and ten mismatch samples at typ, refbuf 1.7 against 1.3, window 4.4 against 3.1, outbuf 10.0 against 7.4, model 18.4 against 14.4, loop 53.8 against 40.1, logic 0.2 and flow 4.2 against 3.2), and the four planted faults 42.8 CPU-minutes against 33.0. The longest bench run, the vco bench at slow, took 18.9 CPU-minutes in the run of the results and 14.9 in the quiet run. refbuf's gap timer adds about 40 transistors to every deck that carries refbuf, which took the quiet run from the 139 CPU-minutes of ae41f74 to 167.
+Each bench prints the CPU time of its parts, and the CPU table in the results gives each bench's CPU time at each corner. Each ngspice run uses one thread, each bench one process, and the flow two threads. The run of the results, on commit 72ceea5, took 201 CPU-minutes by its shell's count, and its benches printed 178.6 CPU-minutes and its faults 20.4 (pfdcp 49.0 with the span sweep in its ten samples, loop 46.9, vco 39.9, model 14.9, splits 8.7, outbuf 8.6, window 4.4, flow 4.1, refbuf 2.0; the split faults 12.8, the outbuf fault 7.4), over the 180 that a machine of 2 cores allows and the 150 that the run-time budget asks. The resistor splits now run as a bench of their own on which both pump faults are judged, which took the faults from 40.1 to 20.4 CPU-minutes, and the span sweep added about 17 CPU-minutes to the pfdcp bench. The run of commit 2788949 shared the machine with four vco bench runs at the crossings, and every bench, changed or not, took a quarter to a third more CPU time than in the run of 87265f5 on a quiet machine the hour before, whose simulations differ only in the divider bench's tank start and the detector decks' shunt: the benches took 169.9 CPU-minutes by their own figures against 132.5 (vco 46.4 against 36.7, pfdcp 30.9 against 26.2 with three corners and ten mismatch samples at typ, refbuf 1.7 against 1.3, window 4.4 against 3.1, outbuf 10.0 against 7.4, model 18.4 against 14.4, loop 53.8 against 40.1, logic 0.2 and flow 4.2 against 3.2), and the four planted faults 42.8 CPU-minutes against 33.0. The longest bench run, the vco bench at slow, took 18.9 CPU-minutes in the run of the results and 14.9 in the quiet run. refbuf's gap timer adds about 40 transistors to every deck that carries refbuf, which took the quiet run from the 139 CPU-minutes of ae41f74 to 167.
 
 .. list-table:: Clean-clone runs of .ci/run
    :header-rows: 1
@@ -653,13 +653,17 @@ Each bench prints the CPU time of its parts, and the CPU table in the results gi
    * - a71d889
      - 2679
      - 201
-     - the run of the results, beside one to three development simulations of this project for its first half hour and the start of another clean-clone run for its last seven minutes; the benches printed 159.0 CPU-minutes and the faults 40.1 (vco 42.9, loop 47.6, pfdcp 32.1, model 17.8, outbuf 9.3, window 3.8, flow 3.7, refbuf 1.6, logic 0.2; the model faults 31.9 and the outbuf fault 8.0); over the allowance
+     - beside one to three development simulations of this project for its first half hour and the start of the next clean-clone run for its last seven minutes; the benches printed 159.0 CPU-minutes and the faults 40.1 (vco 42.9, loop 47.6, pfdcp 32.1, model 17.8, outbuf 9.3, window 3.8, flow 3.7, refbuf 1.6, logic 0.2; the model faults 31.9 and the outbuf fault 8.0); over the allowance
+   * - 72ceea5
+     - 2131
+     - 201
+     - the run of the results, with the tail of the run of a71d889 beside it for its first seven minutes; over the allowance
 
 The machine is shared with other work, and the CPU time of the same bench varies by up to a third from run to run with the load beside it. The quiet run of 87265f5 stayed within the 180 CPU-minutes that a machine of 2 cores allows, with 13 CPU-minutes to spare, and the run of the results did not, on a machine that also carried four crossing runs; the failed runs of a249439 and c692397 were over the allowance on their own. The rest of each run is the set-up, the bank's own configuration, the unit tests and the four faults, two of which rerun the model bench at every corner.
 
 Open items
 ----------
 
-Every row of the specification and of the project is met at the three corners in the CI run above. output_pulse reads 0.4935, 0.4700 and 0.4939 UI at typ, slow and fast against at least 0.45, the enabled output's steady pulses lie within 0.4937 and 0.5069 UI, the driver swings 0.997, 1.041 and 0.984 of its DC level at 8 GHz, and outbuf takes 6.77, 5.10 and 8.77 mW. The fault planted in the slave's clock phases is caught at slow, where output_pulse falls to 0.343 UI, while typ and fast read 0.497 and 0.494 UI under it. One figure of the project's own list stays open: at the ss, -40 C crossing, outside CI, output_pulse reads 0.200 UI on disable (Output buffer). The 4 GHz data crosses only 18.4 ps before the 8 GHz master closes there, and five changes run at that crossing did no better than the kept gate (design notes, outbuf). It stands in signoff/pending under its own key with those figures. The largest band step at the slow and cold crossing reads 47.82 MHz against the project's 49 MHz (Crossings).
+Every row of the specification and of the project is met at the three corners in the CI run above, and the jitter is 0.238, 0.315 and 0.213 ps at typ, slow and fast with the shorter reset delay. output_pulse reads 0.4935, 0.4700 and 0.4939 UI at typ, slow and fast against at least 0.45, the enabled output's steady pulses lie within 0.4937 and 0.5069 UI, the driver swings 0.997, 1.041 and 0.984 of its DC level at 8 GHz, and outbuf takes 6.77, 5.10 and 8.77 mW. The fault planted in the slave's clock phases is caught at slow, where output_pulse falls to 0.343 UI, while typ and fast read 0.497 and 0.494 UI under it. One figure of the project's own list stays open: at the ss, -40 C crossing, outside CI, output_pulse reads 0.200 UI on disable (Output buffer). The 4 GHz data crosses only 18.4 ps before the 8 GHz master closes there, and five changes run at that crossing did no better than the kept gate (design notes, outbuf). It stands in signoff/pending under its own key with those figures. The largest band step at the slow and cold crossing reads 47.82 MHz against the project's 49 MHz (Crossings).
 
-Of the rows that are met, lock_time_one_repeat reads 18.63 to 18.75 us against 20 us, phase_margin_drift_hot_cold 55.87 degrees at fast against 55, and bank_ratio at slow_fast_passives 2.509 against 2.5 (Crossings). loop_gain_fit reads 0.941, 0.958 and 0.891 at typ, slow and fast in this run, against 0.876, 0.929 and 0.863 with the half-size dummy switches: with the half-size dummy switches each pump source's node jumped by a switch drop whenever it was steered, and the transistor loop delivered 0.85 to 0.92 of the detector bench's charge per unit phase error; dummy switches as large as the output switches cure it (design notes, Loop bench). The same change moved the static phase error from 8 to 35 ps to 48 to 51 ps at the three corners, and to 37 to 72 ps over the mismatch samples in this run, against 100 ps, and the lock row's error with it, to 46 to 49 ps. The cause of that shift was not measured in this tree.
+Of the rows that are met, lock_time_one_repeat reads 18.63 to 18.74 us against 20 us, phase_margin_drift_hot_cold 55.85 degrees at fast against 55, and bank_ratio at slow_fast_passives 2.509 against 2.5 (Crossings). loop_gain_fit reads 0.953, 0.975 and 0.908 at typ, slow and fast in this run, against 0.876, 0.929 and 0.863 with the half-size dummy switches: with the half-size dummy switches each pump source's node jumped by a switch drop whenever it was steered, and the transistor loop delivered 0.85 to 0.92 of the detector bench's charge per unit phase error; dummy switches as large as the output switches cure it (design notes, Loop bench). The same change moved the static phase error from 8 to 35 ps to 47 to 53 ps at the three corners, and to 40 to 60 ps over the mismatch samples in this run, against 100 ps, and the lock row's error with it, to 45 to 56 ps. Its cause is in the design notes (pfd and cpump).
