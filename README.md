@@ -81,7 +81,7 @@ The rows below come from one `signoff run` of each configuration in `.ci/run` on
 
 <!-- end of results -->
 
-`signoff run signoff/cdac_bank.toml` and `signoff run signoff/txpll.toml` end SIGNOFF PASS in that run, with every row of the specification and of the project met at the three corners. outbuf hands the enable from its 4 GHz synchroniser to a flop at 8 GHz whose slave steers a CML multiplexer, and output_pulse reads 0.4935, 0.4700 and 0.4939 UI at typ, slow and fast against 0.45. One figure stays open in signoff/pending under the project's own key: at the ss, -40 C crossing, run outside CI, output_pulse reads 0.200 UI on disable, because the 4 GHz data crosses only 18.4 ps before the 8 GHz master closes there (datasheet, Output buffer). The largest band step at that crossing reads 47.82 MHz against the project's 49 MHz, and that row is not on the list.
+`signoff run signoff/cdac_bank.toml` and `signoff run signoff/txpll.toml` end SIGNOFF PASS in that run, with every row of the specification and of the project met at the three corners. outbuf hands the enable from its 4 GHz synchroniser to a flop at 8 GHz whose slave steers a CML multiplexer, and output_pulse reads 0.4935, 0.4700 and 0.4939 UI at typ, slow and fast against 0.45. One figure stays open in signoff/pending under the project's own key: at the ss, -40 C crossing, run outside CI, output_pulse reads 0.200 UI on disable, because the 4 GHz data crosses only 18.4 ps before the 8 GHz master closes there (datasheet, Output buffer). The largest band step at that crossing reads 47.82 MHz against the project's 49 MHz, and that row is not on the list. The list also holds deck_shunts: the divider, transistor-loop and noise-stage decks still put a weak shunt on every node for div16_tspc's and the converter's dynamic nodes, while every deck that carries refbuf now finds its operating point at the kit's skews without one. Within the run-time budget the tree is not yet: the run of the results took 201 CPU-minutes against 150, and the loop bench at typ about 15 CPU-minutes against 8.
 
 ## Use
 
