@@ -155,6 +155,23 @@ def locked_figures(corner, icp, vlock, kvco):
     }
 
 
+def detector_figures(corner, vlock, cpu):
+    before = ngspice.cpu_seconds()
+    gain = pdgain.measure_cases(corner, corner.folder / "pdgain", [("lock", vlock, 4, [])])["lock"]
+    cpu["pd_gain"] = ngspice.cpu_seconds() - before
+    figures = {"pd_gain": gain.ratio, "icp_effective_ua": gain.icp_effective * 1e6}
+
+    before = ngspice.cpu_seconds()
+    span = pdgain.measure_cases(corner, corner.folder / "pdgain_span", [("lock", vlock, 4, [])], pdgain.SPAN)["lock"]
+    cpu["pd_gain_span"] = ngspice.cpu_seconds() - before
+    whole, least, greatest = detector_span(span.errors, span.currents, span.icp_dc, PERIOD)
+    figures |= {"pd_gain_span": whole, "pd_gain_span_local_min": least, "pd_gain_span_local_max": greatest,
+                "pd_span_pin_offset_ps": float(np.max(np.abs(span.errors - pdgain.SPAN))) * 1e12}
+    for nominal, current in zip(pdgain.SPAN, span.currents):
+        figures[f"charge_fc_at_{error_label(float(nominal))}"] = current * PERIOD * 1e15
+    return figures
+
+
 def main():
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -168,19 +185,9 @@ def main():
     cpu["lockpoint"] = ngspice.cpu_seconds() - before
     figures |= {"lock_code": lock.code, "lock_vctrl_v": lock.vctrl, "kvco_mhz_per_v": lock.kvco / 1e6}
 
-    before = ngspice.cpu_seconds()
-    gain = pdgain.measure_cases(corner, corner.folder / "pdgain", [("lock", lock.vctrl, 4, [])])["lock"]
-    cpu["pd_gain"] = ngspice.cpu_seconds() - before
-    figures |= {"pd_gain": gain.ratio, "icp_effective_ua": gain.icp_effective * 1e6}
-
-    before = ngspice.cpu_seconds()
-    span = pdgain.measure_cases(corner, corner.folder / "pdgain_span", [("lock", lock.vctrl, 4, [])], pdgain.SPAN)["lock"]
-    cpu["pd_gain_span"] = ngspice.cpu_seconds() - before
-    whole, least, greatest = detector_span(span.errors, span.currents, span.icp_dc, PERIOD)
-    figures |= {"pd_gain_span": whole, "pd_gain_span_local_min": least, "pd_gain_span_local_max": greatest,
-                "pd_span_pin_offset_ps": float(np.max(np.abs(span.errors - pdgain.SPAN))) * 1e12}
-    for nominal, current in zip(pdgain.SPAN, span.currents):
-        figures[f"charge_fc_at_{error_label(float(nominal))}"] = current * PERIOD * 1e15
+    # the mismatch samples judge the spur and the static phase error alone, so the detector sweeps run at the corners
+    if not corner.seed:
+        figures |= detector_figures(corner, lock.vctrl, cpu)
 
     before = ngspice.cpu_seconds()
     figures |= dc_figures(corner)

@@ -235,6 +235,7 @@ Run time
 - A reference that rests at its mean level before its first edge starts refbuf's coupling with its steady charge, but the loop still drifts by a picosecond or so over the next 200 ns. With the step at 40 ns the lock error moved from 45.62 to 45.51 ps and the model's agreement from 2.46 to 2.83% at typ, so the run keeps 160 ns before its step.
 - Stopping a divider run after its first two fb periods would have spared the bands that fail, but at slow those bands divide their first periods and miscount later. A stop at a set time also adds a breakpoint that moves the later steps: band 7 at slow, which fails by a narrow margin, then divided, and the margin read 11.5% against 10.8%.
 - Saving every node costs next to nothing here: the kicked oscillator run took 45.3 CPU-seconds with every node saved and 45.4 with only the vectors it writes, and the window run 55.1 and 57.6.
+- The pfdcp bench's ten mismatch samples ran both detector sweeps, about 125 CPU-seconds a sample, although only the spur and the static phase error have sampled rows. The samples now run the lock point, the DC run and the locked runs alone, 103 and 107 CPU-seconds against 216 to 240 (``signoff sim signoff/txpll.toml pfdcp --corner typ --samples 2``, against the CI run of 72ceea5), and samples 1 and 2 gave the same spur and static phase error to all six printed digits.
 
 Crossings
 ---------
