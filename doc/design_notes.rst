@@ -235,6 +235,14 @@ Run time
 - A reference that rests at its mean level before its first edge starts refbuf's coupling with its steady charge, but the loop still drifts by a picosecond or so over the next 200 ns. With the step at 40 ns the lock error moved from 45.62 to 45.51 ps and the model's agreement from 2.46 to 2.83% at typ, so the run keeps 160 ns before its step.
 - Stopping a divider run after its first two fb periods would have spared the bands that fail, but at slow those bands divide their first periods and miscount later. A stop at a set time also adds a breakpoint that moves the later steps: band 7 at slow, which fails by a narrow margin, then divided, and the margin read 11.5% against 10.8%.
 - Saving every node costs next to nothing here: the kicked oscillator run took 45.3 CPU-seconds with every node saved and 45.4 with only the vectors it writes, and the window run 55.1 and 57.6.
+- The loop bench at typ took 952 CPU-seconds in the clean-clone CI run of 72ceea5, 494 of them in the settling run and 370 in the ten-cycle run. The runs below used that run's settling and ten-cycle decks at typ, run alone with ngspice on a shared machine, and the figures come from the bench's own code applied to the waveforms they wrote. In a 200 ns cut of the settling deck, 7,771 points were accepted and 2,990 rejected in 39,995 Newton iterations, 3.7 for each point tried, and device evaluation took 89% of the time. The same cut with a 75 ps largest step moved the phase error by 1.6 ps in the first cycle and by at most 0.7 ps after it. Over the whole 1 us that step read lock_error_ps 46.05, model_error_pct 2.37, loop_gain_fit 0.9528 and bandwidth_fit_mhz 3.963 against 46.16, 2.36, 0.9534 and 3.965, which is the noise the attempts below are held against.
+- Breakpoints 150 ps ahead of each edge of the reference source, given as extra corners of its delay source, made the settling run slower. The 200 ns cut then took 8,155 accepted and 3,193 rejected points and 41,421 iterations. Over the whole run it took 203,695 iterations and 40,146 accepted points, against 197,972 for the 75 ps reference and 38,142 points in the CI run, and read lock_error_ps 46.29, model_error_pct 2.31, loop_gain_fit 0.9517 and bandwidth_fit_mhz 3.958, one to three times the step's noise. The step control therefore does not overrun the start of a source edge. Its rejections are more likely in the cascade of edges inside the PFD and its reset delay, where each stage starts after the step has grown again.
+- The Newton count does not follow the tolerances. With abstol at 1e-10 A, vntol at 10 uV, or reltol at 2e-3 with trtol at 0.5 (about the same truncation tolerance with a looser Newton test), the 200 ns cut took 39,361, 39,592 and 38,880 iterations, and a 3 ns cut of the ten-cycle deck took 4,341, 4,391 and 4,190 against 4,398 for its 1,242 points. None of them moved the phase error by more than 0.8 ps or saved time beyond the machine's noise.
+- chgtol sets the truncation tolerance of the small nodes, which are most of the PFD's. At 3e-14 and 1e-13 the 200 ns cut took 29,836 and 21,284 iterations, but the phase error moved by 2 ps or more in most cycles and by up to 10 and 14 ps. Over the whole run chgtol=3e-14 took 147,057 iterations against 197,972 for the 75 ps reference, and read lock_error_ps 49.87, model_error_pct 3.53, loop_gain_fit 0.9463 and bandwidth_fit_mhz 3.937, so chgtol keeps its default.
+- trtol=2 over the whole run took 154,614 iterations and 29,578 accepted points against 197,972 and 38,701 for the 75 ps reference, 338 against 471 CPU-seconds. It read lock_error_ps 48.50, model_error_pct 3.05, loop_gain_fit 0.9493 and bandwidth_fit_mhz 3.949, each several times the step's noise and the first two towards their limits, so trtol=1 stays.
+- Starting fb at the static phase error of -47 ps, rather than in line with ref, does not give a settled start. The first cycles still kick the loop, and in the 200 ns cut the error ran out to -114 ps and stood at -34 ps at the step, against -46.5 ps from the usual start. The run keeps its start and its 160 ns before the step.
+- With a 9.5 ns pause in place of 13 ns, the ten-cycle run takes the fb period from the first two fb edges and simulated 56.4 ns against 60.4 ns in 361 CPU-seconds. In proportion to the simulated time that is about 24 CPU-seconds less, within the machine's noise on a single run. That first period runs long while the tank settles, so transistor_oscillator_ghz read 7.9868 against 7.9947 and the lag and lead 288.0 and -319.0 ps against 290.9 and -317.0 ps, while cycle_faults stayed 0 and power_mw read 16.480 against 16.475. The pause stays at 13 ns.
+- The loop bench therefore stays near 950 CPU-seconds at typ, well above the 6.5 minutes that ``make loop`` would need. The settling run's points are set by the PFD's edges at trtol=1 and the ten-cycle run's by its 2.5 ps step, and in both runs device evaluation takes 85 to 90% of the time.
 
 Crossings
 ---------
