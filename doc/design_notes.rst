@@ -243,7 +243,7 @@ Run time
 - trtol=2 over the whole run took 154,614 iterations and 29,578 accepted points against 197,972 and 38,701 for the 75 ps reference, 338 against 471 CPU-seconds. It read lock_error_ps 48.50, model_error_pct 3.05, loop_gain_fit 0.9493 and bandwidth_fit_mhz 3.949, each several times the step's noise and the first two towards their limits, so trtol=1 stays.
 - Starting fb at the static phase error of -47 ps, rather than in line with ref, does not give a settled start. The first cycles still kick the loop, and in the 200 ns cut the error ran out to -114 ps and stood at -34 ps at the step, against -46.5 ps from the usual start. The run keeps its start and its 160 ns before the step.
 - With a 9.5 ns pause in place of 13 ns, the ten-cycle run takes the fb period from the first two fb edges and simulated 56.4 ns against 60.4 ns in 361 CPU-seconds. In proportion to the simulated time that is about 24 CPU-seconds less, within the machine's noise on a single run. That first period runs long while the tank settles, so transistor_oscillator_ghz read 7.9868 against 7.9947 and the lag and lead 288.0 and -319.0 ps against 290.9 and -317.0 ps, while cycle_faults stayed 0 and power_mw read 16.480 against 16.475. The pause stays at 13 ns.
-- The loop bench therefore stays near 950 CPU-seconds at typ, well above the 6.5 minutes that ``make loop`` would need. The settling run's points are set by the PFD's edges at trtol=1 and the ten-cycle run's by its 2.5 ps step, and in both runs device evaluation takes 85 to 90% of the time.
+- The loop bench therefore stays near 950 CPU-seconds at typ, well above the 7 minutes or so that ``make loop`` would leave it, since ``make setup extract`` took 30 s on a fresh clone with an empty HOME. The settling run's points are set by the PFD's edges at trtol=1 and the ten-cycle run's by its 2.5 ps step, and in both runs device evaluation takes 85 to 90% of the time.
 
 Crossings
 ---------
